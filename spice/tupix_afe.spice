@@ -2,16 +2,20 @@
 *
 * Ports: VDD VSS CLK INT_RST HALF BSE VBEA VBEB VINT
 *   CLK      1 MHz bench clock (rising edge starts phi1 and the comparator's decision)
-*   INT_RST  integrator reset from tupix_ctrl (high for whole cycles, changes just after CLK rises)
-*   HALF     second half of a precise conversion (swap, reversed Cu order, inverted comparator sense)
-*   BSE      the bit used (BS xor HALF), to tupix_ctrl, which samples it at the next rising CLK edge
+*   INT_RST  integrator reset from tupix_ctrl (high for whole cycles; the controller is clocked on
+*            the falling CLK edge, and tupix_clk takes it through a rising-edge flip-flop, so it acts
+*            from the next CLK rise, in the non-overlap gap before phi1)
+*   HALF     second half of a precise conversion (swap, reversed Cu order, inverted comparator sense);
+*            timed as INT_RST
+*   BSE      the bit used (BS xor HALF), to tupix_ctrl, which samples it at the falling CLK edge
 *   VBEA VBEB VINT brought out for benches (probe only)
 *
 * The leaf cells are not included here: a bench includes them (signoff supplies them from
 * [library] cells; the Makefile's decks include spice/*.spice).
 *
 * Phase signals from tupix_clk to tupix_sc (all rail to rail; a "B" suffix is the complement
-* that the PMOS of a transmission gate needs). phi1 = CLK high, phi2 = CLK low, non-overlapping;
+* that the PMOS of a transmission gate needs). RST and HALF below are tupix_clk's flip-flopped
+* copies of INT_RST and HALF. phi1 = CLK high, phi2 = CLK low, non-overlapping;
 * phi1e / phi2e fall 1-2 ns before phi1 / phi2 (top plates open before bottom plates).
 *   enA = !BSE & !RST      alpha*Cu transfers (VINT falls in the first half)
 *   enU =  BSE & !RST      Cu transfers (VINT rises in the first half)

@@ -1,0 +1,40 @@
+// ctrl_log: bench wrapper of tupix_ctrl for the transistor benches (d_cosim, Icarus).
+// Same ports as tupix_ctrl. It writes ctrl_log.txt in the run folder: at each done, the code and
+// the count of each half (first half: half = 0, second half: half = 1). Bench only; not product logic.
+`timescale 1ns / 1ps
+
+module ctrl_log (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        range,
+    input  logic        bse,
+    output logic        int_rst,
+    output logic        half,
+    output logic        done,
+    output logic [11:0] code
+);
+    tupix_ctrl u_ctrl (.*);
+
+    integer fd;
+    integer n_h0, n_h1, cyc_h0, cyc_h1;
+    initial begin
+        fd = $fopen("ctrl_log.txt", "w");
+        n_h0 = 0; n_h1 = 0; cyc_h0 = 0; cyc_h1 = 0;
+    end
+
+    // the controller counts bse at the falling edge of each CONVERT cycle (state 2)
+    always @(negedge clk) begin
+        if (rst_n && u_ctrl.state == 2'd2) begin
+            if (u_ctrl.half) begin n_h1 = n_h1 + bse; cyc_h1 = cyc_h1 + 1; end
+            else             begin n_h0 = n_h0 + bse; cyc_h0 = cyc_h0 + 1; end
+        end
+    end
+
+    always @(posedge done) begin
+        $fwrite(fd, "done t_ns=%0t code=%0d n1_first=%0d n1_second=%0d cycles_first=%0d cycles_second=%0d\n",
+                $time, code, n_h0, n_h1, cyc_h0, cyc_h1);
+        $fflush(fd);
+        n_h0 = 0; n_h1 = 0; cyc_h0 = 0; cyc_h1 = 0;
+    end
+endmodule

@@ -1,0 +1,236 @@
+"""int_step: the integrator's step charges, per half, on transistors (command bench).
+
+The switched-capacitor network, the OTA, the comparator (as VINT's load and kickback) and the clock
+generator run with the bias block, the bit used forced by the bench (tupix_clk's BS input; BSE = BS xor
+HALF) and the reset and HALF driven as the controller drives them (changing just after CLK falls). The
+HBT nodes are Thevenin sources at the front end's own operating point (tupix_core at the bench
+temperature) with the diode's resistance Vt/I in series: 26 kohm on the side at I, 3.3 kohm at 8I.
+
+Each half h (s = +1 for h = 0, -1 for h = 1) runs three settings of the sources:
+    S1 the front end's VBEA, VBEB;  S2 dVBE = 0 (both at the VBE side's level);  S3 S1 + 20 mV on both.
+After the reset, BSE alternates 0, 1, 0, 1, ... for 10 cycles; each step is VINT at the end of phi2
+minus VINT a cycle before (steps 2..9 are used). With the model's form
+    BSE = 0:  dV = -g_a * (VBEB - VBEA) + q0_h         BSE = 1:  dV = s * g_u * VBE_h + q1_h
+(VBE_h = VBEA in the first half and VBEB in the second; the Cu path moves VBEA -> VSS in the
+first half and VSS -> VBEB in the second), S2 gives q0_h, S1 - S2 gives g_a, S3 - S1 gives g_u, and
+alpha_eff = g_a / g_u. Printed per half (suffix _h0, _h1): alpha_eff, q0_mv, q1_mv, g_u; and
+reset_err_mv (VINT after the reset minus its reset level, VREF1 or VREF2; largest magnitude of all
+runs), ref_residual_uv (largest |top-plate voltage| of alpha*Cu and Cu at the end of phi1, where
+they are on VSS: the residual of the top-plate reference).
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import corners
+from .conv import CELLS
+from .raw import read_raw, vector
+
+ROOT = Path(__file__).resolve().parent.parent
+T_RST_FALL = 4.01e-6      # just after the CLK fall at 4.0 us; tupix_clk takes it at the 4.5 us rise
+T_C0 = 4.5e-6             # first conversion cycle
+N_CYC = 10
+DELTA = 0.02
+# internal nets of tupix_sc probed for the top-plate residual
+TOP_NETS = ["xsc.ta", "xsc.tu"]
+
+
+def deck(vdd: float, header_inc: str, netlist_inc: str, half: int, va: float, vb: float,
+         ra: float, rb: float) -> str:
+    vh = f"{vdd}"
+    t_end = T_C0 + N_CYC * 1e-6 + 0.2e-6
+    # forced BS: BSE_j = j % 2 for conversion cycle j; BS = BSE xor HALF; changes 20 ns after CLK rises
+    pts = ["0", "0" if half == 0 else vh]
+    for j in range(N_CYC):
+        bse = j % 2
+        bs = bse ^ half
+        t = T_C0 + j * 1e-6 + 20e-9
+        lvl = vh if bs else "0"
+        pts += [f"{t:.9e}", pts[-1], f"{t + 2e-9:.9e}", lvl]
+    pwl = " ".join(pts)
+    save_top = " ".join(f"v({n})" for n in TOP_NETS)
+    return f"""* Tupix int_step, half {half}
+.include {header_inc}
+.include {netlist_inc}
+.options method=gear reltol=1e-4
+Vdd VDD 0 {vh}
+Vclk clk_src 0 pulse(0 {vh} 0.5u 2n 2n 498n 1u)
+Rclk clk_src CLK 1k
+* reset and HALF as the controller drives them (after the CLK fall), through 1 kohm
+Vrst rst_src 0 pwl(0 {vh} {T_RST_FALL} {vh} {T_RST_FALL + 1e-9} 0)
+Rrst rst_src INT_RST 1k
+Vhalf half_src 0 {vh if half else 0}
+Rhalf half_src HALF 1k
+Vbs bs_src 0 pwl({pwl})
+Rbs bs_src BS 1k
+* HBT nodes: Thevenin equivalents of the diode-connected QA and QB at this point
+Vqa qa_src 0 {va}
+Rqa qa_src VBEA {ra}
+Vqb qb_src 0 {vb}
+Rqb qb_src VBEB {rb}
+Xbias VDD 0 VBP VBN VBPC VBNC VREF1 VREF2 tupix_bias
+Xsc VDD 0 VBEA VBEB SUM VINT VREF1 VREF2
++ TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BUA BUAB BUS BUB BUBB RS RC1 RC1B RC2 RC2B RO ROB tupix_sc
+Xota VDD 0 0 SUM VINT VBP VBN VBPC VBNC tupix_ota
+Xcmp VDD 0 VREF1 VINT CK BSCMP BSCMPB tupix_cmp
+Xclk VDD 0 CLK BS HALF INT_RST CK BSE SWAP SWAPB
++ TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BUA BUAB BUS BUB BUBB RS RC1 RC1B RC2 RC2B RO ROB tupix_clk
+.control
+set num_threads=1
+save v(VINT) v(VREF1) v(VREF2) v(BSE) v(TA1) v(TU1) {save_top}
+tran 2n {t_end:.6e} 0 10n
+write step.raw
+.endc
+.end
+"""
+
+
+FE_DECK = """* Tupix int_step: front-end operating point
+.include {header}
+.include {netlist}
+.options method=gear reltol=1e-4
+Vdd VDD 0 {vdd}
+Vsw SWAP 0 {sw}
+Vswb SWAPB 0 {swb}
+Xbias VDD 0 VBP VBN VBPC VBNC VREF1 VREF2 tupix_bias
+Xcore VDD 0 VBP SWAP SWAPB VBEA VBEB tupix_core
+.control
+set num_threads=1
+op
+print v(VBEA) v(VBEB)
+.endc
+.end
+"""
+
+
+def ngspice(run: Path, name: str) -> str:
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise RuntimeError("ngspice not on PATH")
+    log = run / (name + ".log")
+    with open(log, "w") as f:
+        p = subprocess.run([exe, "-b", name], cwd=run, stdout=f, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if p.returncode != 0:
+        raise RuntimeError(f"ngspice {name} failed (exit {p.returncode}); see {log}")
+    return text
+
+
+def front_end(run: Path, vdd: float, header: str, netlist: str, half: int):
+    (run / "fe.sp").write_text(FE_DECK.format(header=header, netlist=netlist, vdd=vdd,
+                                              sw=vdd if half else 0, swb=0 if half else vdd))
+    text = ngspice(run, "fe.sp")
+    vals = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip().lower() in ("v(vbea)", "v(vbeb)"):
+            vals[parts[0].strip().lower()] = float(parts[1])
+    if len(vals) != 2:
+        raise RuntimeError("front-end operating point not printed")
+    return vals["v(vbea)"], vals["v(vbeb)"]
+
+
+def at(t, v, when):
+    if when < t[0] or when > t[-1]:
+        raise RuntimeError(f"time {when} outside the run")
+    return float(np.interp(when, t, v))
+
+
+def steps(run: Path):
+    plot = read_raw(run / "step.raw")[0]
+    t = vector(plot, "time")
+    vint = vector(plot, "v(vint)")
+    ends = [T_C0 - 5e-9 + j * 1e-6 for j in range(N_CYC + 1)]   # end of phi2, just before CLK rises
+    v = np.array([at(t, vint, e) for e in ends])
+    d = np.diff(v)                                                # d[j]: step of conversion cycle j
+    use = range(2, N_CYC)
+    dA = np.mean([d[j] for j in use if j % 2 == 0])
+    dU = np.mean([d[j] for j in use if j % 2 == 1])
+    # top-plate residual: at the end of phi1 (10 ns before CLK falls) of each conversion cycle
+    res = 0.0
+    for net in TOP_NETS:
+        vt = vector(plot, f"v({net})")
+        for j in range(1, N_CYC):
+            res = max(res, abs(at(t, vt, T_C0 + j * 1e-6 + 0.49e-6)))
+    return dA, dU, v[0], res, plot, t
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--vdd", type=float, default=None)
+    ap.add_argument("--temp", type=float, default=None)
+    args = ap.parse_args(argv)
+    env = os.environ
+    if args.corner is None and "SIGNOFF_HEADER" in env:
+        base = Path(env["SIGNOFF_DIR"])
+        header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        vdd = float(env["SIGNOFF_VDD"])
+    else:
+        process = args.corner or "tt"
+        if process in corners.NAMED:
+            process, vdd0, t0 = corners.NAMED[process]
+        else:
+            vdd0, t0 = {"tt": (1.2, 27.0), "ss": (1.08, -40.0), "ff": (1.32, 125.0)}[process]
+        vdd = args.vdd if args.vdd is not None else vdd0
+        temp = args.temp if args.temp is not None else t0
+        base = ROOT / "build" / "int_step" / f"{process}_{vdd}_{temp}"
+        base.mkdir(parents=True, exist_ok=True)
+        (base / "header.spice").write_text(corners.header(process, vdd, temp))
+        (base / "cells.spice").write_text("\n".join((ROOT / "spice" / f"{c}.spice").read_text()
+                                                    for c in CELLS))
+        header, netlist = str(base / "header.spice"), str(base / "cells.spice")
+    out = {}
+    reset_err = 0.0
+    ref_res = 0.0
+    try:
+        for half in (0, 1):
+            run = base / f"h{half}"
+            run.mkdir(parents=True, exist_ok=True)
+            corners.spiceinit(run)
+            va, vb = front_end(run, vdd, header, netlist, half)
+            # diode resistance Vt/I: the side at I (VBE side) 26 kohm, the side at 8I 3.3 kohm
+            ra, rb = (26e3, 3.3e3) if half == 0 else (3.3e3, 26e3)
+            vbe = va if half == 0 else vb
+            s = 1 if half == 0 else -1
+            res = {}
+            for name, (a, b) in {"s1": (va, vb), "s2": (vbe, vbe),
+                                 "s3": (va + DELTA, vb + DELTA)}.items():
+                (run / f"{name}.sp").write_text(deck(vdd, header, netlist, half, a, b, ra, rb))
+                ngspice(run, f"{name}.sp")
+                dA, dU, v_reset, rr, plot, t = steps(run)
+                (run / "step.raw").rename(run / f"{name}.raw")
+                vref = vector(plot, "v(vref2)" if half else "v(vref1)")
+                reset_err = max(reset_err, abs(v_reset - at(t, vref, T_C0 - 5e-9)))
+                ref_res = max(ref_res, rr)
+                res[name] = (dA, dU, a, b)
+            dA1, dU1, a1, b1 = res["s1"]
+            dA2, dU2, _, _ = res["s2"]
+            dA3, dU3, _, _ = res["s3"]
+            g_a = (dA2 - dA1) / (b1 - a1)
+            g_u = s * (dU3 - dU1) / DELTA
+            q0 = dA2
+            q1 = dU1 - s * g_u * vbe
+            out[f"alpha_eff_h{half}"] = g_a / g_u
+            out[f"g_u_h{half}"] = g_u
+            out[f"q0_mv_h{half}"] = q0 * 1e3
+            out[f"q1_mv_h{half}"] = q1 * 1e3
+    except RuntimeError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    for k, v in out.items():
+        print(f"{k} = {v:.6f}")
+    print(f"reset_err_mv = {reset_err * 1e3:.4f}")
+    print(f"ref_residual_uv = {ref_res * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
