@@ -1,6 +1,6 @@
 // ctrl_log: bench wrapper of tupix_ctrl for the transistor benches (d_cosim, Icarus).
 // Same ports as tupix_ctrl. It writes ctrl_log.txt in the run folder: at each done, the code and
-// the count of each half (first half: half = 0, second half: half = 1). Bench only; not product logic.
+// the count of each half (first half: half = 0 and xch = 0; second half: half = 1 or xch = 1). Bench only; not product logic.
 `timescale 1ns / 1ps
 
 module ctrl_log (
@@ -11,6 +11,7 @@ module ctrl_log (
     input  logic        bse,
     output logic        int_rst,
     output logic        half,
+    output logic        xch,
     output logic        done,
     output logic [11:0] code
 );
@@ -26,7 +27,7 @@ module ctrl_log (
     // the controller counts bse at the falling edge of each CONVERT cycle (state 2)
     always @(negedge clk) begin
         if (rst_n && u_ctrl.state == 2'd2) begin
-            if (u_ctrl.half) begin n_h1 = n_h1 + bse; cyc_h1 = cyc_h1 + 1; end
+            if (u_ctrl.half || u_ctrl.xch) begin n_h1 = n_h1 + bse; cyc_h1 = cyc_h1 + 1; end
             else             begin n_h0 = n_h0 + bse; cyc_h0 = cyc_h0 + 1; end
         end
     end

@@ -1,7 +1,11 @@
 // tupix_ctrl: conversion control and counting of the Tupix temperature sensor (hand-written).
 //
 // One conversion: RESET (int_rst = 1 for two cycles), CONVERT (count the bit used, bse, over N
-// cycles), DONE (code valid, done high one cycle). Fast range (range = 0): N = 256 in one piece.
+// cycles), DONE (code valid, done high one cycle). Fast range (range = 0): N = 256 in one piece,
+// with xch = 1 for its last 128 cycles: the HBT currents swap and the front end's two nodes are
+// sampled the other way round, without a reset and without changing the signal's sign, so the
+// mismatch of the two HBT groups cancels to first order (xch is a port added to the plan's list
+// for that reason).
 // Precise range (range = 1): 1024 cycles with half = 0, a second RESET of two cycles with half = 1,
 // then 1024 more cycles with half = 1. code = N1 * (precise ? 1 : 8), so mu = code / 2048 in both.
 //
@@ -25,11 +29,13 @@ module tupix_ctrl (
     input  logic        bse,
     output logic        int_rst,
     output logic        half,
+    output logic        xch,
     output logic        done,
     output logic [11:0] code
 );
     localparam int N_FAST = 256;
     localparam int N_HALF = 1024;
+    localparam int N_XCH  = N_FAST / 2;     // fast range: cycles with xch = 0
 
     typedef enum logic [1:0] {IDLE = 2'd0, RESET = 2'd1, CONVERT = 2'd2, DONE = 2'd3} state_t;
 
@@ -50,6 +56,7 @@ module tupix_ctrl (
             state   <= IDLE;
             int_rst <= 1'b1;
             half    <= 1'b0;
+            xch     <= 1'b0;
             done    <= 1'b0;
             code    <= 12'd0;
             precise <= 1'b0;
@@ -61,6 +68,7 @@ module tupix_ctrl (
                 IDLE: begin
                     int_rst <= 1'b1;
                     half    <= 1'b0;
+                    xch     <= 1'b0;
                     if (start_sync[1]) begin
                         state   <= RESET;
                         precise <= range;
@@ -81,9 +89,12 @@ module tupix_ctrl (
                 CONVERT: begin
                     // this is a conversion cycle: count its bit
                     n1 <= n1 + 12'(bse);
+                    if (!precise && cyc == 10'(N_XCH - 1))
+                        xch <= 1'b1;                 // fast range, second 128 cycles
                     if (cyc == n_last) begin
                         cyc     <= 10'd0;
                         int_rst <= 1'b1;
+                        xch     <= 1'b0;
                         if (precise && !half) begin
                             state <= RESET;          // second half: swap, reversed order, inverted sense
                             half  <= 1'b1;

@@ -61,18 +61,19 @@ Vrstn rstn_src 0 pwl(0 0 {T_RSTN} 0 {T_RSTN + 2e-9} {vh})
 Vstart start_src 0 {vh}
 Vrange range_src 0 {vh if rng == 'precise' else 0}
 Ain [clk_src rstn_src start_src range_src BSE] [d_clk d_rstn d_start d_range d_bse] to_dig
-Actl [d_clk d_rstn d_start d_range d_bse] [d_rst d_half d_done c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] tupix_vlog
-Aout [d_rst d_half d_done] [rst_drv half_drv done_a] to_ana
+Actl [d_clk d_rstn d_start d_range d_bse] [d_rst d_half d_xch d_done c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] tupix_vlog
+Aout [d_rst d_half d_xch d_done] [rst_drv half_drv xch_drv done_a] to_ana
 * the controller's output drivers reach the clock block's own inverters through 1 kohm of wire
 Rrst rst_drv INT_RST 1k
 Rhalf half_drv HALF 1k
+Rxch xch_drv XCH 1k
 Rdone done_a 0 1meg
 
-Xafe VDD 0 CLK INT_RST HALF BSE VBEA VBEB VINT tupix_afe
+Xafe VDD 0 CLK INT_RST HALF XCH BSE VBEA VBEB VINT tupix_afe
 
 .control
 set num_threads=1
-save v(VINT) v(BSE) v(done_a) i(Vdd) v(INT_RST) v(HALF)
+save v(VINT) v(BSE) v(done_a) i(Vdd) v(INT_RST) v(HALF) v(XCH)
 tran 2n {tstop} 0 {maxstep}
 meas tran tdone when v(done_a)={vdd/2} rise=1
 meas tran iavg avg i(Vdd) from={T_RESET} to=tdone

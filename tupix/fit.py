@@ -26,16 +26,16 @@ DECK = """* Tupix front-end temperature sweep for the readout fit (typical, 1.20
 .include {bias}
 .include {core}
 .options method=gear reltol=1e-4
-Vdd VDD 0 1.2
+Vdd VDD 0 {vdd}
 Vsw SWAP 0 0
-Vswb SWAPB 0 1.2
+Vswb SWAPB 0 {vdd}
 Xbias VDD 0 VBP VBN VBPC VBNC VREF1 VREF2 tupix_bias
 Xcore VDD 0 VBP SWAP SWAPB VBEA VBEB tupix_core
 .control
 set num_threads=1
 dc temp -40 125 5
 write fe0.raw v(VBEA) v(VBEB)
-alter Vsw dc = 1.2
+alter Vsw dc = {vdd}
 alter Vswb dc = 0
 dc temp -40 125 5
 write fe1.raw v(VBEA) v(VBEB)
@@ -44,12 +44,13 @@ write fe1.raw v(VBEA) v(VBEB)
 """
 
 
-def sweep(run: Path):
+def sweep(run: Path, process: str = "tt", vdd: float = 1.2):
+    """Front-end sweep -40..125 degC at one process and supply: temp, VBEA, VBEB (SWAP 0), VBEA, VBEB (SWAP 1)."""
     run.mkdir(parents=True, exist_ok=True)
     corners.spiceinit(run)
-    (run / "header.spice").write_text(corners.header("tt", 1.2, 27.0))
+    (run / "header.spice").write_text(corners.header(process, vdd, 27.0))
     (run / "fe.sp").write_text(DECK.format(bias=ROOT / "spice" / "tupix_bias.spice",
-                                           core=ROOT / "spice" / "tupix_core.spice"))
+                                           core=ROOT / "spice" / "tupix_core.spice", vdd=vdd))
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise SystemExit("error: ngspice not on PATH")
