@@ -2,12 +2,15 @@
 *
 * tupix_bias + tupix_core at {vdd}, -40..125 degC in 1 degC steps, in both SWAP states. Run with
 * mismatch samples: each sample is one draw of the kit's mismatch (npn13G2: 10 % area per instance).
-* The fast range uses SWAP = 0 only and has no trim; the precise range averages both states and has
-* the one offset trim at 27 degC. An ideal converter is assumed: this is the front end alone.
+* The fast range takes its first 128 cycles with SWAP = 0 and its last 128 with the currents swapped
+* and the nodes exchanged (XCH), so its count averages both states, with no trim; the precise range
+* averages both states too and has the one offset trim at 27 degC. An ideal converter is assumed:
+* this is the front end alone.
 *   SWAP = 0: VBE = V(VBEA), dVBE = V(VBEB) - V(VBEA);  SWAP = 1: VBE = V(VBEB), dVBE = V(VBEA) - V(VBEB)
 *   mu = alpha*dVBE / (VBE + alpha*dVBE);  T = rd_a*mu - rd_b + rd_c*(mu - rd_mu0)^2
 * Prints:
-*   fast_fe_err_c     largest |T(mu_0) - temp|, typical constants, no trim
+*   fast_fe_err_c     largest |T((mu_0 + mu_1)/2) - temp|, typical constants, no trim (fast range)
+*   fast_noxch_err_c  largest |T(mu_0) - temp|: the fast range as it would be without the exchange
 *   precise_fe_err_c  largest |T((mu_0 + mu_1)/2) - temp| after the 27 degC offset trim
 
 .include $ROOT/model/readout.inc
@@ -36,13 +39,15 @@ let dvbe1 = dc2.v(vbea) - dc2.v(vbeb)
 let mu0 = rd_alpha*dvbe0/(vbe0 + rd_alpha*dvbe0)
 let mu1 = rd_alpha*dvbe1/(vbe1 + rd_alpha*dvbe1)
 let mup = (mu0 + mu1)/2
-let tf = rd_a*mu0 - rd_b + rd_c*(mu0 - rd_mu0)*(mu0 - rd_mu0)
+let tn = rd_a*mu0 - rd_b + rd_c*(mu0 - rd_mu0)*(mu0 - rd_mu0)
 let tp = rd_a*mup - rd_b + rd_c*(mup - rd_mu0)*(mup - rd_mu0)
 * the 27 degC point is index 67 of the sweep
 let trim = tp[67] - 27
-let ef = vecmax(abs(tf - tc))
+let ef = vecmax(abs(tp - tc))
+let en = vecmax(abs(tn - tc))
 let ep = vecmax(abs(tp - trim - tc))
 echo "fast_fe_err_c = $&ef"
+echo "fast_noxch_err_c = $&en"
 echo "precise_fe_err_c = $&ep"
 .endc
 .end

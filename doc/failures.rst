@@ -21,3 +21,84 @@ start.
 *Fix:* the controller is clocked on the falling edge (mid-cycle, where BSE has been stable for about
 450 ns) and ``tupix_clk`` takes INT_RST and HALF through rising-edge flip-flops, so both change in the
 non-overlap gap before phi1 and the analog and logic agree on every cycle's kind.
+
+Bias: supply shift of 0.60 degC
+-------------------------------
+*Seen:* fe_supply gave shift_c = 0.60 degC at tt.
+*Cause:* the drain of the beta multiplier's K = 8 device followed VDD; drain-induced barrier lowering
+moved the reference current by 6 % over 1.08-1.32 V.
+*Fix:* a cascode on that device, biased from an rhigh resistor: shift_c 0.07 degC at tt.
+
+Bias: start-up fault not caught
+-------------------------------
+*Seen:* with the start-up leg unconnected (tests/faults/bias_startup_open.patch) the loop still started
+from the ramp's coupling, 9 us after the ramp at slow_cold, inside the 20 us limit.
+*Cause:* the ramp coupled enough charge into the loop's gates to start it.
+*Fix:* 1 pF from VBP to VDD and 0.5 pF on the NMOS gate hold the loop off during the ramp (and steady
+the mirrors against supply steps); without its start-up leg the bias now never starts at slow_cold.
+The start node's leakage pull-down (18 nA at fast_hot) was removed: a capacitor holds it low during the ramp.
+
+Bias: current and reference levels
+----------------------------------
+*Seen:* first reference current 1.40 uA (the devices sit in moderate inversion, 66 mV across R0, not
+Vt ln 8); total 4.96 uA at tt; VREF1 0.564 V at fast_hot with a VDD/3 ladder.
+*Fix:* R0 retuned; the VBPC leg halved (4.35 uA in all); the ladder takes VDD/5 plus an injected PTAT
+current into rhigh (VREF1 0.47-0.51 V over the corners).
+
+OTA: gain of a single folded cascode
+------------------------------------
+*Seen:* 47-55 dB at most, against the 60 dB row.
+*Cause:* the kit's NMOS have a low output resistance at every length, which limits the folding node.
+*Fix:* a common-source second stage with Miller compensation (0.28 pF with about 80 kohm): 75-80 dB.
+On the way: the added inverting stage first latched the amplifier (INN moved to the mirror side); folding
+sinks biased straight from VBN had 10 mV of headroom (local low-density bias); sinks scaled by width drew
+4.4 instead of 3.5 uA (repeated 2 um fingers); mirror devices had -32 mV at fast_hot (cascodes 4u -> 16u).
+
+Integrator: leakage into SUM
+----------------------------
+*Seen:* VINT drifted 50 uV/us at tt and 0.3 mV/us at fast_hot during phi2.
+*Cause:* gate current of the on top-plate switches and of the OTA's input device through the 2 nm oxide.
+*Fix:* top-plate switches halved to 0.3u; the rest is measured by int_step and left to the chopping.
+
+Comparator: kickback, offset and reconnection
+---------------------------------------------
+*Seen:* the pair's channel kicked INN by 50 mV (the comparator decided on its own kickback); offset
+sigma 3.9 mV, then 1.9 mV in small mismatch runs; 15 mV kick on INN at fast_hot.
+*Cause:* pair gates straight on the pins; reset switches' charge on 6 fF drain nodes; the latch PMOS at
+L = 1 um engaging the NMOS latch early; sampling gates reconnecting while the tail was high.
+*Fix:* inputs sampled on 0.2 pF that open before the tail switch; reset released before the tail turns on
+and 20 fF on the drains; latch PMOS 4/0.5 and NMOS 4/1; a tracking clock that reconnects 8 ns after CK falls.
+
+Clock block: CPU time and the controller's timing
+-------------------------------------------------
+*Seen:* a first clock block of 324 transistors (an equal-delay driver pair on every output) took three
+quarters of the device evaluations of a whole-circuit run; its latches for RST and HALF were transparent
+while CLK was low and had no XCH input.
+*Fix:* outputs straight from their gates with one inverter for each complement (tens of ps of skew), three
+master-slave flip-flops clocked by the end of phi2 for RST, HALF and XCH, early-phase delay inverters at
+L = 1.4 um: 7.0-7.8 ns gap, 1.4-1.6 ns early lead, 0.3-0.9 uA over the corners (clk_gap).
+
+Fast range: HBT mismatch uncorrected
+------------------------------------
+*Seen:* fe_mismatch, 30 samples at tt: the fast range's front-end error without any exchange reaches
+14.3 degC (sigma 3.6 degC), against the 6 degC row.
+*Cause:* the kit draws 10 % area sigma per npn13G2; only the precise range swapped and chopped.
+*Fix:* XCH: in the fast range's last 128 cycles the HBT currents swap and both paths sample the other HBT
+node, keeping the signal's sign (logic only: tupix_ctrl and tupix_clk). The same 30 samples then give at
+most 1.55 degC (sigma 0.39 degC).
+
+CPU time of a whole conversion (not solved)
+-------------------------------------------
+*Seen:* a whole-circuit conversion with tupix_ctrl in d_cosim takes about 7 s of CPU a cycle at tt with
+``method=gear reltol=1e-4`` (the step control that runs without failure), 300-740 time points a cycle:
+conv_fast (270 cycles) about 32 min, conv_precise (2064 cycles) about 4 hours.
+*Causes found:* (1) any XSPICE event instance in the deck, even one adc_bridge on a constant node,
+multiplies the accepted time points by about 4 (476 -> 1978 in 6.5 us of the same circuit, gear, reltol
+1e-3); (2) the comparator's regeneration near threshold and the clock edges concentrate the points within
+20 ns of each CLK edge; (3) about 8-10 Newton iterations a time point.
+*Tried:* reltol 1e-3 and 5e-4 (gear and trap) are 2-4 times faster but stop with 'timestep too small'
+at a CLK edge (at 23, 44.5, 53.5, 77.5 or 185 us, depending on the options), the kit's VBIC HBT named;
+rshunt, gmin, abstol, chgtol, itl4, minbreak and the HBT's five-terminal variant with its thermal node
+on VSS did not remove it; newtrunc=1 runs but is slower; trtol 70-200 at reltol 1e-4 changes nothing.
+*Open:* conv_precise is not run in CI (signoff/pending); next steps are a faster-regenerating comparator,
+fewer XSPICE events, or running the two halves (independent after the mid-point reset) side by side.

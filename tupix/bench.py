@@ -18,7 +18,7 @@ from . import corners
 from .conv import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ["bias_start", "fe_supply", "ota_ac", "int_step", "cmp_offset", "clk_gap"]
+BENCHES = ["bias_start", "fe_supply", "fe_mismatch", "ota_ac", "cmp_offset", "clk_gap", "int_step"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -65,6 +65,11 @@ def main(argv=None) -> int:
     out = ROOT / "build" / "bench" / f"{process}_{vdd}_{temp}"
     failed = 0
     for b in args.benches:
+        if b == "int_step":   # a command bench: its own module
+            from . import intstep
+            print(f"int_step ({process}, {vdd} V, {temp} C):", flush=True)
+            failed += intstep.main(["--corner", process, "--vdd", str(vdd), "--temp", str(temp)]) != 0
+            continue
         try:
             figs = run_bench(b, process, vdd, temp, out)
         except (RuntimeError, FileNotFoundError) as exc:

@@ -28,6 +28,9 @@ CELLS = ["tupix_bias", "tupix_core", "tupix_sc", "tupix_ota", "tupix_cmp", "tupi
 T_RSTN = 9.7e-6
 T_RESET = 12.5e-6
 T_CONV = 14.5e-6
+# Step control of the whole-circuit transient (see doc/failures.rst, "CPU time of a conversion"):
+OPTIONS = "method=gear reltol=1e-4"
+MAXSTEP = 100e-9
 
 
 def n_cycles(rng: str) -> int:
@@ -38,13 +41,14 @@ def t_done(rng: str) -> float:
     return 14.0e-6 + (256e-6 if rng == "fast" else 2050e-6)
 
 
-def deck(rng: str, vdd: float, header_inc: str, netlist_inc: str, tstop: float, maxstep: float) -> str:
+def deck(rng: str, vdd: float, header_inc: str, netlist_inc: str, tstop: float, maxstep: float,
+         options: str) -> str:
     vh = f"{vdd}"
     return f"""* Tupix whole-circuit conversion, range {rng}
 .include {header_inc}
 .include {netlist_inc}
 .include {ROOT / 'spice' / 'tupix_afe.spice'}
-.options method=gear reltol=1e-4
+.options {options}
 
 * supply through a 1 ohm source resistance (bond wire and on-chip grid)
 Vdd vdd_src 0 {vh}
@@ -90,7 +94,8 @@ def main(argv=None) -> int:
     ap.add_argument("--vdd", type=float, default=None)
     ap.add_argument("--temp", type=float, default=None)
     ap.add_argument("--dir", default=None)
-    ap.add_argument("--maxstep", type=float, default=20e-9)
+    ap.add_argument("--maxstep", type=float, default=MAXSTEP)
+    ap.add_argument("--options", default=OPTIONS)
     args = ap.parse_args(argv)
 
     env = os.environ
@@ -127,7 +132,7 @@ def main(argv=None) -> int:
                     str(ROOT / "benches" / "ctrl_log.sv"), str(ROOT / "rtl" / "tupix_ctrl.sv")],
                    check=True)
     tstop = t_done(args.range) + 0.3e-6
-    (run / "conv.sp").write_text(deck(args.range, vdd, header_inc, netlist_inc, tstop, args.maxstep))
+    (run / "conv.sp").write_text(deck(args.range, vdd, header_inc, netlist_inc, tstop, args.maxstep, args.options))
     log = run / "conv.log"
     (run / "ctrl_log.txt").unlink(missing_ok=True)
     with open(log, "w") as f:

@@ -68,6 +68,7 @@ Vrst rst_src 0 pwl(0 {vh} {T_RST_FALL} {vh} {T_RST_FALL + 1e-9} 0)
 Rrst rst_src INT_RST 1k
 Vhalf half_src 0 {vh if half else 0}
 Rhalf half_src HALF 1k
+Vxch XCH 0 0
 Vbs bs_src 0 pwl({pwl})
 Rbs bs_src BS 1k
 * HBT nodes: Thevenin equivalents of the diode-connected QA and QB at this point
@@ -80,7 +81,7 @@ Xsc VDD 0 VBEA VBEB SUM VINT VREF1 VREF2
 + TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BUA BUAB BUS BUB BUBB RS RC1 RC1B RC2 RC2B RO ROB tupix_sc
 Xota VDD 0 0 SUM VINT VBP VBN VBPC VBNC tupix_ota
 Xcmp VDD 0 VREF1 VINT CK BSCMP BSCMPB tupix_cmp
-Xclk VDD 0 CLK BS HALF INT_RST CK BSE SWAP SWAPB
+Xclk VDD 0 CLK BS HALF XCH INT_RST CK BSE SWAP SWAPB
 + TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BUA BUAB BUS BUB BUBB RS RC1 RC1B RC2 RC2B RO ROB tupix_clk
 .control
 set num_threads=1

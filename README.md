@@ -1,0 +1,75 @@
+# Tupix: die-temperature sensor IP on IHP SG13G2
+
+Tupix turns die temperature into a code for the dark-current and black-level compensation of a CMOS
+image sensor. An npn13G2 front end (QA, QB: four units each, fed I and 8I by a 1:8 PMOS mirror) gives
+VBE and dVBE; a first-order incremental charge-balancing converter integrates -VBE and +alpha*dVBE
+(alpha = 10) into a count N1, and the readout formula turns mu = N1/N into degrees:
+
+    T = A*mu - B + C*(mu - mu0)^2     (A, B, C, mu0 fitted at typical: model/readout.inc)
+
+Fast range: 256 cycles (the HBT currents exchanged for the last 128). Precise range: 2 x 1024 cycles,
+chopped (HBT swap, reversed sampling, inverted comparator sense, reset half a step off the threshold),
+after one offset trim at 27 degC. Supply 1.08-1.32 V (sg13_lv devices), 1 MHz clock.
+
+```
+              VBP                      VBEA/VBEB               SUM        VINT
+ tupix_bias ------> tupix_core (1:8 mirror, QA/QB) ---> tupix_sc (Cu, 10 Cu, Cint = 8 Cu) <--> tupix_ota
+   | VREF1/VREF2, VBN, VBPC, VBNC           ^ SWAP                   ^ phases            | VINT
+   +---------------------------------------------------------------> tupix_cmp <---------+
+                                            |                        ^ CK   | BS
+ CLK -----------------------------------> tupix_clk (phases, flops, BSE = BS xor HALF) -----> BSE
+                                            ^ INT_RST HALF XCH                                |
+                                     tupix_ctrl (rtl/tupix_ctrl.sv, counts BSE) <--------------+
+```
+
+## Results
+
+Tags: **schematic** (transistors with estimated wire loads), **model** (the real-number model; not
+built yet), **extracted** (drawn core; not built yet). "signoff sim" runs were made with
+`signoff sim signoff/tupix.toml BENCH --corner C`; the CI run is `signoff run signoff/tupix.toml`.
+
+| figure | value | limit | corner | tag | run |
+|---|---|---|---|---|---|
+| fast_error (conv_fast.err_c) | see below | <= 6 degC | tt, 27 degC | schematic | `make convert RANGE=fast TEMP=27` |
+| supply_shift (fe_supply.shift_c) | 0.075 degC | <= 0.5 degC | tt | schematic | signoff sim fe_supply |
+| ota_gain (ota_ac.gain_db) | 77.6 dB | >= 60 dB | tt | schematic | signoff sim ota_ac |
+| ota_phase_margin (ota_ac.pm_deg) | 63.6 deg (loops: 74.7 / 63.6 / 75.5) | >= 55 deg | tt | schematic | signoff sim ota_ac |
+| bias_settle (bias_start.settle_us) | 0 us (starts during the ramp) | <= 20 us | tt | schematic | signoff sim bias_start |
+| fast_fe_mismatch (front end, 30 samples) | 1.55 degC (14.3 without XCH) | <= 6 degC | tt | schematic | signoff sim fe_mismatch --samples 30 |
+| clk_gap / clk_early | 7.04 ns / 1.42 ns | 5-30 ns / >= 1 ns | tt | schematic | signoff sim clk_gap |
+| int_step alpha_eff (half 0 / 1) | 10.007 / 9.995 | (model input) | tt | schematic | python -m tupix.intstep --corner tt |
+| int_step q0, q1 (half 0 / 1) | -0.026, -0.024 / +0.070, -0.078 mV at VINT | (model input) | tt | schematic | python -m tupix.intstep --corner tt |
+| int_step ref_residual_uv | 0.006 uV | <= 20 uV (budget) | tt | schematic | python -m tupix.intstep --corner tt |
+| int_step reset_err_mv | 1.68 mV | (model input) | tt | schematic | python -m tupix.intstep --corner tt |
+| front-end process line after trim | 0.90 degC at 125 degC | plan: 1.08 degC | ss/wcs, 1.08 V | schematic | python -m tupix.frontend --corner ss --vdd 1.08 |
+| precise_tt, power | not run yet | <= 2 degC, <= 100 uW | tt | schematic | signoff/pending |
+| precise_error rows, model_agreement | not built yet | <= 2 degC, <= 2 counts | all | model | signoff/pending |
+
+Every row of the specification is judged by the CI run at every corner; what is not met or not built
+stands in `signoff/pending`, which CI prints.
+
+## Set-up (two commands)
+
+    make convert RANGE=fast TEMP=27     # one whole fast conversion on transistors at typical (about 30 min)
+    make test                           # pytest, then signoff run on every configuration in signoff/
+
+`make test` needs the tool `signoff` (the project's sign-off, on PATH). Only its last line
+**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The kit (ihp-sg13g2 under $PDK_ROOT), ngspice 45 with d_cosim, Icarus Verilog and python3 are used as
+installed on the machine; Python packages go into `.venv` in the clone (`make setup`).
+
+## Other targets
+
+    make size CORNER=tt                       # operating points: VDS - VDSAT margin and gm/ID per device
+    make bench CORNER=ss VDD=1.08 TEMP=-40    # the block benches at one point
+    make convert RANGE=precise TEMP=125       # a precise conversion (about 4 hours of CPU)
+    make readout                              # refit model/readout.inc at typical (generated file)
+
+`.ci/run` is the CI entry: it sets up the venv and runs `make test`.
+
+## Layout of the tree
+
+    spice/    one block a file; tupix_afe.spice wires them      rtl/      tupix_ctrl.sv
+    benches/  ngspice decks and the d_cosim wrapper              tupix/    measurement code (Python)
+    model/    readout.inc (generated by make readout)           signoff/  configuration, locked limits, pending
+    doc/      design_review.rst, failures.rst                   tests/    pytest, cases/, faults/
