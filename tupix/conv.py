@@ -130,7 +130,7 @@ def main(argv=None) -> int:
         return 2
     subprocess.run([iverilog, "-g2012", "-s", "ctrl_log", "-o", str(run / "ctrl.vvp"),
                     str(ROOT / "benches" / "ctrl_log.sv"), str(ROOT / "rtl" / "tupix_ctrl.sv")],
-                   check=True)
+                   check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     tstop = t_done(args.range) + 0.3e-6
     (run / "conv.sp").write_text(deck(args.range, vdd, header_inc, netlist_inc, tstop, args.maxstep, args.options))
     log = run / "conv.log"
