@@ -100,5 +100,8 @@ multiplies the accepted time points by about 4 (476 -> 1978 in 6.5 us of the sam
 at a CLK edge (at 23, 44.5, 53.5, 77.5 or 185 us, depending on the options), the kit's VBIC HBT named;
 rshunt, gmin, abstol, chgtol, itl4, minbreak and the HBT's five-terminal variant with its thermal node
 on VSS did not remove it; newtrunc=1 runs but is slower; trtol 70-200 at reltol 1e-4 changes nothing.
+Even at reltol 1e-4 a 100 ns maximum step stopped a fast conversion at 242.5 us (a CLK edge, the
+VBIC HBT named); the conversion benches keep a 20 ns maximum step, with which a 270-cycle conversion at
+tt ran through.
 *Open:* conv_precise is not run in CI (signoff/pending); next steps are a faster-regenerating comparator,
 fewer XSPICE events, or running the two halves (independent after the mid-point reset) side by side.

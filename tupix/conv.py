@@ -30,7 +30,7 @@ T_RESET = 12.5e-6
 T_CONV = 14.5e-6
 # Step control of the whole-circuit transient (see doc/failures.rst, "CPU time of a conversion"):
 OPTIONS = "method=gear reltol=1e-4"
-MAXSTEP = 100e-9
+MAXSTEP = 20e-9
 
 
 def n_cycles(rng: str) -> int:
