@@ -105,3 +105,13 @@ VBIC HBT named); the conversion benches keep a 20 ns maximum step, with which a 
 tt ran through.
 *Open:* conv_precise is not run in CI (signoff/pending); next steps are a faster-regenerating comparator,
 fewer XSPICE events, or running the two halves (independent after the mid-point reset) side by side.
+
+Whole conversion stops at a CLK edge at -40 degC (not solved)
+--------------------------------------------------------------
+*Seen:* in CI, conv_fast at -40 degC stopped with 'timestep too small' at 31.5 us at tt and at fast_hot
+(a CLK rising edge, 17 cycles into the conversion); ngspice names the VBIC HBT QA1.
+*Found:* a 0.6 us repro (smooth CLK source, HBTs replaced by Thevenin sources) still stops ("cause
+unrecorded") with the controller's adc_bridge on its five inputs, and runs without any XSPICE instance;
+each single input on its own bridge ran. The stop is tied to ngspice's event-driven (XSPICE) stepping.
+*Open:* fast_error stays pending; next: a deterministic retry at another maximum step, or a controller
+bridge arrangement that avoids the stop.
