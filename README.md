@@ -30,7 +30,7 @@ built yet), **extracted** (drawn core; not built yet). "signoff sim" runs were m
 
 | figure | value | limit | corner | tag | run |
 |---|---|---|---|---|---|
-| fast_error (conv_fast.err_c) | see below | <= 6 degC | tt, 27 degC | schematic | `make convert RANGE=fast TEMP=27` |
+| fast_error (conv_fast.err_c) | tt: 1.52 (27), 0.47 (125) degC; slow_cold: 1.04 (-40), 1.19 (27), 2.35 (125); fast_hot: 1.52 (27), 3.29 (125); -40 degC at tt and fast_hot: no value (ngspice stops, pending) | <= 6 degC | all | schematic | CI run of commit 5acbf59 (.ci/run, SIGNOFF OPEN, 2853 s) |
 | supply_shift (fe_supply.shift_c) | 0.075 degC | <= 0.5 degC | tt | schematic | signoff sim fe_supply |
 | ota_gain (ota_ac.gain_db) | 77.6 dB | >= 60 dB | tt | schematic | signoff sim ota_ac |
 | ota_phase_margin (ota_ac.pm_deg) | 63.6 deg (loops: 74.7 / 63.6 / 75.5) | >= 55 deg | tt | schematic | signoff sim ota_ac |
@@ -45,6 +45,7 @@ built yet), **extracted** (drawn core; not built yet). "signoff sim" runs were m
 | precise_tt, power | not run yet | <= 2 degC, <= 100 uW | tt | schematic | signoff/pending |
 | precise_error rows, model_agreement | not built yet | <= 2 degC, <= 2 counts | all | model | signoff/pending |
 
+The CI run of commit 5acbf59 on a clean clone ended SIGNOFF OPEN in 2853 s (47.6 min) of wall time.
 Every row of the specification is judged by the CI run at every corner; what is not met or not built
 stands in `signoff/pending`, which CI prints.
 
