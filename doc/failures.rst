@@ -19,8 +19,8 @@ the comparator would decide on the OTA's open-loop output and the second half wo
 start.
 *Cause:* outputs that change just after the edge that also starts phi1 race with phi1.
 *Fix:* the controller is clocked on the falling edge (mid-cycle, where BSE has been stable for about
-450 ns) and ``tupix_clk`` takes INT_RST and HALF through rising-edge flip-flops, so both change in the
-non-overlap gap before phi1 and the analog and logic agree on every cycle's kind.
+450 ns) and ``tupix_clk`` takes INT_RST, HALF (and later XCH) through flip-flops clocked by the end of the late
+phi2 (just after the CLK rise), so they change in the non-overlap gap before phi1 and the analog and logic agree on every cycle's kind.
 
 Bias: supply shift of 0.60 degC
 -------------------------------
