@@ -13,7 +13,7 @@ ifneq ($(TEMP),)
 TEMP_ARG := --temp $(TEMP)
 endif
 
-.PHONY: setup size bench convert readout pytest test clean
+.PHONY: setup size bench convert readout pytest test clean core
 
 # Python environment in the clone (numpy, pytest)
 $(PY): requirements.txt
@@ -38,6 +38,25 @@ convert: $(PY)
 # fit of the readout formula at typical; writes model/readout.inc (generated, committed)
 readout: $(PY)
 	$(PY) -m tupix.fit
+
+# the drawn core: kit PMOS PCells (KLayout), layout/core.py (gdstk) -> build/core/tupix_core.gds; the
+# kit's KLayout DRC deck; LVS match and capacitance extraction (signoff extract); then the netlist that
+# is signed off, build/core/tupix_core.spice: the extraction with selft=0 on each npn13G2, whose default
+# (self-heating on) stalls cold transients
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KIT_PYTHON  ?= $(or $(PYTHON_EXE),python3)
+core: $(PY)
+	mkdir -p build/core
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/pcells.py -rd out=build/core/pcells.gds
+	$(PY) layout/core.py build/core/pcells.gds build/core/tupix_core.gds
+	$(KIT_PYTHON) $(KIT_KLAYOUT)/tech/drc/run_drc.py --path=build/core/tupix_core.gds \
+		--topcell=tupix_core --run_dir=build/core/drc --no_density --mp=1 > build/core/drc.log 2>&1 \
+		|| { tail -3 build/core/drc.log; exit 1; }
+	grep -h -E "Check (Passed|Failed)" build/core/drc.log
+	signoff extract signoff/core.toml tupix_core
+	sed -e '1a * made by make core from build/extracted/tupix_core.spice: selft=0 added to each npn13G2' \
+		-e 's/^\(X[^ ]* .* npn13g2 .*\)$$/\1 selft=0/I' build/extracted/tupix_core.spice \
+		> build/core/tupix_core.spice
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests

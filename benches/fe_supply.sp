@@ -15,6 +15,8 @@
 * The supply feeds through 10 ohm, the SWAP levels through 1 kohm.
 
 .include $ROOT/model/readout.inc
+* the bias as its schematic: the drawn-core configuration (signoff/core.toml) lists tupix_core alone
+.include $ROOT/spice/tupix_bias.spice
 .options method=gear reltol=1e-4
 
 Vsup vsup 0 1.08
