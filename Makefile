@@ -13,7 +13,7 @@ ifneq ($(TEMP),)
 TEMP_ARG := --temp $(TEMP)
 endif
 
-.PHONY: setup size bench convert readout pytest test clean core
+.PHONY: setup size bench convert readout pytest test clean core core-plot
 
 # Python environment in the clone (numpy, pytest)
 $(PY): requirements.txt
@@ -42,21 +42,29 @@ readout: $(PY)
 # the drawn core: kit PMOS PCells (KLayout), layout/core.py (gdstk) -> build/core/tupix_core.gds; the
 # kit's KLayout DRC deck; LVS match and capacitance extraction (signoff extract); then the netlist that
 # is signed off, build/core/tupix_core.spice: the extraction with selft=0 on each npn13G2, whose default
-# (self-heating on) stalls cold transients
+# (self-heating on) stalls cold transients. A DRC error stops the target; an LVS mismatch is printed and
+# leaves no netlist, and `signoff run signoff/core.toml` fails on it (so a planted layout fault builds).
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KIT_PYTHON  ?= $(or $(PYTHON_EXE),python3)
 core: $(PY)
 	mkdir -p build/core
+	rm -f build/core/tupix_core.gds build/extracted/tupix_core.spice build/core/tupix_core.spice
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/pcells.py -rd out=build/core/pcells.gds
 	$(PY) layout/core.py build/core/pcells.gds build/core/tupix_core.gds
 	$(KIT_PYTHON) $(KIT_KLAYOUT)/tech/drc/run_drc.py --path=build/core/tupix_core.gds \
 		--topcell=tupix_core --run_dir=build/core/drc --no_density --mp=1 > build/core/drc.log 2>&1 \
 		|| { tail -3 build/core/drc.log; exit 1; }
 	grep -h -E "Check (Passed|Failed)" build/core/drc.log
-	signoff extract signoff/core.toml tupix_core
-	sed -e '1a * made by make core from build/extracted/tupix_core.spice: selft=0 added to each npn13G2' \
-		-e 's/^\(X[^ ]* .* npn13g2 .*\)$$/\1 selft=0/I' build/extracted/tupix_core.spice \
-		> build/core/tupix_core.spice
+	if signoff extract -D extracted= signoff/core.toml tupix_core; then \
+		sed -e '1a * made by make core from build/extracted/tupix_core.spice: selft=0 added to each npn13G2' \
+			-e 's/^\(X[^ ]* .* npn13g2 .*\)$$/\1 selft=0/I' build/extracted/tupix_core.spice \
+			> build/core/tupix_core.spice; \
+	else echo "make core: the layout does not match the schematic; no extracted netlist written"; fi
+
+# picture of the drawn core for the datasheet (KLayout's layout view, the kit's layer colours)
+core-plot:
+	klayout -zz -r layout/plot.py -rd gds=build/core/tupix_core.gds -rd png=doc/plots/core_layout.png \
+		-rd lyp=$(KIT_KLAYOUT)/tech/sg13g2.lyp
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests
