@@ -115,3 +115,37 @@ unrecorded") with the controller's adc_bridge on its five inputs, and runs witho
 each single input on its own bridge ran. The stop is tied to ngspice's event-driven (XSPICE) stepping.
 *Open:* fast_error stays pending; next: a deterministic retry at another maximum step, or a controller
 bridge arrangement that avoids the stop.
+
+Drawn core: the schematic's wire loads refused by LVS
+-----------------------------------------------------
+*Seen:* the first LVS of the drawn ``tupix_core`` failed: "the schematic holds ideal elements, which can't
+be drawn: XCw0, XCw1, XCw2, XCw3".
+*Cause:* the schematic still carried its estimated wire loads (``cparasitic``), which no layout holds.
+*Fix:* the drawn block loses them; its wiring now comes from the extraction (70.5 fF in all).
+
+Drawn core: switch wells left floating
+--------------------------------------
+*Seen:* LVS of the first layout: 11 nets in the layout against 9 in the schematic; the 8I and I switches'
+bodies were two nets of their own, apart from N8 and NI.
+*Cause:* in ``layout/core.py`` the n-well tie's Metal1 ended at the Activ, 0.35 um short of the Metal1
+jumper that joins it to the switch's source strip.
+*Fix:* the tie's Metal1 runs on to the jumper; LVS matches all 21 devices and the 7 ports.
+
+Drawn core: the layout fault stopped its own build
+--------------------------------------------------
+*Seen:* the [[fault]] ``core_wrong_side`` ended in "the fault's build failed, which is no catch".
+*Cause:* ``make core`` stopped when ``signoff extract`` found the planted mismatch, before the sign-off's
+LVS could judge the patched layout.
+*Fix:* ``make core`` prints the mismatch and writes no extracted netlist; ``signoff run`` fails on it. The
+fault is then caught by lvs (QA 3 units, QB 5).
+
+Drawn core: extraction refused, fe_supply without its bias
+----------------------------------------------------------
+*Seen:* (1) ``signoff extract`` refused to run once ``signoff/core.toml`` named the project's netlist
+(``extracted``), which ``make core`` writes only after the extraction; (2) with ``tupix_bias`` listed as a
+cell without layout, supply_shift failed with "tupix_bias has no layout yet; met on the schematic".
+*Cause:* (1) the configuration's ``extracted`` file is checked before extracting; (2) a row on a drawn block
+wants every listed cell of its bench drawn.
+*Fix:* (1) ``make core`` extracts with ``-D extracted=`` (Magic's own netlist), then adds selft=0;
+(2) the bench includes the bias schematic itself (``.include $ROOT/spice/tupix_bias.spice``), which a
+configuration that lists ``tupix_bias`` replaces with its own copy; core.toml lists tupix_core alone.
