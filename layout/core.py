@@ -26,7 +26,11 @@ HPX, HPY = 5.8, 6.21
 # unit (node NI) at the centre and the eight (node N8) around it, common-centroid; the outer 16 are
 # dummies with every terminal on VDD.
 MPX, MPY = 5.6, 6.0
-TRACK = 0.36        # routing width: below the 0.39 um of Mn.e and clear of M1.e's 0.3 um
+# Wide lines: every routed wire is 0.36-0.38 um on Metal2-4 (under Mn.e's 0.39 um) and at most 0.26 um on
+# Metal1 (under M1.e's 0.3 um). Wide are only the supplies' own shapes: the tap rings (0.8 um Metal1), the
+# HBT ring grid (0.3 um Metal1), the dummy HBTs' Metal1 and the kit's emitter pads (1.85 um Metal2); every
+# other shape keeps 0.6 um or more from them, where M1.e and Mn.e ask 0.22 and 0.24 um.
+TRACK = 0.36
 PAD = 0.39          # via landing pads (one 0.19 cut, 0.1 enclosure all round)
 
 lib = gdstk.Library("tupix_core_lib")
@@ -105,15 +109,17 @@ def label(layer, text, x, y):
 # ---- cells ----
 pcell_lib = gdstk.read_gds(sys.argv[1])
 kit = gdstk.read_gds(KIT_GDS)
-npn = kit["npn13G2"] if hasattr(kit, "__getitem__") else None
-if npn is None:
-    npn = [c for c in kit.cells if c.name == "npn13G2"][0]
+npn = kit["npn13G2"]      # the kit's own npn13G2 (Nx = 1); Magic's npn generator gives GDS the deck refuses
 for c in [npn] + npn.dependencies(True):
     lib.add(c)
 pc = {c.name: c for c in pcell_lib.cells}
 for c in pc.values():
     lib.add(c)
 lib.add(top)
+
+# Floor plan: the HBT array at the bottom, the mirror above it, the switches at the mirror's right, so
+# that NI and N8 (the mirror's drains) stay short and the HBT nodes run on two Metal4 buses to the
+# switches' drains; a substrate tie ring closes the block.
 
 # ===================== HBT array (origin: centre of unit row 0, column 0) =====================
 HX0, HY0 = 0.0, 0.0
@@ -233,6 +239,7 @@ for r in (1, 2, 3):
 vline(M4, N8_BUS, MY0 + MPY + 0.6, MY0 + 3 * MPY + 1.4)
 
 # ===================== steering switches =====================
+# Each pair in its own n-well tied to its source (NI or N8), as in the schematic: no body effect.
 # Column A (drains on VBEA) at x = BUS_A - 0.83, column B (VBEB) at BUS_B - 0.83, so each drain strip
 # lies under its Metal4 bus. 8I switches (8u) below in the N8 well, gates at their top; I switches (2u)
 # above in the NI well, gates at their bottom: both gate rows face the gap where SWAP and SWAPB run.
@@ -252,8 +259,7 @@ for name, (cname, bus, oy, gnet, gate_top) in sw.items():
     top.add(gdstk.Reference(pc[cname], (ox, oy)))
     # gate contact on a poly extension (0.3 um poly encloses the 0.16 contact by 0.07)
     gy = oy + h + 0.40 if gate_top else oy - 0.40
-    box(GATPOLY, ox + 0.34, oy + h, ox + 0.64, gy + 0.2) if gate_top else \
-        box(GATPOLY, ox + 0.34, gy - 0.2, ox + 0.64, oy)
+    box(GATPOLY, ox + 0.34, oy + h if gate_top else oy, ox + 0.64, gy + 0.2 if gate_top else gy - 0.2)
     box(CONT, ox + 0.41, gy - 0.08, ox + 0.57, gy + 0.08)
     line_y = SWAP_Y if gnet == "SWAP" else SWAPB_Y
     if gate_top:
@@ -272,7 +278,7 @@ for name, (cname, bus, oy, gnet, gate_top) in sw.items():
     drn_y = oy + (5.0 if cname == "pm_sw8" else 1.5)
     stack(ox + 0.83, drn_y, 1, 4)
 # n wells with their ties (left of column A), each tie joined to the left switch's source strip
-for oy, h, net_y, jump_top in ((SW8_Y, 8.0, SW8_Y + 2.0, False), (SW1_Y, 2.0, NI_Y, True)):
+for oy, h, jump_top in ((SW8_Y, 8.0, False), (SW1_Y, 2.0, True)):
     ox = BUS_A - 0.83
     tap(ox - 1.5, oy, ox - 0.9, oy + h, p_type=False)
     jy = oy + h + 0.35 if jump_top else oy - 0.61
