@@ -5,12 +5,17 @@ CORNER  ?= tt
 VDD     ?=
 TEMP    ?=
 RANGE   ?= fast
+BENCHES ?=
 
 ifneq ($(VDD),)
 VDD_ARG := --vdd $(VDD)
 endif
 ifneq ($(TEMP),)
 TEMP_ARG := --temp $(TEMP)
+endif
+# resistors, caps and HBT at another corner than the MOS (a crossing): PASSIVES=wcs|bcs|typ
+ifneq ($(PASSIVES),)
+PASSIVES_ARG := --passives $(PASSIVES)
 endif
 
 .PHONY: setup size bench convert readout pytest test clean
@@ -28,8 +33,9 @@ size: $(PY)
 	$(PY) -m tupix.size --corner $(CORNER) $(VDD_ARG) $(TEMP_ARG)
 
 # the block benches at one point, e.g. make bench CORNER=ss VDD=1.08 TEMP=-40
+# (a crossing: make bench CORNER=ss PASSIVES=bcs VDD=1.2 TEMP=27)
 bench: $(PY)
-	$(PY) -m tupix.bench --corner $(CORNER) $(VDD_ARG) $(TEMP_ARG)
+	$(PY) -m tupix.bench --corner $(CORNER) $(VDD_ARG) $(TEMP_ARG) $(PASSIVES_ARG) $(BENCHES)
 
 # one whole conversion on transistors, e.g. make convert RANGE=fast TEMP=125
 convert: $(PY)

@@ -18,11 +18,12 @@ from . import corners
 from .conv import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ["bias_start", "fe_supply", "fe_mismatch", "ota_ac", "cmp_offset", "clk_gap", "int_step"]
+BENCHES = ["bias_start", "bias_dip", "fe_supply", "fe_mismatch", "ota_ac", "cmp_offset", "clk_gap", "int_step"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def run_bench(name: str, process: str, vdd: float, temp: float, out: Path) -> dict:
+def run_bench(name: str, process: str, vdd: float, temp: float, out: Path,
+              passives: str | None = None) -> dict:
     deck = ROOT / "benches" / f"{name}.sp"
     if not deck.is_file():
         raise FileNotFoundError(deck)
@@ -32,7 +33,8 @@ def run_bench(name: str, process: str, vdd: float, temp: float, out: Path) -> di
     body = deck.read_text().replace("$ROOT", str(ROOT))
     title, _, rest = body.partition("\n")
     cells = "\n".join((ROOT / "spice" / f"{c}.spice").read_text() for c in CELLS)
-    (run / "run.sp").write_text(f"{title}\n{corners.header(process, vdd, temp)}\n{cells}\n{rest}")
+    header = corners.header(process, vdd, temp, passives=passives)
+    (run / "run.sp").write_text(f"{title}\n{header}\n{cells}\n{rest}")
     with open(run / "run.log", "w") as f:
         proc = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "run.sp"], cwd=run,
                               stdout=f, stderr=subprocess.STDOUT)
@@ -53,6 +55,8 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", default="tt", help="process: tt, ss or ff")
     ap.add_argument("--vdd", type=float, default=None)
     ap.add_argument("--temp", type=float, default=None)
+    ap.add_argument("--passives", choices=("typ", "wcs", "bcs"), default=None,
+                    help="resistors, caps and HBT at this corner instead of the MOS side's (a crossing)")
     ap.add_argument("benches", nargs="*", default=BENCHES)
     args = ap.parse_args(argv)
     process = args.corner
@@ -62,21 +66,27 @@ def main(argv=None) -> int:
         vdd0, t0 = {"tt": (1.2, 27.0), "ss": (1.08, -40.0), "ff": (1.32, 125.0)}[process]
     vdd = args.vdd if args.vdd is not None else vdd0
     temp = args.temp if args.temp is not None else t0
-    out = ROOT / "build" / "bench" / f"{process}_{vdd}_{temp}"
+    side = "" if args.passives is None else f"_{args.passives}"
+    out = ROOT / "build" / "bench" / f"{process}{side}_{vdd}_{temp}"
     failed = 0
     for b in args.benches:
+        if b == "int_step" and args.passives is not None:
+            print("int_step: FAILED: --passives is not passed to the int_step command bench")
+            failed += 1
+            continue
         if b == "int_step":   # a command bench: its own module
             from . import intstep
             print(f"int_step ({process}, {vdd} V, {temp} C):", flush=True)
             failed += intstep.main(["--corner", process, "--vdd", str(vdd), "--temp", str(temp)]) != 0
             continue
         try:
-            figs = run_bench(b, process, vdd, temp, out)
+            figs = run_bench(b, process, vdd, temp, out, args.passives)
         except (RuntimeError, FileNotFoundError) as exc:
             print(f"{b}: FAILED: {exc}")
             failed += 1
             continue
-        print(f"{b} ({process}, {vdd} V, {temp} C): " + ", ".join(f"{k} = {v:g}" for k, v in figs.items()))
+        where = process if args.passives is None else f"{process} MOS, {args.passives} passives"
+        print(f"{b} ({where}, {vdd} V, {temp} C): " + ", ".join(f"{k} = {v:g}" for k, v in figs.items()))
     return 1 if failed else 0
 
 

@@ -23,10 +23,13 @@ def pdk_models() -> Path:
     return p
 
 
-def header(process: str, vdd: float, temp: float, seed: int = 1) -> str:
+def header(process: str, vdd: float, temp: float, seed: int = 1, passives: str | None = None) -> str:
+    """Corner header; `passives` (typ, wcs, bcs) sets resistors, caps and HBT apart from the MOS."""
     if process not in SIDE:
         raise ValueError(f"unknown process {process!r} (tt, ss, ff)")
-    side = SIDE[process]
+    side = SIDE[process] if passives is None else passives
+    if side not in SIDE.values():
+        raise ValueError(f"unknown passives corner {side!r} (typ, wcs, bcs)")
     m = pdk_models()
     return "\n".join([
         f"* process {process}, {vdd} V, {temp} C, passives and HBT {side}",
