@@ -115,3 +115,21 @@ unrecorded") with the controller's adc_bridge on its five inputs, and runs witho
 each single input on its own bridge ran. The stop is tied to ngspice's event-driven (XSPICE) stepping.
 *Open:* fast_error stays pending; next: a deterministic retry at another maximum step, or a controller
 bridge arrangement that avoids the stop.
+
+OTA: output cascode in the triode edge at fast_hot (design review R13)
+----------------------------------------------------------------------
+*Seen:* at fast_hot (ff, 1.32 V, 125 degC) the first stage's output cascode MPC2 had 16-29 mV of
+VDS - VDSAT with VINT at VREF1 +- 0.15 V, the mirror MP1/MP2 51 mV, the folding sinks 58 mV; the
+phase margin of the phi2 loop with Cu was 59.3 deg (ota_ac).
+*Cause:* two. The mirror and its cascode share VSG(MP): with MP at W/L = 1/2 and the kit's PMOS
+|VT| of 0.235 V at fast_hot, the two margins together came to 113 mV, for 100 mV needed. And the
+second stage ran at the mirror's current density while the folding sinks' low output resistance
+sent 1.28 I into the cascode branch there, so O1 sat 40-45 mV above X and MPC2 lost that much.
+*Fix:* the output stage at five units (1.25 times the mirror's density, O1 a little below X, more
+gm for the second pole); MP and MO at W/L = 1/3 (VSG - VDSAT 0.29 V against 0.26 V; the two margins
+now 140 mV); wider PMOS cascodes (24u/1u); VBPC 0.25-0.29 V below VBP (Rc 454 -> 560 kohm) to share
+those 140 mV; NMOS cascodes 4u/2u for the sinks. Worst margin at fast_hot 58 mV (MP2), worst
+phase margin 66.9 deg (phi2 with Cu, fast_hot), gain 71.6 dB, 12.6 uA at tt.
+*On the way:* MP and MO at 1u/3u (the same density) gave the margins but dropped that phase margin
+to 45 deg at fast_hot: their gates load the mirror node X and the Miller node O1. At 0.5u/1.5u (0.75
+instead of 3 um2 of gate) the same density gives 66.9 deg.
