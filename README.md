@@ -32,9 +32,10 @@ built yet), **extracted** (drawn core; not built yet). "signoff sim" runs were m
 |---|---|---|---|---|---|
 | fast_error (conv_fast.err_c) | tt: 1.52 (27), 0.47 (125) degC; slow_cold: 1.04 (-40), 1.19 (27), 2.35 (125); fast_hot: 1.52 (27), 3.29 (125); -40 degC at tt and fast_hot: no value (ngspice stops, pending) | <= 6 degC | all | schematic | CI run of commit 5acbf59 (.ci/run, SIGNOFF OPEN, 2853 s) |
 | supply_shift (fe_supply.shift_c) | 0.075 degC | <= 0.5 degC | tt | schematic | signoff sim fe_supply |
-| ota_gain (ota_ac.gain_db) | 77.6 dB | >= 60 dB | tt | schematic | signoff sim ota_ac |
-| ota_phase_margin (ota_ac.pm_deg) | 63.6 deg (loops: 74.7 / 63.6 / 75.5) | >= 55 deg | tt | schematic | signoff sim ota_ac |
+| ota_gain (ota_ac.gain_db) | 74.4 dB (slow_cold 76.8, fast_hot 71.6) | >= 60 dB | tt | schematic | signoff sim ota_ac |
+| ota_phase_margin (ota_ac.pm_deg) | 70.8 deg (loops: 78.2 / 70.8 / 86.2); slow_cold 68.1, fast_hot 66.9 | >= 55 deg | tt | schematic | signoff sim ota_ac |
 | bias_settle (bias_start.settle_us) | 0 us (starts during the ramp) | <= 20 us | tt | schematic | signoff sim bias_start |
+| bias_dip (bias_dip.settle_us) | 0 us (slow_cold 0.92, fast_hot 0) | <= 20 us | tt | schematic | signoff sim bias_dip |
 | fast_fe_mismatch (front end, 30 samples) | 1.55 degC (14.3 without XCH) | <= 6 degC | tt | schematic | signoff sim fe_mismatch --samples 30 |
 | clk_gap / clk_early | 7.04 ns / 1.42 ns | 5-30 ns / >= 1 ns | tt | schematic | signoff sim clk_gap |
 | int_step alpha_eff (half 0 / 1) | 10.007 / 9.995 | (model input) | tt | schematic | python -m tupix.intstep --corner tt |
@@ -44,6 +45,10 @@ built yet), **extracted** (drawn core; not built yet). "signoff sim" runs were m
 | front-end process line after trim | 0.90 degC at 125 degC | plan: 1.08 degC | ss/wcs, 1.08 V | schematic | python -m tupix.frontend --corner ss --vdd 1.08 |
 | precise_tt, power | not run yet | <= 2 degC, <= 100 uW | tt | schematic | signoff/pending |
 | precise_error rows, model_agreement | not built yet | <= 2 degC, <= 2 counts | all | model | signoff/pending |
+
+The fast_error and int_step figures above were made before the OTA was resized for its headroom at
+fast_hot (doc/failures.rst) and have not been run again since; the block benches at the crossings
+are in doc/crossings.rst.
 
 The CI run of commit 5acbf59 on a clean clone ended SIGNOFF OPEN in 2853 s (47.6 min) of wall time.
 Every row of the specification is judged by the CI run at every corner; what is not met or not built
