@@ -57,7 +57,7 @@ XMS2 VC SU VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd
 XMP4 PC PC VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Rc: rhigh, 560 kohm, PTAT current times rhigh's negative TC, so VBPC = VBP - 0.25..0.29 V
 * at the three corners: this sets the OTA's PMOS cascodes so that its mirror keeps >= 58 mV and
-* its cascodes >= 63 mV at fast_hot (454 kohm, 0.21-0.24 V, left the cascodes 16-29 mV)
+* its cascodes >= 63 mV at fast_hot (at 454 kohm, 0.21-0.24 V, its mirror kept only 17 mV)
 XRC1 PC VBPC VSS rhigh w=0.5u l=42.6u b=3
 * MN4a/b: two NMOS units in series on VBN (a 2u/8u) sink 0.5 uA
 XMN4a VBPC VBN N4 VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
