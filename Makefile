@@ -77,7 +77,7 @@ pytest: $(PY)
 
 # the test command: pytest, then the sign-off on every configuration in signoff/
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: pytest
+test: core pytest
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
 
 clean:

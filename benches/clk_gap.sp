@@ -1,14 +1,16 @@
 * clk_gap: tupix_clk phase timing, comparator clock delay and current, with its switch loads
 *
-* CLK: 1 MHz through 1 kohm with 2 ns edges. RST, HALF and XCH change 4 ns after CLK falls, as
-* tupix_ctrl drives them; BS changes 25 ns after CLK rises, as the comparator does. Cycles 0-1 reset,
-* 2-5 convert (BS 1, 0, 0, 1), 6-7 reset with HALF, 8-9 convert with HALF, 10-11 convert with XCH.
-* Loads: each phase output 10 fF of switch gates and wire, SWAP/SWAPB 20 fF, CK 10 fF, BSE 5 fF.
-* Timing from the block's phase nodes (VDD/2 crossings), over cycles 2-11, both CLK edges:
-*   gap_ns    smallest gap: an early phase rising after the other phase's late version fell
-*   early_ns  smallest lead of phi1e (phi2e) falling over phi1 (phi2) falling
-*   ck_ns     smallest delay from phi1e rising to CK rising
-*   i_clk_ua  average supply current of the block over cycles 2-11
+* CLK: 1 MHz through 1 kohm with 2 ns edges. RST, HALF and MIR change 2.5 ns after CLK rises, as
+* tupix_ctrl drives them from CKC; BS changes 25 ns after CLK rises, as the comparator does. Cycles
+* 0-1 reset, 2-5 convert (BS 1, 0, 0, 1), 6 mirror (HALF and MIR high), 7-9 convert with HALF, 10-11
+* reset. Loads: each phase output 10 fF of switch gates and wire, SWAP/SWAPB 20 fF, CK 10 fF, BSE and
+* CKC 5 fF. Timing from the block's phase nodes (VDD/2 crossings), over cycles 2-11, both CLK edges:
+*   gap_ns       smallest gap: an early phase rising after the other phase's late version fell
+*   early_ns     smallest lead of phi1e (phi2e) falling over phi1 (phi2) falling
+*   ck_ns        smallest delay from phi1e rising to CK rising
+*   ckc_window_ns  smallest time from CKC rising to phi1e rising: the controller's outputs must
+*                settle within it
+*   i_clk_ua     average supply current of the block over cycles 2-11
 
 .options method=gear reltol=1e-4
 .csparam vddc = {vdd}
@@ -16,18 +18,19 @@
 Vdd VDDK 0 {vdd}
 Vclk CLKS 0 PULSE(0 {vdd} 0.5u 2n 2n 498n 1u)
 Rclk CLKS CLK 1k
-Vrst RSTS 0 PWL(0 {vdd} 2.004u {vdd} 2.006u 0 6.004u 0 6.006u {vdd} 8.004u {vdd} 8.006u 0)
+Vrst RSTS 0 PWL(0 {vdd} 2.5025u {vdd} 2.5035u 0 10.5025u 0 10.5035u {vdd})
 Rrst RSTS RST 1k
-Vhalf HALFS 0 PWL(0 0 6.004u 0 6.006u {vdd} 10.004u {vdd} 10.006u 0)
+Vhalf HALFS 0 PWL(0 0 6.5025u 0 6.5035u {vdd} 10.5025u {vdd} 10.5035u 0)
 Rhalf HALFS HALF 1k
-Vxch XCHS 0 PWL(0 0 10.004u 0 10.006u {vdd})
-Rxch XCHS XCH 1k
+Vmir MIRS 0 PWL(0 0 6.5025u 0 6.5035u {vdd} 7.5025u {vdd} 7.5035u 0)
+Rmir MIRS MIR 1k
 Vbs BSS 0 PWL(0 0 2.525u 0 2.526u {vdd} 3.525u {vdd} 3.526u 0 5.525u 0 5.526u {vdd}
 + 8.525u {vdd} 8.526u 0 10.525u 0 10.526u {vdd} 11.525u {vdd} 11.526u 0)
 Rbs BSS BS 1k
 
-XDUT VDDK 0 CLK BS HALF XCH RST CK BSE SWAP SWAPB
-+ TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BUA BUAB BUS BUB BUBB RS RC1 RC1B RC2 RC2B RO ROB tupix_clk
+XDUT VDDK 0 CLK BS HALF MIR RST CK CKC BSE SWAP SWAPB
++ TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BU1 BU1B BU2 BU2B RS RC1 RC1B RO ROB
++ TM0 TMV TMVB TM2 TR1 BR1 BR1B BR2 tupix_clk
 XL1 TA1 0 cparasitic c=10f
 XL2 TA2 0 cparasitic c=10f
 XL3 BA1 0 cparasitic c=10f
@@ -36,22 +39,28 @@ XL5 BA2 0 cparasitic c=10f
 XL6 BA2B 0 cparasitic c=10f
 XL7 TU1 0 cparasitic c=10f
 XL8 TU2 0 cparasitic c=10f
-XL9 BUA 0 cparasitic c=10f
-XL10 BUAB 0 cparasitic c=10f
-XL11 BUS 0 cparasitic c=10f
-XL12 BUB 0 cparasitic c=10f
-XL13 BUBB 0 cparasitic c=10f
-XL14 RS 0 cparasitic c=10f
-XL15 RC1 0 cparasitic c=10f
-XL16 RC1B 0 cparasitic c=10f
-XL17 RC2 0 cparasitic c=10f
-XL18 RC2B 0 cparasitic c=10f
-XL19 RO 0 cparasitic c=10f
-XL20 ROB 0 cparasitic c=10f
-XL21 SWAP 0 cparasitic c=20f
-XL22 SWAPB 0 cparasitic c=20f
-XL23 CK 0 cparasitic c=10f
-XL24 BSE 0 cparasitic c=5f
+XL9 BU1 0 cparasitic c=10f
+XL10 BU1B 0 cparasitic c=10f
+XL11 BU2 0 cparasitic c=10f
+XL12 BU2B 0 cparasitic c=10f
+XL13 RS 0 cparasitic c=10f
+XL14 RC1 0 cparasitic c=10f
+XL15 RC1B 0 cparasitic c=10f
+XL16 RO 0 cparasitic c=10f
+XL17 ROB 0 cparasitic c=10f
+XL18 TM0 0 cparasitic c=10f
+XL19 TMV 0 cparasitic c=10f
+XL20 TMVB 0 cparasitic c=10f
+XL21 TM2 0 cparasitic c=10f
+XL22 TR1 0 cparasitic c=10f
+XL23 BR1 0 cparasitic c=10f
+XL24 BR1B 0 cparasitic c=10f
+XL25 BR2 0 cparasitic c=10f
+XL26 SWAP 0 cparasitic c=20f
+XL27 SWAPB 0 cparasitic c=20f
+XL28 CK 0 cparasitic c=10f
+XL29 BSE 0 cparasitic c=5f
+XL30 CKC 0 cparasitic c=5f
 
 .control
 set num_threads=1
@@ -60,6 +69,7 @@ let h = vddc/2
 let gap = 1000
 let early = 1000
 let ckd = 1000
+let ckw = 1000
 let k = 2
 while k < 12
   let tr = (k + 0.5)*1e-6
@@ -73,11 +83,13 @@ while k < 12
   meas tran b2 when v(xdut.p1eb)=$&h fall=1 from=$&tr
   meas tran b3 when v(xdut.p2eb)=$&h rise=1 from=$&tr
   meas tran b4 when v(ck)=$&h rise=1 from=$&tr
+  meas tran b5 when v(ckc)=$&h rise=1 from=$&tr
   let g1 = (a2 - a1)*1e9
   let g2 = (b2 - b1)*1e9
   let e1 = (a1 - a3)*1e9
   let e2 = (b1 - b3)*1e9
   let c1 = (b4 - b2)*1e9
+  let w1 = (b2 - b5)*1e9
   if g1 < gap
     let gap = g1
   end
@@ -93,6 +105,9 @@ while k < 12
   if c1 < ckd
     let ckd = c1
   end
+  if w1 < ckw
+    let ckw = w1
+  end
   let k = k + 1
 end
 meas tran iav avg i(Vdd) from=2.5u to=12.4u
@@ -100,6 +115,7 @@ let icl = -iav*1e6
 echo "gap_ns = $&gap"
 echo "early_ns = $&early"
 echo "ck_ns = $&ckd"
+echo "ckc_window_ns = $&ckw"
 echo "i_clk_ua = $&icl"
 .endc
 .end

@@ -2,15 +2,15 @@
 *
 * tupix_bias + tupix_core at {vdd}, -40..125 degC in 1 degC steps, in both SWAP states. Run with
 * mismatch samples: each sample is one draw of the kit's mismatch (npn13G2: 10 % area per instance).
-* The fast range takes its first 128 cycles with SWAP = 0 and its last 128 with the currents swapped
-* and the nodes exchanged (XCH), so its count averages both states, with no trim; the precise range
-* averages both states too and has the one offset trim at 27 degC. An ideal converter is assumed:
+* Both ranges are chopped the same way: the first half of a conversion runs with SWAP = 0, the second
+* with the currents swapped and the signal's sign turned, so the count averages both states; the fast
+* range has no trim, the precise range the one offset trim at 27 degC. An ideal converter is assumed:
 * this is the front end alone.
 *   SWAP = 0: VBE = V(VBEA), dVBE = V(VBEB) - V(VBEA);  SWAP = 1: VBE = V(VBEB), dVBE = V(VBEA) - V(VBEB)
 *   mu = alpha*dVBE / (VBE + alpha*dVBE);  T = rd_a*mu - rd_b + rd_c*(mu - rd_mu0)^2
 * Prints:
 *   fast_fe_err_c     largest |T((mu_0 + mu_1)/2) - temp|, typical constants, no trim (fast range)
-*   fast_noxch_err_c  largest |T(mu_0) - temp|: the fast range as it would be without the exchange
+*   fast_unswapped_err_c  largest |T(mu_0) - temp|: a fast conversion as it would be without the swap
 *   precise_fe_err_c  largest |T((mu_0 + mu_1)/2) - temp| after the 27 degC offset trim
 
 .include $ROOT/model/readout.inc
@@ -47,7 +47,7 @@ let ef = vecmax(abs(tp - tc))
 let en = vecmax(abs(tn - tc))
 let ep = vecmax(abs(tp - trim - tc))
 echo "fast_fe_err_c = $&ef"
-echo "fast_noxch_err_c = $&en"
+echo "fast_unswapped_err_c = $&en"
 echo "precise_fe_err_c = $&ep"
 .endc
 .end

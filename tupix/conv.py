@@ -2,19 +2,25 @@
 
 Used by the command benches conv_fast and conv_precise (signoff sets SIGNOFF_HEADER, _NETLIST, _DIR,
 _TEMP, _VDD) and by `make convert` (own header at a chosen corner). Prints figures as `name = value`:
-code, mu, t_c (readout formula with the typical constants, no trim), err_c = |t_c - temp|, the count
-of each half, and for the precise range power_uw (average supply power of the analog front end from
-the first reset cycle to done). Exits non-zero when a simulation or a reading fails.
+code, mu (the one-count band centred), t_c (readout formula with the typical constants, no trim),
+err_c = |t_c - temp|, the count of each half, VINT on both sides of the mirrored half boundary, for
+the precise range power_uw (average supply power of the analog front end from the first reset cycle
+to done), and ngspice's own counts: accepted time points and Newton iterations a microsecond of
+simulated time (one clock cycle), and the CPU seconds of the run. Exits non-zero when a simulation
+or a reading fails.
 
-Timing of the bench (CLK rises at k + 0.5 us, the controller acts at the falling edges k + 1.0 us):
-rst_n rises at 9.7 us (the bias and front end have started by then); start is held high, so the
-controller's synchroniser sees it at 11 us, RESET takes the cycles from 12.5 us, CONVERT from 14.5 us,
-and done rises at 14 + N (+ 2 for the precise range's second reset) us.
+Timing of the bench: CLK rises at k + 0.5 us; the controller is clocked by CKC, which the clock
+block raises as phi2 ends, just after each CLK rise. rst_n rises at 9.7 us (the bias and front end
+have started by then); start is held high, so RESET takes the cycles from 12.5 us, the first
+conversion cycle starts at 14.5 us, and done rises at 14.5 + N + 1 us (N/2 cycles, the mirror cycle,
+N/2 cycles).
 """
 from __future__ import annotations
 
 import argparse
 import os
+import resource
+import time
 import shutil
 import subprocess
 import sys
@@ -28,9 +34,12 @@ CELLS = ["tupix_bias", "tupix_core", "tupix_sc", "tupix_ota", "tupix_cmp", "tupi
 T_RSTN = 9.7e-6
 T_RESET = 12.5e-6
 T_CONV = 14.5e-6
-# Step control of the whole-circuit transient (see doc/failures.rst, "CPU time of a conversion"):
-OPTIONS = "method=gear reltol=1e-4"
-MAXSTEP = 20e-9
+# Step control of the whole-circuit transient: trap at reltol 3e-4 with a 100 ns largest step keeps
+# VINT at the end of each of 20 cycles within 72 uV (0.09 % of a step) of the gear, reltol 1e-4,
+# 20 ns run, at 2,260 Newton iterations a cycle against 3,970 (doc/failures.rst, "Cost of a
+# whole conversion")
+OPTIONS = "method=trap reltol=3e-4"
+MAXSTEP = 100e-9
 
 
 def n_cycles(rng: str) -> int:
@@ -38,53 +47,102 @@ def n_cycles(rng: str) -> int:
 
 
 def t_done(rng: str) -> float:
-    return 14.0e-6 + (256e-6 if rng == "fast" else 2050e-6)
+    """done rises with CKC at the end of the last cycle: the first conversion cycle starts at
+    T_CONV, then N/2 cycles, the mirror cycle, N/2 cycles."""
+    return T_CONV + (n_cycles(rng) + 1) * 1e-6
+
+
+def mu_of(code: int, rng: str) -> float:
+    """mu of a conversion from the controller's code, with the one-count band centred: the code is
+    N1 (precise) or 8*N1 (fast), so half a count is 1/2 or 4 on the 2048 scale."""
+    if not 0 <= code <= 2048:
+        raise ValueError(f"code {code} outside 0..2048")
+    step = 1 if rng == "precise" else 8
+    if code % step:
+        raise ValueError(f"a {rng} code is a multiple of {step}: {code}")
+    return (code + step / 2) / 2048.0
+
+
+def tool_env(run: Path) -> dict:
+    """The tools' environment with a clean temporary folder of the run's own: GNU make hands its
+    command-line variables (TEMP=27) to every tool, and Icarus takes TEMP as its temporary folder."""
+    tmp = run / "tmp"
+    tmp.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ)
+    for k in ("TMPDIR", "TEMP", "TMP"):
+        env[k] = str(tmp)
+    return env
 
 
 def deck(rng: str, vdd: float, header_inc: str, netlist_inc: str, tstop: float, maxstep: float,
-         options: str) -> str:
+         options: str, full: bool = True, raw: bool = False) -> str:
     vh = f"{vdd}"
+    t_a = T_CONV + (n_cycles(rng) // 2) * 1e-6 - 0.05e-6   # end of the last first-half cycle
+    t_b = t_a + 1e-6                                       # end of the mirror cycle
+    measures = "\n".join([
+        f"meas tran iavg avg i(Vdd) from={T_RESET} to={t_done(rng)}",
+        f"meas tran vint_a find v(VINT) at={t_a}",
+        f"meas tran vint_b find v(VINT) at={t_b}",
+        f"meas tran vref1 find v(xafe.VREF1) at={t_a}",
+        "print iavg vint_a vint_b vref1"]) if full else ""
+    if raw:
+        measures += "\nwrite conv.raw v(VINT) v(BSE) v(HALF) v(MIR) v(xafe.VREF1)"
     return f"""* Tupix whole-circuit conversion, range {rng}
 .include {header_inc}
 .include {netlist_inc}
 .include {ROOT / 'spice' / 'tupix_afe.spice'}
 .options {options}
 
-* supply through a 1 ohm source resistance (bond wire and on-chip grid)
-Vdd vdd_src 0 {vh}
-Rvdd vdd_src VDD 1
+* supply straight from its source: a source resistance with only femtofarads behind it stopped the
+* transient (doc/failures.rst); the supply's own sensitivity is fe_supply's
+Vdd VDD 0 {vh}
 * 1 MHz clock: 2 ns edges through 1 kohm
 Vclk clk_src 0 pulse(0 {vh} 0.5u 2n 2n 498n 1u)
 Rclk clk_src CLK 1k
 
-* the controller in Icarus: one input vector, one output vector
+* the controller in Icarus, clocked by the clock block's CKC: one input vector, one output vector
 .model tupix_vlog d_cosim simulation="ivlng" sim_args=["ctrl.vvp"]
 .model to_dig adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.2n fall_delay=0.2n)
 .model to_ana dac_bridge(out_low=0 out_high={vh} out_undef={vdd/2} t_rise=1n t_fall=1n)
 Vrstn rstn_src 0 pwl(0 0 {T_RSTN} 0 {T_RSTN + 2e-9} {vh})
 Vstart start_src 0 {vh}
 Vrange range_src 0 {vh if rng == 'precise' else 0}
-Ain [clk_src rstn_src start_src range_src BSE] [d_clk d_rstn d_start d_range d_bse] to_dig
-Actl [d_clk d_rstn d_start d_range d_bse] [d_rst d_half d_xch d_done c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] tupix_vlog
-Aout [d_rst d_half d_xch d_done] [rst_drv half_drv xch_drv done_a] to_ana
-* the controller's output drivers reach the clock block's own inverters through 1 kohm of wire
+Ain [CKC rstn_src start_src range_src BSE] [d_clk d_rstn d_start d_range d_bse] to_dig
+Actl [d_clk d_rstn d_start d_range d_bse] [d_rst d_half d_mir d_done c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] tupix_vlog
+Aout [d_rst d_half d_mir d_done] [rst_drv half_drv mir_drv done_a] to_ana
+* the controller's output drivers reach the clock block's flip-flops through 1 kohm of wire
 Rrst rst_drv INT_RST 1k
 Rhalf half_drv HALF 1k
-Rxch xch_drv XCH 1k
+Rmir mir_drv MIR 1k
 Rdone done_a 0 1meg
 
-Xafe VDD 0 CLK INT_RST HALF XCH BSE VBEA VBEB VINT tupix_afe
+Xafe VDD 0 CLK CKC INT_RST HALF MIR BSE VBEA VBEB VINT tupix_afe
 
 .control
 set num_threads=1
-save v(VINT) v(BSE) v(done_a) i(Vdd) v(INT_RST) v(HALF) v(XCH)
+save v(VINT) v(BSE) v(done_a) i(Vdd) v(HALF) v(MIR) v(xafe.VREF1)
 tran 2n {tstop} 0 {maxstep}
-meas tran tdone when v(done_a)={vdd/2} rise=1
-meas tran iavg avg i(Vdd) from={T_RESET} to=tdone
-print tdone iavg
+{measures}
+rusage all
 .endc
 .end
 """
+
+
+def stats(text: str) -> dict:
+    """ngspice's own counts (rusage all): accepted time points and Newton iterations of the
+    transient."""
+    keys = {"accepted timepoints": "points", "transient iterations": "iterations"}
+    out = {}
+    for line in text.splitlines():
+        name, sep, value = line.partition("=")
+        key = keys.get(name.strip().lower())
+        if sep and key:
+            try:
+                out[key] = float(value.split()[0])
+            except (ValueError, IndexError):
+                pass
+    return out
 
 
 def main(argv=None) -> int:
@@ -96,6 +154,10 @@ def main(argv=None) -> int:
     ap.add_argument("--dir", default=None)
     ap.add_argument("--maxstep", type=float, default=MAXSTEP)
     ap.add_argument("--options", default=OPTIONS)
+    ap.add_argument("--raw", action="store_true",
+                    help="also write conv.raw (VINT, BSE, HALF, MIR, VREF1) for a look at the waveforms")
+    ap.add_argument("--stop-cycles", type=int, default=None,
+                    help="rate run: stop after this many conversion cycles (prints counts, no code)")
     args = ap.parse_args(argv)
 
     env = os.environ
@@ -123,60 +185,91 @@ def main(argv=None) -> int:
         temp = args.temp
 
     corners.spiceinit(run)
+    tenv = tool_env(run)
     iverilog = shutil.which("iverilog")
     ngspice = shutil.which("ngspice")
     if not iverilog or not ngspice:
         print("error: iverilog or ngspice not on PATH", file=sys.stderr)
         return 2
-    subprocess.run([iverilog, "-g2012", "-s", "ctrl_log", "-o", str(run / "ctrl.vvp"),
-                    str(ROOT / "benches" / "ctrl_log.sv"), str(ROOT / "rtl" / "tupix_ctrl.sv")],
-                   check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    tstop = t_done(args.range) + 0.3e-6
-    (run / "conv.sp").write_text(deck(args.range, vdd, header_inc, netlist_inc, tstop, args.maxstep, args.options))
+    comp = subprocess.run([iverilog, "-g2012", "-s", "ctrl_log", "-o", str(run / "ctrl.vvp"),
+                           str(ROOT / "benches" / "ctrl_log.sv"), str(ROOT / "rtl" / "tupix_ctrl.sv")],
+                          env=tenv, capture_output=True, text=True)
+    if comp.returncode != 0:
+        print(f"error: iverilog failed (exit {comp.returncode}): {comp.stderr.strip()}", file=sys.stderr)
+        return 1
+    if args.stop_cycles is not None:
+        tstop = T_CONV - 0.5e-6 + args.stop_cycles * 1e-6
+    else:
+        tstop = t_done(args.range) + 0.3e-6
+    n_run = round((tstop - T_CONV + 0.5e-6) / 1e-6)
+    (run / "conv.sp").write_text(deck(args.range, vdd, header_inc, netlist_inc, tstop, args.maxstep,
+                                      args.options, full=args.stop_cycles is None, raw=args.raw))
     log = run / "conv.log"
     (run / "ctrl_log.txt").unlink(missing_ok=True)
+    t0 = time.process_time()
     with open(log, "w") as f:
-        proc = subprocess.run([ngspice, "-b", "conv.sp"], cwd=run, stdout=f, stderr=subprocess.STDOUT)
+        proc = subprocess.run([ngspice, "-b", "conv.sp"], cwd=run, stdout=f, stderr=subprocess.STDOUT,
+                              env=tenv)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - t0
     text = log.read_text(errors="replace")
-    if proc.returncode != 0 or "tdone" not in text:
+    if proc.returncode != 0 or (args.stop_cycles is None and "iavg" not in text):
         print(f"error: ngspice failed (exit {proc.returncode}); see {log}", file=sys.stderr)
         return 1
     vals = {}
     for line in text.splitlines():
         parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in ("tdone", "iavg"):
+        if len(parts) == 2 and parts[0].strip() in ("iavg", "vint_a", "vint_b", "vref1"):
             try:
                 vals[parts[0].strip()] = float(parts[1].split()[0])
             except ValueError:
                 pass
-    if "tdone" not in vals or "iavg" not in vals:
-        print(f"error: measures tdone/iavg missing; see {log}", file=sys.stderr)
+    st = stats(text)
+    if "points" not in st or "iterations" not in st:
+        print(f"error: ngspice printed no time-point or iteration count; see {log}", file=sys.stderr)
         return 1
-    ctl = (run / "ctrl_log.txt")
+    # the counts run from t = 0: the whole run is n_run conversion cycles plus 14 us of start-up
+    cycles_sim = (tstop / 1e-6)
+    print(f"points_per_cycle = {st['points'] / cycles_sim:.1f}")
+    print(f"iterations_per_cycle = {st['iterations'] / cycles_sim:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+    if args.stop_cycles is not None:
+        print(f"rate run: {n_run} cycles from the first conversion cycle, stopped before done")
+        return 0
+    for k in ("iavg", "vint_a", "vint_b", "vref1"):
+        if k not in vals:
+            print(f"error: measure {k} missing; see {log}", file=sys.stderr)
+            return 1
+    ctl = run / "ctrl_log.txt"
     if not ctl.is_file() or "done" not in ctl.read_text():
         print("error: the controller wrote no code", file=sys.stderr)
         return 1
     fields = dict(kv.split("=") for kv in ctl.read_text().splitlines()[0].split()[1:])
     code = int(fields["code"])
     expect = t_done(args.range)
-    if abs(vals["tdone"] - expect) > 0.1e-6:
-        print(f"error: done at {vals['tdone']:.4e} s, expected {expect:.4e} s", file=sys.stderr)
+    t_done_s = float(fields["t_ps"]) * 1e-12
+    if abs(t_done_s - expect) > 0.1e-6:
+        print(f"error: done at {t_done_s:.4e} s, expected {expect:.4e} s", file=sys.stderr)
         return 1
     n_expect = n_cycles(args.range)
     cycles = int(fields["cycles_first"]) + int(fields["cycles_second"])
-    if cycles != (256 if args.range == "fast" else 2048):
-        print(f"error: {cycles} conversion cycles counted, {n_expect} expected", file=sys.stderr)
+    if cycles != n_expect or int(fields["cycles_first"]) != n_expect // 2:
+        print(f"error: {fields['cycles_first']} + {fields['cycles_second']} conversion cycles counted, "
+              f"{n_expect // 2} + {n_expect // 2} expected", file=sys.stderr)
         return 1
     r = load_inc()
-    mu = code / 2048.0
+    mu = mu_of(code, args.range)
     t_c = float(r.temperature(mu))
     print(f"code = {code}")
     print(f"mu = {mu:.6f}")
     print(f"t_c = {t_c:.4f}")
     print(f"err_c = {abs(t_c - temp):.4f}")
     print(f"n1_first = {fields['n1_first']}")
+    print(f"n1_second = {fields['n1_second']}")
+    # VINT at the end of the last first-half cycle and of the mirror cycle: 2*VREF1 - VINT expected
+    print(f"vint_end_first_v = {vals['vint_a']:.5f}")
+    print(f"vint_mirrored_v = {vals['vint_b']:.5f}")
+    print(f"mirror_err_mv = {(vals['vint_b'] - (2 * vals['vref1'] - vals['vint_a'])) * 1e3:.3f}")
     if args.range == "precise":
-        print(f"n1_second = {fields['n1_second']}")
         print(f"power_uw = {abs(vals['iavg']) * vdd * 1e6:.4f}")
     return 0
 

@@ -14,8 +14,7 @@ minus VINT a cycle before (steps 2..9 are used). With the model's form
 (VBE_h = VBEA in the first half and VBEB in the second; the Cu path moves VBEA -> VSS in the
 first half and VSS -> VBEB in the second), S2 gives q0_h, S1 - S2 gives g_a, S3 - S1 gives g_u, and
 alpha_eff = g_a / g_u. Printed per half (suffix _h0, _h1): alpha_eff, q0_mv, q1_mv, g_u; and
-reset_err_mv (VINT after the reset minus its reset level, VREF1 or VREF2; largest magnitude of all
-runs), ref_residual_uv (largest |top-plate voltage| of alpha*Cu and Cu at the end of phi1, where
+reset_err_mv (VINT after the reset minus its reset level VREF1; largest magnitude of all runs), ref_residual_uv (largest |top-plate voltage| of alpha*Cu and Cu at the end of phi1, where
 they are on VSS: the residual of the top-plate reference).
 """
 from __future__ import annotations
@@ -34,7 +33,7 @@ from .conv import CELLS
 from .raw import read_raw, vector
 
 ROOT = Path(__file__).resolve().parent.parent
-T_RST_FALL = 4.01e-6      # just after the CLK fall at 4.0 us; tupix_clk takes it at the 4.5 us rise
+T_RST_FALL = 4.5025e-6    # as the controller drives it: 2.5 ns after the CLK rise at 4.5 us (CKC)
 T_C0 = 4.5e-6             # first conversion cycle
 N_CYC = 10
 DELTA = 0.02
@@ -63,12 +62,12 @@ def deck(vdd: float, header_inc: str, netlist_inc: str, half: int, va: float, vb
 Vdd VDD 0 {vh}
 Vclk clk_src 0 pulse(0 {vh} 0.5u 2n 2n 498n 1u)
 Rclk clk_src CLK 1k
-* reset and HALF as the controller drives them (after the CLK fall), through 1 kohm
+* reset and HALF as the controller drives them (in the gap after the CLK rise), through 1 kohm
 Vrst rst_src 0 pwl(0 {vh} {T_RST_FALL} {vh} {T_RST_FALL + 1e-9} 0)
 Rrst rst_src INT_RST 1k
 Vhalf half_src 0 {vh if half else 0}
 Rhalf half_src HALF 1k
-Vxch XCH 0 0
+Vmir MIR 0 0
 Vbs bs_src 0 pwl({pwl})
 Rbs bs_src BS 1k
 * HBT nodes: Thevenin equivalents of the diode-connected QA and QB at this point
@@ -77,15 +76,17 @@ Rqa qa_src VBEA {ra}
 Vqb qb_src 0 {vb}
 Rqb qb_src VBEB {rb}
 Xbias VDD 0 VBP VBN VBPC VBNC VREF1 VREF2 tupix_bias
-Xsc VDD 0 VBEA VBEB SUM VINT VREF1 VREF2
-+ TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BUA BUAB BUS BUB BUBB RS RC1 RC1B RC2 RC2B RO ROB tupix_sc
+Xsc VDD 0 VBEA VBEB SUM VINT VREF1
++ TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BU1 BU1B BU2 BU2B SWAP SWAPB RS RC1 RC1B RO ROB
++ TM0 TMV TMVB TM2 TR1 BR1 BR1B BR2 tupix_sc
 Xota VDD 0 0 SUM VINT VBP VBN VBPC VBNC tupix_ota
 Xcmp VDD 0 VREF1 VINT CK BSCMP BSCMPB tupix_cmp
-Xclk VDD 0 CLK BS HALF XCH INT_RST CK BSE SWAP SWAPB
-+ TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BUA BUAB BUS BUB BUBB RS RC1 RC1B RC2 RC2B RO ROB tupix_clk
+Xclk VDD 0 CLK BS HALF MIR INT_RST CK CKC BSE SWAP SWAPB
++ TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BU1 BU1B BU2 BU2B RS RC1 RC1B RO ROB
++ TM0 TMV TMVB TM2 TR1 BR1 BR1B BR2 tupix_clk
 .control
 set num_threads=1
-save v(VINT) v(VREF1) v(VREF2) v(BSE) v(TA1) v(TU1) {save_top}
+save v(VINT) v(VREF1) v(BSE) v(TA1) v(TU1) {save_top}
 tran 2n {t_end:.6e} 0 10n
 write step.raw
 .endc
@@ -208,7 +209,7 @@ def main(argv=None) -> int:
                 ngspice(run, f"{name}.sp")
                 dA, dU, v_reset, rr, plot, t = steps(run)
                 (run / "step.raw").rename(run / f"{name}.raw")
-                vref = vector(plot, "v(vref2)" if half else "v(vref1)")
+                vref = vector(plot, "v(vref1)")
                 reset_err = max(reset_err, abs(v_reset - at(t, vref, T_C0 - 5e-9)))
                 ref_res = max(ref_res, rr)
                 res[name] = (dA, dU, a, b)

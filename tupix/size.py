@@ -32,8 +32,8 @@ Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 Rclk clk_src CLK 1k
 Vrst INT_RST 0 {vdd}
 Vhalf HALF 0 0
-Vxch XCH 0 0
-Xafe VDD 0 CLK INT_RST HALF XCH BSE VBEA VBEB VINT tupix_afe
+Vmir MIR 0 0
+Xafe VDD 0 CLK CKC INT_RST HALF MIR BSE VBEA VBEB VINT tupix_afe
 .control
 set num_threads=1
 tran 2n 3.75u 0 10n
