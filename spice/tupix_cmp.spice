@@ -51,7 +51,8 @@ XCS2 GN VSS cap_cmim w=11.5u l=11.5u
 * tail switch: wide enough that its drop stays < 50 mV at the pair's peak current
 XMT TAIL TAILG VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * input pair, 10 um x 1 um (WL 10 um2, 2.2 mV*um/sqrt(WL) in this kit): 0.98 mV sigma, the
-* largest share of the offset (about 1.2 mV sigma in all, about 3 mV for the worst of 30);
+* largest share of the offset (about 1.2 mV sigma in all by hand; the 30-sample run at tt with the
+* gate-level wire loads gives -2.73..3.43 mV, sigma 1.5 mV);
 * bulk on VDD (one shared n-well). The lower gate wins: INN < INP -> X2 first -> O2 high -> BS = 1
 XM1 X1 GP TAIL VDD sg13_lv_pmos w=10.0u l=1.0u ng=1 as=3.40p ad=3.40p ps=20.68u pd=20.68u
 XM2 X2 GN TAIL VDD sg13_lv_pmos w=10.0u l=1.0u ng=1 as=3.40p ad=3.40p ps=20.68u pd=20.68u
