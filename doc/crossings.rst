@@ -1,7 +1,7 @@
 Block benches at the crossings
 ==============================
 
-Each block bench that the OTA, bias and comparator work touches, run once outside CI at the
+Each block's shortest bench (the OTA, bias, comparator, clock block and front end), run once outside CI at the
 crossings that the specification's ranges allow: (a) slow and cold, ss, 1.08 V, -40 degC, wcs
 passives (the slow_cold corner); (b) fast MOS at the low supply and hot, ff, 1.08 V, 125 degC, bcs
 passives; (c) passives against transistors at 27 degC and 1.2 V: ss MOS with bcs resistors, caps
@@ -14,7 +14,10 @@ the table.
 Run commands: (a) ``signoff sim signoff/tupix.toml BENCH --corner slow_cold --samples 0``;
 (b) ``signoff sim signoff/tupix.toml BENCH --corner fast_hot --at vdd=1.08 --samples 0``;
 (c) ``make bench CORNER=ss PASSIVES=bcs VDD=1.2 TEMP=27 BENCHES="ota_ac bias_start bias_dip
-cmp_offset"`` and the same with ``CORNER=ff PASSIVES=wcs``.
+cmp_offset clk_gap fe_supply"`` and the same with ``CORNER=ff PASSIVES=wcs``. The clock block's rows
+(clk_gap, clk_early, clk_ctl_window) and supply_shift are limits too. The switched-capacitor network
+has no bench of its own short enough; it runs in the whole conversions (conv_fast at slow_cold and at
+fast_hot, -40 and 125 degC).
 
 .. list-table::
    :header-rows: 1
@@ -103,6 +106,46 @@ cmp_offset"`` and the same with ``CORNER=ff PASSIVES=wcs``.
      - (c) ff MOS, wcs passives
      - offset_mv -0.022; delay_ns 3.62
      - +-5 mV; <= 30 ns
+     - (c)
+   * - clk_gap
+     - (a) ss, 1.08 V, -40 degC
+     - gap_ns 8.466; early_ns 1.670; ck_ns 2.290; ckc_window_ns 8.143; 0.332 uA
+     - 5-30 ns; >= 1 ns; >= 3 ns
+     - (a)
+   * - clk_gap
+     - (b) ff, 1.08 V, 125 degC
+     - gap_ns 10.137; early_ns 1.840; ck_ns 2.325; ckc_window_ns 9.990; 0.683 uA
+     - 5-30 ns; >= 1 ns; >= 3 ns
+     - (b)
+   * - clk_gap
+     - (c) ss MOS, bcs passives (the block has none; MOS at ss)
+     - gap_ns 8.703; early_ns 1.650; ckc_window_ns 8.481
+     - 5-30 ns; >= 1 ns; >= 3 ns
+     - (c)
+   * - clk_gap
+     - (c) ff MOS, wcs passives (MOS at ff)
+     - gap_ns 6.889; early_ns 1.347; ckc_window_ns 6.764
+     - 5-30 ns; >= 1 ns; >= 3 ns
+     - (c)
+   * - fe_supply
+     - (a) slow_cold (the bench sweeps 1.08 and 1.32 V and -40..125 degC itself), extracted core
+     - shift_c 0.187 degC
+     - <= 0.5 degC
+     - (a)
+   * - fe_supply
+     - (b) ff at 1.08 V and 125 degC lies inside the fast_hot run's own sweep, extracted core
+     - shift_c 0.058 degC (signoff run signoff/core.toml, fast_hot)
+     - <= 0.5 degC
+     - signoff run signoff/core.toml
+   * - fe_supply
+     - (c) ss MOS, bcs passives and HBT, schematic core
+     - shift_c 0.145 degC
+     - <= 0.5 degC
+     - (c)
+   * - fe_supply
+     - (c) ff MOS, wcs passives and HBT, schematic core
+     - shift_c 0.061 degC
+     - <= 0.5 degC
      - (c)
 
 Every row holds at every crossing. Listed, not mended: at (b) the OTA misses two of its design

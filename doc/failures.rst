@@ -167,3 +167,39 @@ phase margin 66.9 deg (phi2 with Cu, fast_hot), gain 71.6 dB, 12.6 uA at tt.
 *On the way:* MP and MO at 1u/3u (the same density) gave the margins but dropped that phase margin
 to 45 deg at fast_hot: their gates load the mirror node X and the Miller node O1. At 0.5u/1.5u (0.75
 instead of 3 um2 of gate) the same density gives 66.9 deg.
+
+Whole conversion: operating point not found at slow_cold, -40 degC
+------------------------------------------------------------------
+*Seen:* ``python -m tupix.conv --range fast --corner ss --vdd 1.08 --temp -40`` stopped before the
+transient: gmin stepping, source stepping and the transient operating point all failed, naming QA1.
+*Cause:* the integrator's summing node SUM has no DC path (capacitor plates and open switches), and at
+the operating point the controller's outputs are still 0 (its reset acts from its first clock), so the
+integrator sits in its loop with an undefined DC level; the solver found VINT = 0 at tt by chance and
+none at slow_cold. Swapping in the first landing's bias, OTA or comparator did not help.
+*Fix:* the conversion benches hold SUM at 0 V for the operating point only (``.ic``), released at the
+start of the transient; the operating point then converges at slow_cold, -40 degC (VINT 0.066 V, the OTA
+at its rail, as expected with the loop open at DC).
+
+Half boundary: a reset half a step off replaced by the mirrored state (design review F1, F2)
+---------------------------------------------------------------------------------------------
+*Seen (in the plan, before simulation):* chopping makes the halves' mu differ by about 9.7 counts per mV
+of OTA offset (precise range), so a reset between the halves, even half a step off, lets the halves'
+quantization errors add: a two-count band in some parts at some temperatures.
+*Fix:* no reset between the halves. One mirror cycle carries VINT to 2*VREF1 - VINT: Cm = 2 Cint samples
+VINT on its top plate (bottom plate on VSS) and Cr = 2 Cint, precharged to VREF1 through the whole first
+half, both give their charge to SUM (tupix_sc). The fast range is chopped the same way (XCH is gone), and
+the readout centres the one-count band, mu = (N1 + 1/2)/N. First whole fast conversion at tt, 27 degC:
+VINT 0.5235 V before and 0.4568 V after the mirror cycle with VREF1 at 0.4975 V, so the mirror lands
+14.7 mV below 2*VREF1 - VINT (Cm's top-plate parasitics and the OTA's offset; a fixed fraction of a step
+of 70-90 mV); n1 = 60 + 59, T = 27.16 degC (own run, trap reltol 1e-3, before the step control below).
+
+Clock block: flip-flops replaced by a controller clocked from the block
+-----------------------------------------------------------------------
+*Seen:* the first landing's tupix_clk re-timed INT_RST, HALF and XCH through three static master-slave
+flip-flops without a reset (the operating point left the XCH slave at 1), and the block held 274 of the
+394 MOS of a whole-circuit run, where device evaluation is 88 % of the CPU.
+*Fix:* the clock block gives the controller its clock, CKC, which rises as the late phi2 falls; the
+controller's outputs then change 1-3 ns later, inside the non-overlap gap, which the flip-flops had
+waited for. The block has no flip-flop left (the controller's have rst_n), and 184 MOS with the mirror
+cycle's gating added. A new row, clk_ctl_window, holds the time from CKC to phi1e at 3 ns or more
+(7.5 ns at tt, 8.1 ns slow_cold, 10.0 ns fast hot at 1.08 V, 6.8 ns ff MOS with wcs passives).

@@ -117,6 +117,10 @@ Rmir mir_drv MIR 1k
 Rdone done_a 0 1meg
 
 Xafe VDD 0 CLK CKC INT_RST HALF MIR BSE VBEA VBEB VINT tupix_afe
+* the integrator's summing node has no DC path (capacitor plates and open switches only), so its
+* operating point is undefined and the solver could not find one at slow_cold: held at the OTA's
+* input level for the operating point only, released at the start of the transient
+.ic v(xafe.SUM)=0
 
 .control
 set num_threads=1
@@ -154,6 +158,8 @@ def main(argv=None) -> int:
     ap.add_argument("--dir", default=None)
     ap.add_argument("--maxstep", type=float, default=MAXSTEP)
     ap.add_argument("--options", default=OPTIONS)
+    ap.add_argument("--seed", type=int, default=None,
+                    help="own run: one mismatch draw of the kit (fixed seed)")
     ap.add_argument("--raw", action="store_true",
                     help="also write conv.raw (VINT, BSE, HALF, MIR, VREF1) for a look at the waveforms")
     ap.add_argument("--stop-cycles", type=int, default=None,
@@ -171,9 +177,11 @@ def main(argv=None) -> int:
         process = args.corner or "tt"
         vdd = args.vdd if args.vdd is not None else 1.2
         temp = args.temp if args.temp is not None else 27.0
-        run = Path(args.dir or ROOT / "build" / "convert" / f"{args.range}_{process}_{vdd}_{temp}")
+        tag = f"_seed{args.seed}" if args.seed is not None else ""
+        run = Path(args.dir or ROOT / "build" / "convert" / f"{args.range}_{process}_{vdd}_{temp}{tag}")
         run.mkdir(parents=True, exist_ok=True)
-        (run / "header.spice").write_text(corners.header(process, vdd, temp))
+        (run / "header.spice").write_text(corners.header(process, vdd, temp, seed=args.seed or 1,
+                                                         mismatch=args.seed is not None))
         with open(run / "cells.spice", "w") as f:
             for c in CELLS:
                 f.write((ROOT / "spice" / f"{c}.spice").read_text() + "\n")

@@ -23,21 +23,25 @@ def pdk_models() -> Path:
     return p
 
 
-def header(process: str, vdd: float, temp: float, seed: int = 1, passives: str | None = None) -> str:
-    """Corner header; `passives` (typ, wcs, bcs) sets resistors, caps and HBT apart from the MOS."""
+def header(process: str, vdd: float, temp: float, seed: int = 1, passives: str | None = None,
+           mismatch: bool = False) -> str:
+    """Corner header; `passives` (typ, wcs, bcs) sets resistors, caps and HBT apart from the MOS;
+    `mismatch` takes the kit's mismatch sections, one draw for the seed."""
     if process not in SIDE:
         raise ValueError(f"unknown process {process!r} (tt, ss, ff)")
     side = SIDE[process] if passives is None else passives
     if side not in SIDE.values():
         raise ValueError(f"unknown passives corner {side!r} (typ, wcs, bcs)")
     m = pdk_models()
+    mm = "_mismatch" if mismatch else ""
     return "\n".join([
-        f"* process {process}, {vdd} V, {temp} C, passives and HBT {side}",
-        f".lib {m}/cornerMOSlv.lib mos_{process}",
-        f".lib {m}/cornerMOShv.lib mos_{process}",
-        f".lib {m}/cornerRES.lib res_{side}",
-        f".lib {m}/cornerCAP.lib cap_{side}",
-        f".lib {m}/cornerHBT.lib hbt_{side}",
+        f"* process {process}, {vdd} V, {temp} C, passives and HBT {side}"
+        + (f", mismatch draw of seed {seed}" if mismatch else ""),
+        f".lib {m}/cornerMOSlv.lib mos_{process}{mm}",
+        f".lib {m}/cornerMOShv.lib mos_{process}{mm}",
+        f".lib {m}/cornerRES.lib res_{side}{mm}",
+        f".lib {m}/cornerCAP.lib cap_{side}{mm}",
+        f".lib {m}/cornerHBT.lib hbt_{side}{mm}",
         f".lib {m}/cornerDIO.lib dio_{process}",
         f".include {m}/sg13g2_bondpad.lib",
         f".option seed={seed}",
