@@ -40,6 +40,7 @@ T_CONV = 14.5e-6
 # whole conversion")
 OPTIONS = "method=trap reltol=3e-4"
 MAXSTEP = 100e-9
+RETRY_MAXSTEP = 90e-9
 
 
 def n_cycles(rng: str) -> int:
@@ -210,16 +211,24 @@ def main(argv=None) -> int:
     else:
         tstop = t_done(args.range) + 0.3e-6
     n_run = round((tstop - T_CONV + 0.5e-6) / 1e-6)
-    (run / "conv.sp").write_text(deck(args.range, vdd, header_inc, netlist_inc, tstop, args.maxstep,
-                                      args.options, full=args.stop_cycles is None, raw=args.raw))
     log = run / "conv.log"
-    (run / "ctrl_log.txt").unlink(missing_ok=True)
     t0 = time.process_time()
-    with open(log, "w") as f:
-        proc = subprocess.run([ngspice, "-b", "conv.sp"], cwd=run, stdout=f, stderr=subprocess.STDOUT,
-                              env=tenv)
+    retries = 0
+    for maxstep in (args.maxstep, RETRY_MAXSTEP):
+        (run / "conv.sp").write_text(deck(args.range, vdd, header_inc, netlist_inc, tstop, maxstep,
+                                          args.options, full=args.stop_cycles is None, raw=args.raw))
+        (run / "ctrl_log.txt").unlink(missing_ok=True)
+        with open(log, "w") as f:
+            proc = subprocess.run([ngspice, "-b", "conv.sp"], cwd=run, stdout=f,
+                                  stderr=subprocess.STDOUT, env=tenv)
+        text = log.read_text(errors="replace")
+        # ngspice's event-driven stepping with d_cosim stops now and then at a quiet instant with a
+        # step of 1e-19 s (doc/failures.rst): the run is made once more with another largest step
+        if "Timestep too small" not in text or maxstep == RETRY_MAXSTEP:
+            break
+        (run / "conv_first_try.log").write_text(text)
+        retries += 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time() - t0
-    text = log.read_text(errors="replace")
     if proc.returncode != 0 or (args.stop_cycles is None and "iavg" not in text):
         print(f"error: ngspice failed (exit {proc.returncode}); see {log}", file=sys.stderr)
         return 1
@@ -240,6 +249,7 @@ def main(argv=None) -> int:
     print(f"points_per_cycle = {st['points'] / cycles_sim:.1f}")
     print(f"iterations_per_cycle = {st['iterations'] / cycles_sim:.1f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"step_retries = {retries}")
     if args.stop_cycles is not None:
         print(f"rate run: {n_run} cycles from the first conversion cycle, stopped before done")
         return 0
