@@ -1,29 +1,21 @@
 * clk_gap: tupix_clk phase timing, comparator clock delay and current, with its switch loads
-*
-* CLK: 1 MHz through 1 kohm with 2 ns edges. RST, HALF and MIR change 2.5 ns after CLK rises, as
-* tupix_ctrl drives them from CKC; BS changes 25 ns after CLK rises, as the comparator does. Cycles
-* 0-1 reset, 2-5 convert (BS 1, 0, 0, 1), 6 mirror (HALF and MIR high), 7-9 convert with HALF, 10-11
-* reset. Loads: each phase output 10 fF of switch gates and wire, SWAP/SWAPB 20 fF, CK 10 fF, BSE and
-* CKC 5 fF. Timing from the block's phase nodes (VDD/2 crossings), over cycles 2-11, both CLK edges:
-*   gap_ns       smallest gap: an early phase rising after the other phase's late version fell
-*   early_ns     smallest lead of phi1e (phi2e) falling over phi1 (phi2) falling
-*   ck_ns        smallest delay from phi1e rising to CK rising
-*   ckc_window_ns  smallest time from CKC rising to phi1e rising: the controller's outputs must
-*                settle within it
-*   i_clk_ua     average supply current of the block over cycles 2-11
 
 .options method=gear reltol=1e-4
 .csparam vddc = {vdd}
 
 Vdd VDDK 0 {vdd}
+* CLK: 1 MHz through 1 kohm with 2 ns edges
 Vclk CLKS 0 PULSE(0 {vdd} 0.5u 2n 2n 498n 1u)
 Rclk CLKS CLK 1k
+* RST, HALF and MIR change 2.5 ns after CLK rises, as tupix_ctrl drives them from CKC: cycles 0-1
+* reset, 2-5 convert, 6 mirror (HALF and MIR high), 7-9 convert with HALF, 10-11 reset
 Vrst RSTS 0 PWL(0 {vdd} 2.5025u {vdd} 2.5035u 0 10.5025u 0 10.5035u {vdd})
 Rrst RSTS RST 1k
 Vhalf HALFS 0 PWL(0 0 6.5025u 0 6.5035u {vdd} 10.5025u {vdd} 10.5035u 0)
 Rhalf HALFS HALF 1k
 Vmir MIRS 0 PWL(0 0 6.5025u 0 6.5035u {vdd} 7.5025u {vdd} 7.5035u 0)
 Rmir MIRS MIR 1k
+* BS changes 25 ns after CLK rises, as the comparator does (1, 0, 0, 1 in cycles 2-5)
 Vbs BSS 0 PWL(0 0 2.525u 0 2.526u {vdd} 3.525u {vdd} 3.526u 0 5.525u 0 5.526u {vdd}
 + 8.525u {vdd} 8.526u 0 10.525u 0 10.526u {vdd} 11.525u {vdd} 11.526u 0)
 Rbs BSS BS 1k
@@ -31,6 +23,7 @@ Rbs BSS BS 1k
 XDUT VDDK 0 CLK BS HALF MIR RST CK CKC BSE SWAP SWAPB
 + TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BU1 BU1B BU2 BU2B RS RC1 RC1B RO ROB
 + TM0 TMV TMVB TM2 TR1 BR1 BR1B BR2 tupix_clk
+* loads: each phase output 10 fF of switch gates and wire, SWAP/SWAPB 20 fF, CK 10 fF, BSE, CKC 5 fF
 XL1 TA1 0 cparasitic c=10f
 XL2 TA2 0 cparasitic c=10f
 XL3 BA1 0 cparasitic c=10f
@@ -70,6 +63,10 @@ let gap = 1000
 let early = 1000
 let ckd = 1000
 let ckw = 1000
+* over cycles 2-11, both CLK edges, at the block's own nodes (VDD/2): gap_ns the smallest gap (an
+* early phase rising after the other's late version fell); early_ns the smallest lead of phi1e (phi2e)
+* falling over phi1 (phi2); ck_ns phi1e rising to CK rising; ckc_window_ns CKC rising to phi1e rising
+* (the controller's outputs must settle in it); i_clk_ua the block's average supply current
 let k = 2
 while k < 12
   let tr = (k + 0.5)*1e-6

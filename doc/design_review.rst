@@ -92,3 +92,104 @@ Figures name the run that made them; "tt" is typical process at 1.20 V and 27 de
      - Comparator held to 5 mV (sampled inputs, large pair, drain caps); the model's v_os is to come
        from cmp_offset (written into the model's item).
      - Rows cmp_offset (30 samples at tt, |offset| at most 5 mV) and cmp_offset_corners.
+
+Review of the first landing (R9-R15) and of the plan's changes (F1-F5)
+----------------------------------------------------------------------
+
+Second landing. Figures name their runs: "own run" is ``python -m tupix.conv`` outside CI (schematic
+netlists, the core's schematic without wire loads), "CI" is ``.ci/run`` on a clean clone (the drawn core
+extracted, signoff/core.toml and signoff/tupix.toml).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by (run and figure)
+   * - R9
+     - The whole-circuit transient stopped at phase edges ('timestep too small', -40 degC at tt and
+       fast_hot gave no value).
+     - serious
+     - The conversion benches feed VDD straight from its source (the unknown that failed was VDD behind
+       1 ohm with femtofarads on it); the clock block's flip-flops are gone (the controller is clocked
+       by CKC); SUM is held for the operating point only (it has no DC path, and slow_cold found no
+       operating point without it). A rarer stop remains, at quiet instants with a 1e-19 s step, only
+       with XSPICE instances present: the bench reruns once with a 90 ns largest step.
+     - Own runs, fast range, -40 degC: tt 0.28 degC, fast_hot process at 1.32 V 2.91 degC, slow_cold in
+       the CI run; conv_fast at all nine points in CI (README). doc/failures.rst.
+   * - R10
+     - A precise conversion cost about 4 hours (7 s of CPU a cycle).
+     - serious
+     - Clock block 274 -> 184 MOS; step control chosen by a 20-cycle accuracy run (trap, reltol 3e-4,
+       100 ns: 2,260 iterations a cycle against 3,970 for gear 1e-4). Not enough: conv_precise would
+       still take about 4 hours and is not run in CI.
+     - signoff/pending rows precise_tt and power, with the attempts; doc/failures.rst ("Cost of a whole
+       conversion").
+   * - R11
+     - The fast range left the OTA and comparator offsets uncorrected (about 3 degC per mV).
+     - serious
+     - Both ranges chopped the same way through the mirrored half boundary (F1, F2); XCH is gone.
+     - Own runs, conv_fast at tt, 27 degC, five fixed-seed mismatch draws (seeds 1-5): README.
+   * - R12
+     - The bias might not restart after a supply dip.
+     - moderate
+     - bias_dip bench: the dip to the highest level that stops the loop (0.13-0.36 V) and to 0 V; the
+       start-up restarts as it is (the start node follows the supply down through the sense device).
+     - Row bias_dip at every corner: 0 us at tt and fast_hot, 0.92 us at slow_cold (signoff sim).
+   * - R13
+     - OTA output cascode with 16-29 mV of headroom and 18.7 uA at fast_hot.
+     - moderate
+     - Second stage at five units, mirror and output devices at W/L = 1/3, wider cascodes, VBPC moved.
+     - make size and ota_ac: worst 58 mV at fast_hot; worst phase margin 66.9 deg; 12.6 uA at tt (20.7
+       uA at fast_hot, left: PTAT on purpose, the power row is at tt). At ff, 1.08 V, 125 degC the
+       design targets (70 dB, 50 mV) are missed, no row (doc/crossings.rst).
+   * - R14
+     - No wire loads on the nets between blocks nor on the gate-level nets of tupix_clk and tupix_cmp.
+     - moderate
+     - cparasitic on every net between blocks in tupix_afe (2-15 fF by estimated length), on the clock
+       block's and the comparator's gate-level nets (0.5-3 fF).
+     - conv_fast in CI; cmp_offset and clk_gap at every corner.
+   * - R15
+     - make convert TEMP=27 failed before ngspice (Icarus took TEMP as its temporary folder).
+     - serious
+     - Every tool the conversion starts gets the run folder's own temporary folder (TMPDIR, TEMP, TMP).
+     - tests/test_readme_convert.py runs ``make convert RANGE=fast TEMP=27`` as typed until the
+       transient starts.
+   * - F1
+     - A reset half a step off between the halves gives a two-count band once chopping makes the halves
+       differ.
+     - serious
+     - The integrator's state is carried across the boundary mirrored about VREF1 (one mirror cycle:
+       Cm = 2 Cint samples VINT, Cr = 2 Cint precharged to VREF1; VINT -> 2 VREF1 - VINT). Chosen over
+       the two equivalents because it leaves the OTA as it is (an offset chopped inside it needs
+       switches in its high-impedance nodes) and needs no extra decisions or count logic.
+     - conv_fast prints mirror_err_mv: -14.7 mV (tt, 27 degC), -20.0 mV (tt, -40 degC), -17.5 mV (ff,
+       1.32 V, -40 degC), -7.9 to -36.3 mV over three mismatch draws (the OTA offset enters it four
+       times). The model's ideal-converter sweep waits for the model.
+   * - F2
+     - A chopped fast range with a reset between its halves leaves the 6 degC row.
+     - serious
+     - Fast range chopped through the same mirrored boundary; the readout centres the band,
+       mu = (N1 + 1/2)/N.
+     - fast_error at nine points in CI.
+   * - F3
+     - The model's block runs do not fit CI.
+     - serious
+     - Not built in this landing (the model comes with the third landing).
+     - signoff/pending: model.
+   * - F4
+     - The extracted core turns self-heating back on.
+     - moderate
+     - make core writes the signed-off netlist from the extraction with selft = 0 on each npn13G2
+       (``extracted = "build/core/tupix_core.spice"``).
+     - signoff run signoff/core.toml (supply_shift 0.058-0.187 degC, extracted); conv_fast in CI runs
+       the extracted core at -40 degC.
+   * - F5
+     - No option set met 150 points and 6 iterations a point.
+     - moderate
+     - Budgeted as their product: 2,260-2,640 iterations a cycle at the chosen step control, against
+       about 900 in the plan. Not met.
+     - conv_fast prints points_per_cycle, iterations_per_cycle and cpu_s; README.

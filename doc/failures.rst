@@ -203,3 +203,40 @@ controller's outputs then change 1-3 ns later, inside the non-overlap gap, which
 waited for. The block has no flip-flop left (the controller's have rst_n), and 184 MOS with the mirror
 cycle's gating added. A new row, clk_ctl_window, holds the time from CKC to phi1e at 3 ns or more
 (7.5 ns at tt, 8.1 ns slow_cold, 10.0 ns fast hot at 1.08 V, 6.8 ns ff MOS with wcs passives).
+
+Cost of a whole conversion (design review R10, F5)
+--------------------------------------------------
+*Seen:* 7 s of CPU a 1 us cycle in the first landing; a precise conversion would take about 4 hours.
+*Measured here* (own runs, fast range, tt, 27 degC, 20 conversion cycles after 14 us of start-up;
+iterations are Newton iterations a microsecond of simulated time):
+
+- gear, reltol 1e-4, 20 ns largest step (the reference): 840 points, 3,968 iterations a cycle;
+- trap, reltol 1e-4, 20 ns: 3,056 iterations; VINT at the end of every cycle within 17 uV of the
+  reference;
+- trap, reltol 1e-3, 100 ns: 1,679 iterations, but VINT up to 372 uV (0.46 % of a step) off;
+- trap, reltol 5e-4 / 4e-4 / 3e-4, 100 ns: 1,992 / 2,109 / 2,264 iterations, 84 / 96 / 72 uV off;
+- trap, reltol 2e-3: 1,410 iterations, 857 uV off; gear, reltol 1e-3: 2,117 iterations, off by 7 uV
+  more each cycle.
+
+Only trap at 3e-4 keeps VINT within 0.1 % of a step (72 uV of a 70-90 mV step), so the conversion
+benches use it. A whole fast conversion then takes 2,300-2,640 iterations and 33-36 minutes of CPU
+on a loaded machine (8 runs at once on 8 cores); a precise one would take about 4 hours.
+*Causes found:* (1) any XSPICE event-driven instance in the circuit doubles the time points: a dummy
+d_pulldown, or an adc_bridge on a DC node, took a whole-circuit run from 1,876 to 4,291 points and an
+RC network from 916 to 1,265, and ngspice's trtol then no longer changes the steps at all; the
+controller in d_cosim is required in the conversions, so the doubling stays. (2) The clock block: cut
+from 274 to 184 MOS (no flip-flops, the XCH logic gone; CKC clocks the controller).
+*Open:* the plan's budget of about 900 iterations a cycle and 45 minutes for conv_precise are not met;
+precise_tt and power stay pending, and the CI's CPU total passes 200 minutes.
+
+Whole conversion: stops at quiet instants with the controller in d_cosim
+------------------------------------------------------------------------
+*Seen:* with the supply fed directly, two of five mismatch draws at tt (seeds 2 and 5) stopped with
+'timestep too small' at a step of 1.25e-19 s, at 34.5 us and 153.5 us (CLK edges' breakpoints), naming
+an HBT; the circuit was quiet there (CLK, CKC, BS, BSE steady, VINT 0.468 V). The same run with itl4 = 40
+stopped at the same point after the same 14,178 points, so it is not Newton's iteration limit; with a
+90 ns largest step it ran on; with a smooth (tanh) clock and no breakpoints it stopped at 1.9 us.
+*Cause:* not found. It needs an event-driven instance (never seen without one) and depends on the
+trajectory, not on the circuit's state.
+*Fix (a workaround of the simulator, not of the circuit):* the conversion bench reruns once with a 90 ns
+largest step when ngspice stops so, and prints step_retries.

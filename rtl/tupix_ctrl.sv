@@ -1,22 +1,4 @@
-// tupix_ctrl: conversion control and counting of the Tupix temperature sensor (hand-written).
-//
-// Both ranges are one chopped conversion: RESET (int_rst = 1 for two cycles), N/2 CONVERT cycles
-// with half = 0, one MIRROR cycle (mir = 1, half = 1 already: the integrator's state is carried
-// into the second half mirrored about the comparator threshold, no reset), N/2 CONVERT cycles with
-// half = 1, DONE (code valid, done high one cycle). N = 256 (range = 0) or 2048 (range = 1).
-// code = N1 * (precise ? 1 : 8), so that mu = (code + (precise ? 1 : 8) / 2) / 2048 in both ranges
-// (the readout centres the one-count band).
-//
-// Clocking: every flop takes the RISING edge of clk, which is the clock block's CKC: it rises as
-// the late phi2 of a cycle falls, at the end of the cycle. The comparator decided at the start of
-// that cycle's phi1, so bse has been stable for about 450 ns when it is counted here. The outputs
-// for the next cycle (int_rst, half, mir) change 1-3 ns later, inside the non-overlap gap before the
-// next phi1 (5-30 ns, clk_gap), so a cycle is a RESET, CONVERT or MIRROR cycle on both sides alike:
-// their clock-to-output time plus the wire must stay below the gap.
-// bse is counted at the end of each CONVERT cycle; the MIRROR cycle's decision is not.
-//
-// start passes a two-flop synchroniser; range is latched when a RESET begins; range and start
-// changes act only at the next RESET. rst_n (asynchronous, active low) aborts at once to IDLE.
+// tupix_ctrl: conversion control and counting of the Tupix temperature sensor (hand-written)
 `timescale 1ns / 1ps
 
 module tupix_ctrl (
@@ -31,6 +13,10 @@ module tupix_ctrl (
     output logic        done,
     output logic [11:0] code
 );
+    // Both ranges are one chopped conversion: RESET (int_rst high two cycles), N/2 CONVERT cycles with
+    // half = 0, one MIRROR cycle (mir = 1 and half = 1: the integrator's state is carried into the
+    // second half mirrored about the comparator threshold, no reset), N/2 CONVERT cycles with
+    // half = 1, DONE (code valid, done high one cycle). N = 256 (range = 0) or 2048 (range = 1).
     localparam int N_HALF_FAST    = 128;
     localparam int N_HALF_PRECISE = 1024;
 
@@ -45,6 +31,12 @@ module tupix_ctrl (
 
     wire [9:0] n_last = precise ? 10'(N_HALF_PRECISE - 1) : 10'(N_HALF_FAST - 1);
 
+    // clk is the clock block's CKC, which rises as the late phi2 ends a cycle: bse (decided at the
+    // start of that cycle's phi1) has been stable about 450 ns, and the outputs for the next cycle
+    // change 1-3 ns later, inside the non-overlap gap before phi1 (5-30 ns, rows clk_gap and
+    // clk_ctl_window): clock-to-output plus wire must stay below it. start passes a two-flop
+    // synchroniser; range is latched when a RESET begins; range and start changes act only at the
+    // next RESET; rst_n (asynchronous, active low) aborts at once to IDLE.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) start_sync <= 2'b00;
         else        start_sync <= {start_sync[0], start};
@@ -100,6 +92,8 @@ module tupix_ctrl (
                             int_rst <= 1'b1;
                             half    <= 1'b0;
                             done    <= 1'b1;
+                            // N1 * (precise ? 1 : 8): mu = (code + (precise ? 1 : 8) / 2) / 2048
+                            // in both ranges (the readout centres the one-count band)
                             code    <= precise ? (n1 + 12'(bse))
                                                : ((n1 + 12'(bse)) << 3);
                         end

@@ -1,11 +1,9 @@
 * tupix_afe: the Tupix analog front end, the six leaf blocks wired (hand-written)
-*
-* The leaf cells are not included here: a bench includes them (signoff supplies them from
-* [library] cells; the project's own runs include spice/*.spice). INT_RST, HALF and MIR come from
-* tupix_ctrl, CKC (its clock, the end of each cycle) and BSE go to it; VBEA, VBEB and VINT are brought out for benches (probe only).
-* MIR replaces the first landing's XCH: both ranges are chopped through one mirrored half boundary.
 
 .subckt tupix_afe VDD VSS CLK CKC INT_RST HALF MIR BSE VBEA VBEB VINT
+* the leaf cells are not included here: a bench includes them (signoff from [library] cells); MIR
+* replaces the first landing's XCH (both ranges are chopped through one mirrored half boundary); CKC
+* (the end of each cycle) clocks tupix_ctrl; VBEA, VBEB and VINT are brought out for benches
 * bias: PTAT reference current, cascode gate biases, reference ladder (VREF2 is not used here)
 Xbias VDD VSS VBP VBN VBPC VBNC VREF1 VREF2 tupix_bias
 * front end: 1:8 mirror, steering switches, QA and QB

@@ -1,16 +1,10 @@
 * tupix_sc: Tupix bottom-plate switched-capacitor network with the mirrored half boundary (hand-written)
-*
-* cap_cmim: PLUS = top plate, MINUS = bottom plate. Unit Cu = 6u x 6u, 54.96 fF at typical
-* (36 um2 * 1.5 fF/um2 + 24 um * 0.04 fF/um); every capacitor is a count of repeated units.
-* Top plates see only about 0 V (VSS or the virtual ground) except Cm's: NMOS switches, gate drive
-* 1.08 V at least. Nodes between 0.44 and 0.76 V (VBEA, VBEB, VINT, VREF1): transmission gates,
-* since at -40 degC and 1.08 V the NMOS has under 0.35 V of drive at 0.76 V (the PMOS conducts)
-* and at 125 degC the PMOS has 0.44 V of VSG at 0.44 V (the NMOS conducts).
-* MOS junction areas: as = ad = W * 0.34u, ps = pd = 2 * (W + 0.34u).
 
 .subckt tupix_sc VDD VSS VBEA VBEB SUM VINT VREF1
 + TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BU1 BU1B BU2 BU2B SWAP SWAPB RS RC1 RC1B RO ROB TM0 TMV TMVB TM2 TR1 BR1 BR1B BR2
 
+* cap_cmim: PLUS = top plate, MINUS = bottom plate; every capacitor is a count of repeated units
+* Cu = 6u x 6u, 54.96 fF at typical (36 um2 * 1.5 fF/um2 + 24 um * 0.04 fF/um)
 * alpha*Cu = 10 units: one step alpha*Cu*dVBE/Cint <= 0.091 V
 XCA0 TA BA cap_cmim w=6u l=6u
 XCA1 TA BA cap_cmim w=6u l=6u
@@ -22,12 +16,15 @@ XCA6 TA BA cap_cmim w=6u l=6u
 XCA7 TA BA cap_cmim w=6u l=6u
 XCA8 TA BA cap_cmim w=6u l=6u
 XCA9 TA BA cap_cmim w=6u l=6u
-* top-plate switches, minimum NMOS: channel charge about 0.1 fC and gate leakage into SUM about
-* 8 pA (tt) to 90 pA (fast_hot); R_on about 3 kohm, 1.7 ns on alpha*Cu
+* top-plate switches, minimum NMOS (top plates see only VSS or the virtual ground, gate drive >= 1.08
+* V): channel charge about 0.1 fC and gate leakage into SUM about 8 pA (tt) to 90 pA (fast_hot);
+* R_on about 3 kohm, 1.7 ns on alpha*Cu. MOS junction areas: W * 0.34u, perimeters 2 * (W + 0.34u)
 XMTA1 TA TA1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTA2 TA TA2 SUM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* bottom plate to VBEA (phi1) and VBEB (phi2): NMOS 1u + PMOS 2u, R_on 1.4-6.8 kohm over the
-* corners, R_on*10*Cu <= 3.8 ns; with the HBT node's 26 kohm tau <= 18 ns, 26 tau in a phase
+* bottom plate to VBEA (phi1) and VBEB (phi2): transmission gates, since at -40 degC and 1.08 V the
+* NMOS has under 0.35 V of drive at 0.76 V and at 125 degC the PMOS 0.44 V of VSG at 0.44 V;
+* NMOS 1u + PMOS 2u, R_on 1.4-6.8 kohm over the corners, R_on*10*Cu <= 3.8 ns; with the HBT node's
+* 26 kohm tau <= 18 ns, 26 tau in a phase
 XMBA1N BA BA1  VBEA VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBA1P BA BA1B VBEA VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBA2N BA BA2  VBEB VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
