@@ -7,19 +7,22 @@ VBE and dVBE; a first-order incremental charge-balancing converter integrates -V
 
     T = A*mu - B + C*(mu - mu0)^2     (A, B, C, mu0 fitted at typical: model/readout.inc)
 
-Fast range: 256 cycles (the HBT currents exchanged for the last 128). Precise range: 2 x 1024 cycles,
-chopped (HBT swap, reversed sampling, inverted comparator sense, reset half a step off the threshold),
-after one offset trim at 27 degC. Supply 1.08-1.32 V (sg13_lv devices), 1 MHz clock.
+Both ranges are one chopped conversion: two halves of N/2 cycles (N = 256 fast, 2048 precise); in the
+second half the HBT currents swap, the Cu path's sampling order reverses and the comparator's sense
+inverts, and between the halves one mirror cycle carries the integrator's state across, mirrored about
+VREF1 (VINT -> 2*VREF1 - VINT), so that the halves add up to one conversion with a one-count band whatever
+the OTA's offset makes of each half. The readout centres the band: mu = (N1 + 1/2)/N. The precise range
+has one offset trim at 27 degC. Supply 1.08-1.32 V (sg13_lv devices), 1 MHz clock.
 
 ```
               VBP                      VBEA/VBEB               SUM        VINT
- tupix_bias ------> tupix_core (1:8 mirror, QA/QB) ---> tupix_sc (Cu, 10 Cu, Cint = 8 Cu) <--> tupix_ota
-   | VREF1/VREF2, VBN, VBPC, VBNC           ^ SWAP                   ^ phases            | VINT
+ tupix_bias ------> tupix_core (1:8 mirror, QA/QB) ---> tupix_sc (Cu, 10 Cu, Cint = 8 Cu, <--> tupix_ota
+   | VREF1, VBN, VBPC, VBNC                 ^ SWAP       Cm = Cr = 16 Cu)  ^ phases        | VINT
    +---------------------------------------------------------------> tupix_cmp <---------+
                                             |                        ^ CK   | BS
- CLK -----------------------------------> tupix_clk (phases, flops, BSE = BS xor HALF) -----> BSE
-                                            ^ INT_RST HALF XCH                                |
-                                     tupix_ctrl (rtl/tupix_ctrl.sv, counts BSE) <--------------+
+ CLK -----------------------------------> tupix_clk (phases, gating, BSE = BS xor HALF) ----> BSE, CKC
+                                            ^ INT_RST HALF MIR                                |
+                                     tupix_ctrl (rtl/tupix_ctrl.sv, clocked by CKC, counts BSE) <--+
 ```
 
 ## Results
