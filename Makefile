@@ -47,9 +47,10 @@ readout: $(PY)
 
 # the drawn core: kit PMOS PCells (KLayout), layout/core.py (gdstk) -> build/core/tupix_core.gds; the
 # kit's KLayout DRC deck; LVS match and capacitance extraction (signoff extract); then the netlist that
-# is signed off, build/core/tupix_core.spice: the extraction with selft=0 on each npn13G2, whose default
-# (self-heating on) stalls cold transients. A DRC error stops the target; an LVS mismatch is printed and
-# leaves no netlist, and `signoff run signoff/core.toml` fails on it (so a planted layout fault builds).
+# is signed off, build/core/tupix_core.spice (layout/signed_netlist.py): the extraction with selft=0 on
+# each npn13G2, whose default (self-heating on) stalls cold transients, and without the dummies. A DRC
+# error stops the target; an LVS mismatch is printed and leaves no netlist, and
+# `signoff run signoff/core.toml` fails on it (so a planted layout fault builds).
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KIT_PYTHON  ?= $(or $(PYTHON_EXE),python3)
 core: $(PY)
@@ -62,9 +63,7 @@ core: $(PY)
 		|| { tail -3 build/core/drc.log; exit 1; }
 	grep -h -E "Check (Passed|Failed)" build/core/drc.log
 	if signoff extract -D extracted= signoff/core.toml tupix_core; then \
-		sed -e '1a * made by make core from build/extracted/tupix_core.spice: selft=0 added to each npn13G2' \
-			-e 's/^\(X[^ ]* .* npn13g2 .*\)$$/\1 selft=0/I' build/extracted/tupix_core.spice \
-			> build/core/tupix_core.spice; \
+		$(PY) layout/signed_netlist.py build/extracted/tupix_core.spice build/core/tupix_core.spice; \
 	else echo "make core: the layout does not match the schematic; no extracted netlist written"; fi
 
 # picture of the drawn core for the datasheet (KLayout's layout view, the kit's layer colours)

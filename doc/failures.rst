@@ -239,4 +239,17 @@ stopped at the same point after the same 14,178 points, so it is not Newton's it
 *Cause:* not found. It needs an event-driven instance (never seen without one) and depends on the
 trajectory, not on the circuit's state.
 *Fix (a workaround of the simulator, not of the circuit):* the conversion bench reruns once with a 90 ns
-largest step when ngspice stops so, and prints step_retries.
+largest step when ngspice stops so, and prints step_retries. The two draws, run again with the summing
+node held for the operating point (above), ran whole without a rerun (err_c 2.88 degC each).
+
+Extracted core: dummy HBTs and the simulator's stops
+----------------------------------------------------
+*Seen:* in the first CI run of this landing (the conversions on the extracted core) five of nine conv_fast
+runs stopped at least once with 'timestep too small' (tt at -40 degC in both tries, at 87.5 and 67.5 us),
+where the own runs on the schematic core had run whole at all three -40 degC points.
+*Cause (as far as found):* the extraction holds the layout's 16 dummy npn13G2 and 16 dummy PMOS, every
+terminal on one net; zero-biased VBIC instances. Rerun from the CI's own files, the tt, -40 degC case
+stopped again at 87.5 us; with only the dummies left out it ran past 95 us.
+*Fix:* ``make core`` writes the signed-off netlist without devices whose every terminal is on one net (they
+carry no current, and LVS drops them as shorted dummies), with selft=0 on the HBTs
+(layout/signed_netlist.py, with tests); ``signoff run signoff/core.toml`` passes on it.

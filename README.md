@@ -27,44 +27,44 @@ has one offset trim at 27 degC. Supply 1.08-1.32 V (sg13_lv devices), 1 MHz cloc
 
 ## Results
 
-Tags: **schematic** (transistors with estimated wire loads), **model** (the real-number model; not
-built yet), **extracted** (drawn core, `signoff run signoff/core.toml`). "signoff sim" runs were made with
-`signoff sim signoff/tupix.toml BENCH --corner C`; the CI run is `signoff run signoff/tupix.toml`.
+Tags: **schematic** (transistors with junction areas and estimated wire loads), **extracted** (the drawn
+core, `make core`: layout, the kit's DRC, LVS, extraction with selft = 0 added), **model** (the
+real-number model: not built yet). "CI" is `.ci/run` on a clean clone of commit CI_COMMIT with an empty
+HOME (`signoff run` on signoff/core.toml and signoff/tupix.toml; the conversions there use the extracted
+core); "signoff sim" is `signoff sim signoff/tupix.toml BENCH --corner C`; "own run" is
+`python -m tupix.conv` (schematic core) outside CI.
 
 | figure | value | limit | corner | tag | run |
 |---|---|---|---|---|---|
-| fast_error (conv_fast.err_c) | tt: 1.52 (27), 0.47 (125) degC; slow_cold: 1.04 (-40), 1.19 (27), 2.35 (125); fast_hot: 1.52 (27), 3.29 (125); -40 degC at tt and fast_hot: no value (ngspice stops, pending) | <= 6 degC | all | schematic | CI run of commit 5acbf59 (.ci/run, SIGNOFF OPEN, 2853 s) |
-| supply_shift (fe_supply.shift_c) | 0.075 degC | <= 0.5 degC | tt | schematic | signoff sim fe_supply |
-| supply_shift (fe_supply.shift_c) | 0.058 to 0.187 degC (worst slow_cold) | <= 0.5 degC | tt, slow_cold, fast_hot | extracted | signoff run signoff/core.toml |
-| drawn core (tupix_core) | 3327 um2, 70.5 fF of wiring; 0 DRC errors, LVS match (21 devices) | | | extracted | signoff run signoff/core.toml |
-| ota_gain (ota_ac.gain_db) | 77.6 dB | >= 60 dB | tt | schematic | signoff sim ota_ac |
-| ota_phase_margin (ota_ac.pm_deg) | 63.6 deg (loops: 74.7 / 63.6 / 75.5) | >= 55 deg | tt | schematic | signoff sim ota_ac |
-| ota_gain (ota_ac.gain_db) | 74.4 dB (slow_cold 76.8, fast_hot 71.6) | >= 60 dB | tt | schematic | signoff sim ota_ac |
-| ota_phase_margin (ota_ac.pm_deg) | 70.8 deg (loops: 78.2 / 70.8 / 86.2); slow_cold 68.1, fast_hot 66.9 | >= 55 deg | tt | schematic | signoff sim ota_ac |
-| bias_settle (bias_start.settle_us) | 0 us (starts during the ramp) | <= 20 us | tt | schematic | signoff sim bias_start |
-| bias_dip (bias_dip.settle_us) | 0 us (slow_cold 0.92, fast_hot 0) | <= 20 us | tt | schematic | signoff sim bias_dip |
-| fast_fe_mismatch (front end, 30 samples) | 1.55 degC (14.3 without XCH) | <= 6 degC | tt | schematic | signoff sim fe_mismatch --samples 30 |
-| clk_gap / clk_early | 7.04 ns / 1.42 ns | 5-30 ns / >= 1 ns | tt | schematic | signoff sim clk_gap |
-| int_step alpha_eff (half 0 / 1) | 10.007 / 9.995 | (model input) | tt | schematic | python -m tupix.intstep --corner tt |
-| int_step q0, q1 (half 0 / 1) | -0.026, -0.024 / +0.070, -0.078 mV at VINT | (model input) | tt | schematic | python -m tupix.intstep --corner tt |
-| int_step ref_residual_uv | 0.006 uV | <= 20 uV (budget) | tt | schematic | python -m tupix.intstep --corner tt |
-| int_step reset_err_mv | 1.68 mV | (model input) | tt | schematic | python -m tupix.intstep --corner tt |
-| front-end process line after trim | 0.90 degC at 125 degC | plan: 1.08 degC | ss/wcs, 1.08 V | schematic | python -m tupix.frontend --corner ss --vdd 1.08 |
-| precise_tt, power | not run yet | <= 2 degC, <= 100 uW | tt | schematic | signoff/pending |
-| precise_error rows, model_agreement | not built yet | <= 2 degC, <= 2 counts | all | model | signoff/pending |
+CI_FAST_ROWS
+| fast_error, five mismatch draws (conv_fast at 27 degC) | 0.16, 2.88, 2.88, 0.16, 2.88 degC (seeds 1-5; N1 = 119 or 120, one count = 2.7 degC) | <= 6 degC | tt | schematic | own runs, `python -m tupix.conv --range fast --corner tt --seed S` |
+| mirror_err_mv (VINT after the mirror cycle against 2*VREF1 - VINT) | CI_MIRROR; mismatch draws -7.9 to -36.3 mV | (about +-20 mV, plan) | all | schematic | CI; own runs |
+| conv_fast cost a cycle | CI_COST | (plan: about 900 iterations) | all | schematic | CI |
+| precise_tt, power (conv_precise) | not run: about 4 hours in one run | <= 2 degC, <= 100 uW | tt | schematic | signoff/pending |
+| supply_shift (fe_supply.shift_c) | 0.075 degC tt, 0.187 slow_cold, 0.058 fast_hot | <= 0.5 degC | all | extracted | CI (signoff/core.toml) |
+| drawn core (tupix_core) | 3327 um2, 70.5 fF of wiring; 0 DRC errors, LVS match (21 devices) | | | extracted | CI (signoff/core.toml) |
+| ota_gain (ota_ac.gain_db) | 74.4 dB tt, 76.8 slow_cold, 71.6 fast_hot | >= 60 dB | all | schematic | signoff sim ota_ac |
+| ota_phase_margin (ota_ac.pm_deg) | 70.8 deg tt (loops 78.2 / 70.8 / 86.2), 68.1 slow_cold, 66.9 fast_hot | >= 55 deg | all | schematic | signoff sim ota_ac |
+| bias_settle (bias_start.settle_us) | 0 us at every corner | <= 20 us | all | schematic | signoff sim bias_start |
+| bias_dip (bias_dip.settle_us) | 0 us tt, 0.92 slow_cold, 0 fast_hot (dips to 0 V and to the highest level that stops the loop) | <= 20 us | all | schematic | signoff sim bias_dip |
+| fast_fe_mismatch (front end, 30 samples) | CI_FEMM | <= 6 degC | tt | schematic | CI |
+| clk_gap / clk_early / clk_ctl_window | 7.66 / 1.50 / 7.49 ns tt; 8.47 / 1.67 / 8.14 slow_cold | 5-30 / >= 1 / >= 3 ns | all | schematic | signoff sim clk_gap |
+| cmp_offset (30 samples) / cmp_delay | -2.73..+3.43 mV / 4.4 ns tt, 10.5 slow_cold | +-5 mV / <= 30 ns | tt / all | schematic | signoff sim cmp_offset |
+| int_step alpha_eff (half 0 / 1) | 10.051 / 9.997 | (model input) | tt | schematic | python -m tupix.intstep --corner tt |
+| int_step q0, q1 (half 0 / 1) | -0.127, +0.306 / +0.009, -0.136 mV at VINT | (model input) | tt | schematic | python -m tupix.intstep --corner tt |
+| int_step ref_residual_uv, reset_err_mv | 0.006 uV, 0.85 mV | <= 20 uV (budget) | tt | schematic | python -m tupix.intstep --corner tt |
+| crossings (slow and cold, fast at 1.08 V and hot, passives against MOS) | every row holds; the OTA misses its 70 dB design target at ff, 1.08 V, 125 degC | | | schematic | doc/crossings.rst |
 
-The fast_error and int_step figures above were made before the OTA was resized for its headroom at
-fast_hot (doc/failures.rst) and have not been run again since; the block benches at the crossings
-are in doc/crossings.rst.
-
-The CI run of commit 5acbf59 on a clean clone ended SIGNOFF OPEN in 2853 s (47.6 min) of wall time.
+CI_SUMMARY
 Every row of the specification is judged by the CI run at every corner; what is not met or not built
-stands in `signoff/pending`, which CI prints.
+stands in `signoff/pending`, which CI prints. The cause of the first landing's stopping transients
+(design review R9), the cost of a conversion and the simulator stops that remain are in
+doc/failures.rst; the review's rows with the runs that cover them in doc/design_review.rst.
 
 ## Set-up (two commands)
 
-    make convert RANGE=fast TEMP=27     # one whole fast conversion on transistors at typical (about 30 min)
-    make test                           # pytest, then signoff run on every configuration in signoff/
+    make convert RANGE=fast TEMP=27     # one whole fast conversion on transistors at typical (about 30 min of CPU)
+    make test                           # the drawn core, pytest, then signoff run on every configuration
 
 `make test` needs the tool `signoff` (the project's sign-off, on PATH). Only its last line
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -75,12 +75,13 @@ installed on the machine; Python packages go into `.venv` in the clone (`make se
 
     make size CORNER=tt                       # operating points: VDS - VDSAT margin and gm/ID per device
     make bench CORNER=ss VDD=1.08 TEMP=-40    # the block benches at one point
-    make convert RANGE=precise TEMP=125       # a precise conversion (about 4 hours of CPU)
+    make convert RANGE=precise TEMP=125       # a precise conversion (about 4 hours of CPU; not run yet)
     make readout                              # refit model/readout.inc at typical (generated file)
     make core                                 # drawn core: GDS, the kit's DRC, LVS, extraction (about 40 s)
     make core-plot                            # doc/plots/core_layout.png from the built GDS
 
-`.ci/run` is the CI entry: it sets up the venv, runs `make core` and then `make test`.
+`.ci/run` is the CI entry: it sets up the venv and runs `make test` (which builds the drawn core first),
+then prints the CI's wall time and CPU total.
 
 ## Layout of the tree
 
