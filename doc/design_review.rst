@@ -117,9 +117,10 @@ extracted, signoff/core.toml and signoff/tupix.toml).
        1 ohm with femtofarads on it); the clock block's flip-flops are gone (the controller is clocked
        by CKC); SUM is held for the operating point only (it has no DC path, and slow_cold found no
        operating point without it). A rarer stop remains, at quiet instants with a 1e-19 s step, only
-       with XSPICE instances present: the bench reruns once with a 90 ns largest step.
-     - Own runs, fast range, -40 degC: tt 0.28 degC, fast_hot process at 1.32 V 2.91 degC, slow_cold in
-       the CI run; conv_fast at all nine points in CI (README). doc/failures.rst.
+       with XSPICE instances present; the extracted core's zero-biased dummy HBTs made it frequent, and
+       the signed-off netlist leaves them out; the bench reruns once with a 90 ns largest step.
+     - Own runs, fast range, -40 degC, schematic core: tt 0.28 degC, slow_cold 0.28 degC, ff at 1.32 V
+       2.91 degC; conv_fast at all nine points in CI on the extracted core (README). doc/failures.rst.
    * - R10
      - A precise conversion cost about 4 hours (7 s of CPU a cycle).
      - serious
