@@ -65,7 +65,9 @@ network's old port list (mended in the next commit; then `signoff sim ... ota_ac
 76.8 / 71.6 dB and 70.8 / 68.1 / 67.1 deg). That run stopped at `make test` before printing its CPU total;
 the eight conv_fast runs that finished took 283 CPU-minutes, against the 200 CPU-minutes set for the
 whole CI (signoff/pending). The commits after it change ota_ac.sp, pending and the documents only; the
-whole CI was not run again on them.
+whole CI was then run once more, on commit d9da66b (clean clone, empty HOME): signoff/core.toml SIGNOFF
+PASS, signoff/tupix.toml SIGNOFF OPEN in 3776 s of wall time, the same conv_fast figures; its printed CPU
+total (0.0 min) is wrong, as .ci/run's reading leaves the simulators' CPU out (a known defect).
 
 Every row of the specification is judged by the CI run at every corner; what is not met or not built
 stands in `signoff/pending`, which CI prints. The cause of the first landing's stopping transients
