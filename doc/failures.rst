@@ -228,6 +228,26 @@ controller in d_cosim is required in the conversions, so the doubling stays. (2)
 from 274 to 184 MOS (no flip-flops, the XCH logic gone; CKC clocks the controller).
 *Open:* the plan's budget of about 900 iterations a cycle and 45 minutes for conv_precise are not met;
 precise_tt and power stay pending, and the CI's CPU total passes 200 minutes.
+*Found after (own runs of 2026-12-25, tt, 27 degC, schematic core, 20 cycles after the start-up,
+python -m tupix.stepcheck against the gear 1e-4 / 20 ns run):* the doubling in (1) is ngspice's own rule:
+with any 'A' instance it sets trtol to 1 ('Reducing trtol to 1 for xspice 'A' devices'), which is why a
+trtol option changed nothing; ``set xtrtol=N`` sets it back. Iterations a microsecond of the whole run
+(start-up included) and the largest VINT difference at a cycle's end:
+
+- trap 3e-4, trtol 1 (the benches' setting): 2,276 iterations, 18 uV (0.026 % of a 68.9 mV step);
+- trap 5e-4, trtol 1: 2,001, 24 uV (0.035 %);
+- trap 1e-4, xtrtol 7: 1,906, 28 uV (0.040 %); trap 3e-4, xtrtol 2: 1,913, 38 uV (0.055 %);
+  trap 2e-4, xtrtol 3: 1,933, 37 uV (0.053 %);
+- gear 3e-4, xtrtol 7: 1,911, 103 uV (0.15 %); gear 1e-4, xtrtol 7: 2,467, 96 uV (0.14 %);
+- trap 3e-4, xtrtol 7: 1,424, 370 uV (0.54 %); trap 5e-4 / 1e-3, xtrtol 7: 1,081 / 737 iterations, steps
+  off by up to 0.96 / 1.27 mV and decisions near the threshold taken the other way.
+
+So trtol buys at most 16 % at the accuracy that the benches keep, far from the 900. Where the points go
+(trap 3e-4, trtol 1): 221 of 428 points a cycle fall in the 25 ns after CLK rises and 169 in the 25 ns
+after it falls, the clock block's chain of about 25 gate transitions in a row (non-overlap NORs, the early
+and late delays, the gap chains, the comparator clock, the controller's lines and the gating) and the
+charge transfer; the rest of the cycle takes about 40 points. The next step is a clock block with fewer
+transitions in a row (one slow stage for each delay chain), not the step control.
 
 Whole conversion: stops at quiet instants with the controller in d_cosim
 ------------------------------------------------------------------------

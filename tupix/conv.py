@@ -40,6 +40,7 @@ T_CONV = 14.5e-6
 # whole conversion")
 OPTIONS = "method=trap reltol=3e-4"
 MAXSTEP = 100e-9
+XTRTOL = 1
 RETRY_MAXSTEP = 90e-9
 
 
@@ -76,7 +77,7 @@ def tool_env(run: Path) -> dict:
 
 
 def deck(rng: str, vdd: float, header_inc: str, netlist_inc: str, tstop: float, maxstep: float,
-         options: str, full: bool = True, raw: bool = False) -> str:
+         options: str, full: bool = True, raw: bool = False, xtrtol: int = XTRTOL) -> str:
     vh = f"{vdd}"
     t_a = T_CONV + (n_cycles(rng) // 2) * 1e-6 - 0.05e-6   # end of the last first-half cycle
     t_b = t_a + 1e-6                                       # end of the mirror cycle
@@ -125,6 +126,7 @@ Xafe VDD 0 CLK CKC INT_RST HALF MIR BSE VBEA VBEB VINT tupix_afe
 
 .control
 set num_threads=1
+set xtrtol={xtrtol}
 save v(VINT) v(BSE) v(done_a) i(Vdd) v(HALF) v(MIR) v(xafe.VREF1)
 tran 2n {tstop} 0 {maxstep}
 {measures}
@@ -159,6 +161,7 @@ def main(argv=None) -> int:
     ap.add_argument("--dir", default=None)
     ap.add_argument("--maxstep", type=float, default=MAXSTEP)
     ap.add_argument("--options", default=OPTIONS)
+    ap.add_argument("--xtrtol", type=int, default=XTRTOL)
     ap.add_argument("--seed", type=int, default=None,
                     help="own run: one mismatch draw of the kit (fixed seed)")
     ap.add_argument("--raw", action="store_true",
@@ -216,7 +219,8 @@ def main(argv=None) -> int:
     retries = 0
     for maxstep in (args.maxstep, RETRY_MAXSTEP):
         (run / "conv.sp").write_text(deck(args.range, vdd, header_inc, netlist_inc, tstop, maxstep,
-                                          args.options, full=args.stop_cycles is None, raw=args.raw))
+                                          args.options, full=args.stop_cycles is None, raw=args.raw,
+                                          xtrtol=args.xtrtol))
         (run / "ctrl_log.txt").unlink(missing_ok=True)
         with open(log, "w") as f:
             proc = subprocess.run([ngspice, "-b", "conv.sp"], cwd=run, stdout=f,
