@@ -18,7 +18,7 @@ ifneq ($(PASSIVES),)
 PASSIVES_ARG := --passives $(PASSIVES)
 endif
 
-.PHONY: setup size bench convert readout pytest test clean core core-plot
+.PHONY: setup size bench convert readout pytest test clean core core-plot flow
 
 # Python environment in the clone (numpy, pytest)
 $(PY): requirements.txt
@@ -70,6 +70,12 @@ core: $(PY)
 core-plot:
 	klayout -zz -r layout/plot.py -rd gds=build/core/tupix_core.gds -rd png=doc/plots/core_layout.png \
 		-rd lyp=$(KIT_KLAYOUT)/tech/sg13g2.lyp
+
+# the controller through the kit's stock OpenROAD flow (flow/config.mk, ihp-sg13g2, slow and fast
+# corners, 5 % derate), synthesis to detailed route in build/flow; prints setup_slack_ns,
+# hold_slack_ns and violations (the bench logic_flow)
+flow: $(PY)
+	$(PY) -m tupix.flow
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests

@@ -273,3 +273,14 @@ stopped again at 87.5 us; with only the dummies left out it ran past 95 us.
 *Fix:* ``make core`` writes the signed-off netlist without devices whose every terminal is on one net (they
 carry no current, and LVS drops them as shorted dummies), with selft=0 on the HBTs
 (layout/signed_netlist.py, with tests); ``signoff run signoff/core.toml`` passes on it.
+
+Flow: the synchroniser's first stage untimed
+--------------------------------------------
+*Seen:* the first timing session on the routed ``tupix_ctrl`` (flow/sta.tcl) reported, in check_setup,
+three inputs without an input delay (rst_n, start, range) and one unconstrained endpoint,
+``start_sync[0]/D``, while the SDC bounded all three inputs by ``set_max_delay -ignore_clock_latency``.
+*Cause:* OpenSTA starts no path at an input port that has no input delay, so the bound from the pin
+applied to nothing; only start_sync[0] showed it, since clocked paths reach the other registers too.
+*Fix:* the asynchronous inputs get ``set_input_delay 0`` against clk as the timer's reference, and the
+bound and ``set_false_path -hold`` then act on their paths; flow/sta.tcl prints check_setup's verdict,
+and tupix/flow.py fails on anything but clean.
