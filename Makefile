@@ -18,7 +18,7 @@ ifneq ($(PASSIVES),)
 PASSIVES_ARG := --passives $(PASSIVES)
 endif
 
-.PHONY: setup size bench convert readout pytest test clean core core-plot
+.PHONY: setup size bench convert readout logic model pytest test clean core core-plot
 
 # Python environment in the clone (numpy, pytest)
 $(PY): requirements.txt
@@ -44,6 +44,20 @@ convert: $(PY)
 # fit of the readout formula at typical; writes model/readout.inc (generated, committed)
 readout: $(PY)
 	$(PY) -m tupix.fit
+
+# the controller's self-checking bench around the real-number model, and its reset test (Icarus);
+# the command bench logic_tb of the sign-off
+logic: $(PY)
+	$(PY) -m tupix.logic
+
+# the model: IDEAL=1 runs it as an ideal converter with the halves' mu difference swept over one
+# count, both ranges, at -40, 27 and 125 degC, and prints each quantization band in counts
+model: $(PY)
+ifeq ($(IDEAL),1)
+	$(PY) -m tupix.logic --ideal
+else
+	@echo "make model: only IDEAL=1 (the ideal-converter run) is built; the model run with block-simulation parameters is not (signoff/pending: model)"; exit 1
+endif
 
 # the drawn core: kit PMOS PCells (KLayout), layout/core.py (gdstk) -> build/core/tupix_core.gds; the
 # kit's KLayout DRC deck; LVS match and capacitance extraction (signoff extract); then the netlist that

@@ -169,13 +169,18 @@ extracted, signoff/core.toml and signoff/tupix.toml).
        switches in its high-impedance nodes) and needs no extra decisions or count logic.
      - conv_fast prints mirror_err_mv: -14.7 mV (tt, 27 degC), -20.0 mV (tt, -40 degC), -17.5 mV (ff,
        1.32 V, -40 degC), -7.9 to -36.3 mV over three mismatch draws (the OTA offset enters it four
-       times). The model's ideal-converter sweep waits for the model.
+       times). ``make model IDEAL=1`` (the model with ideal values and the real controller, the halves'
+       mu difference swept over one count, 21 x 11 points a temperature): band 0.947 / 0.949 / 0.951
+       counts (fast) and 0.947 / 0.948 / 0.951 (precise) at -40 / 27 / 125 degC, against 1.90-1.97
+       counts with a reset between the halves (the bench's own loop of the model's equations).
    * - F2
      - A chopped fast range with a reset between its halves leaves the 6 degC row.
      - serious
      - Fast range chopped through the same mirrored boundary; the readout centres the band,
        mu = (N1 + 1/2)/N.
-     - fast_error at nine points in CI.
+     - fast_error at nine points in CI. ``make model IDEAL=1`` puts N1 + 1/2 - N*mu at -0.08 to 1.11
+       counts with ideal values: the half count leaves the band about half a count high
+       (doc/failures.rst).
    * - F3
      - The model's block runs do not fit CI.
      - serious

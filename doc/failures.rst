@@ -273,3 +273,28 @@ stopped again at 87.5 us; with only the dummies left out it ran past 95 us.
 *Fix:* ``make core`` writes the signed-off netlist without devices whose every terminal is on one net (they
 carry no current, and LVS drops them as shorted dummies), with selft=0 on the HBTs
 (layout/signed_netlist.py, with tests); ``signoff run signoff/core.toml`` passes on it.
+
+Reset test: Icarus's $isunknown of a concatenation keeps its first value
+------------------------------------------------------------------------
+*Seen:* the first run of logic_tb counted "an output of the controller is unknown" on about 26,000 cycles
+while every output printed 0 or 1.
+*Cause:* in Icarus 13, ``$isunknown({a, b})`` of a concatenation of nets is not evaluated again when the
+nets change (a three-line module shows it staying 1 after both are known); ``$isunknown(a)`` of one net and
+``^{a, b} === 1'bx`` follow the nets.
+*Fix:* the bench and the model test for unknown bits with the reduction xor (an x or z bit makes it x);
+logic_tb then gave failures = 0, and a copy of the controller whose reset leaves mir out gives
+reset_unknowns = 1 (tests/test_logic.py).
+
+Ideal converter: the readout's half count leaves the band off centre
+--------------------------------------------------------------------
+*Seen:* ``make model IDEAL=1`` (the model with ideal values and the real controller, the halves' mu
+difference swept over one count, both ranges, -40, 27 and 125 degC) gives a band 0.95 counts wide at
+every temperature, as the mirrored boundary should, but e = N1 + 1/2 - N*mu lies between -0.08 and 1.11
+counts: the band's centre is about 1 - mu (0.4-0.6 counts), not 0.
+*Cause:* with the integrator reset to the comparator threshold and the halves telescoping,
+N1 - N*mu = (v_end - v_th) / (one step up + one step down), which lies in [-mu, 1 - mu): N1/N alone is
+centred to within about 0.1 count, and the readout's mu = (N1 + 1/2)/N adds half a count (about 1.3 degC
+untrimmed in the fast range, removed by the trim in the precise range).
+*Fix:* not made in this change: the readout's centring (tupix/conv.py's mu_of, and the model's use of it)
+is to be set from this calculation, or the reset level moved by half a step; the circuit's own reset and
+mirror errors (conv_fast's mirror_err_mv) shift the band as well.
