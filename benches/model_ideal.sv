@@ -10,8 +10,8 @@
 //   - the halves' mu difference: an offset step q in every cycle of both halves, which keeps its sign
 //     while the signal turns with the half (as an OTA offset does), so mu2 - mu1 = 2q / (Cu/Cint *
 //     (VBE + alpha*dVBE)); q is set so that (N/2)*(mu2 - mu1) = 0, 0.1, .. 1.0 (11 steps).
-// Error of a conversion, in counts: e = N1 + 1/2 - N*mu, mu = alpha*dVBE / (VBE + alpha*dVBE) (the
-// readout's centred mu = (N1 + 1/2)/N against the true one). Printed for each range and temperature:
+// Error of a conversion, in counts: e = N1 - 1/2 - (N - 1)*mu, mu = alpha*dVBE / (VBE + alpha*dVBE)
+// (the readout's mu = (N1 - 1/2)/(N - 1), tupix/conv.py, against the true one). Printed for each range and temperature:
 // the band max(e) - min(e), its edges, and the same band that the bench's own loop of the model's
 // equations gives with a reset to the threshold between the halves in place of the mirror (the case
 // that F1 shows failing), as a check that the sweep sees a two-count band where there is one.
@@ -93,11 +93,11 @@ module model_ideal;
                         q = (1.0 * m / (N_Q - 1)) * g * (vbe + alpha * dv) / n;
                         convert(r == 1, n1);
                         if (n1 < 0) fails++;
-                        e = n1 + 0.5 - n * mu;
+                        e = n1 - 0.5 - (n - 1) * mu;
                         if (e < lo) lo = e;
                         if (e > hi) hi = e;
                         n1r = n1_reset_between(n);
-                        er = n1r + 0.5 - n * mu;
+                        er = n1r - 0.5 - (n - 1) * mu;
                         if (er < lor) lor = er;
                         if (er > hir) hir = er;
                     end

@@ -176,11 +176,11 @@ extracted, signoff/core.toml and signoff/tupix.toml).
    * - F2
      - A chopped fast range with a reset between its halves leaves the 6 degC row.
      - serious
-     - Fast range chopped through the same mirrored boundary; the readout centres the band,
-       mu = (N1 + 1/2)/N.
-     - fast_error at nine points in CI. ``make model IDEAL=1`` puts N1 + 1/2 - N*mu at -0.08 to 1.11
-       counts with ideal values: the half count leaves the band about half a count high
-       (doc/failures.rst).
+     - Fast range chopped through the same mirrored boundary; the readout takes the band's centre,
+       mu = (N1 - 1/2)/(N - 1), for a conversion that starts at the threshold (the plan's
+       (N1 + 1/2)/N read half a count high: doc/failures.rst).
+     - fast_error at nine points in CI. ``make model IDEAL=1``: N1 - 1/2 - (N - 1)*mu within -0.47 to
+       +0.49 counts with ideal values at -40, 27 and 125 degC, both ranges.
    * - F3
      - The model's block runs do not fit CI.
      - serious

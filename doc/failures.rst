@@ -306,6 +306,11 @@ counts: the band's centre is about 1 - mu (0.4-0.6 counts), not 0.
 N1 - N*mu = (v_end - v_th) / (one step up + one step down), which lies in [-mu, 1 - mu): N1/N alone is
 centred to within about 0.1 count, and the readout's mu = (N1 + 1/2)/N adds half a count (about 1.3 degC
 untrimmed in the fast range, removed by the trim in the precise range).
-*Fix:* not made in this change: the readout's centring (tupix/conv.py's mu_of, and the model's use of it)
-is to be set from this calculation, or the reset level moved by half a step; the circuit's own reset and
-mirror errors (conv_fast's mirror_err_mv) shift the band as well.
+*Fix:* the readout takes the band's centre: N1 lies in [(N - 1)*mu, (N - 1)*mu + 1), so
+mu = (N1 - 1/2)/(N - 1) (tupix/conv.py's mu_of, with a test against an ideal first-order count over the
+sensor's span). ``make model IDEAL=1`` then gives e = N1 - 1/2 - (N - 1)*mu between -0.47 and +0.49
+counts at -40, 27 and 125 degC in both ranges (band 0.95 counts). The conv_fast readings of the CI run of
+commit d9da66b, read through the old formula, had signed errors of +0.28/+0.16/+1.88 (tt), --/+0.16/-0.94
+(slow_cold) and +2.91/+2.88/+4.71 degC (fast_hot), a mean of +1.4 degC, about the half count (1.36 degC)
+that the new formula takes off. The circuit's own mirror error (conv_fast's mirror_err_mv) and the
+comparator's offset still shift the band by a fraction of a count.

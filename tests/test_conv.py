@@ -22,10 +22,31 @@ def test_stats_of_a_garbled_log_is_empty():
     assert stats(text) == {}
 
 
+def _first_order_count(mu: float, n: int) -> int:
+    """Ones of an ideal first-order incremental conversion started at the threshold (v = 0): a one
+    (v < 0) adds 1 - mu, a zero subtracts mu."""
+    v, n1 = 0.0, 0
+    for _ in range(n):
+        if v < 0:
+            v += 1 - mu
+            n1 += 1
+        else:
+            v -= mu
+    return n1
+
+
 def test_mu_centres_the_one_count_band():
-    assert mu_of(0, "fast") == pytest.approx(4 / 2048)
-    assert mu_of(1000, "fast") == pytest.approx(1004 / 2048)
-    assert mu_of(1000, "precise") == pytest.approx(1000.5 / 2048)
+    assert mu_of(1000, "fast") == pytest.approx((125 - 0.5) / 255)
+    assert mu_of(1000, "precise") == pytest.approx(999.5 / 2047)
+    # over mu in the sensor's span, the reading lies within half a count of the true mu, centred:
+    # the plan's (N1 + 1/2)/N would be half a count high on average
+    for rng, n, step in (("fast", 256, 8), ("precise", 2048, 1)):
+        errs = []
+        for k in range(400):
+            mu = 0.37 + 0.25 * k / 399
+            errs.append((mu_of(_first_order_count(mu, n) * step, rng) - mu) * (n - 1))
+        assert max(abs(e) for e in errs) <= 0.5 + 1e-9
+        assert abs(sum(errs) / len(errs)) < 0.05
     # a fast code is 8 * N1: one that is not is refused, and so is one out of range
     with pytest.raises(ValueError):
         mu_of(1001, "fast")

@@ -2,7 +2,7 @@
 
 Used by the command benches conv_fast and conv_precise (signoff sets SIGNOFF_HEADER, _NETLIST, _DIR,
 _TEMP, _VDD) and by `make convert` (own header at a chosen corner). Prints figures as `name = value`:
-code, mu (the one-count band centred), t_c (readout formula with the typical constants, no trim),
+code, mu (the centre of the one-count band), t_c (readout formula with the typical constants, no trim),
 err_c = |t_c - temp|, the count of each half, VINT on both sides of the mirrored half boundary, for
 the precise range power_uw (average supply power of the analog front end from the first reset cycle
 to done), and ngspice's own counts: accepted time points and Newton iterations a microsecond of
@@ -55,14 +55,18 @@ def t_done(rng: str) -> float:
 
 
 def mu_of(code: int, rng: str) -> float:
-    """mu of a conversion from the controller's code, with the one-count band centred: the code is
-    N1 (precise) or 8*N1 (fast), so half a count is 1/2 or 4 on the 2048 scale."""
+    """mu of a conversion from the controller's code (N1 in the precise range, 8*N1 in the fast one).
+    The integrator starts at the comparator threshold, so after N cycles N1 lies in
+    [(N - 1)*mu, (N - 1)*mu + 1) whatever the two halves do across the mirrored boundary: the band's
+    centre gives mu = (N1 - 1/2)/(N - 1). (N1 + 1/2)/N, the plan's centring for a start at the band's
+    edge, read half a count high (make model IDEAL=1; doc/failures.rst)."""
     if not 0 <= code <= 2048:
         raise ValueError(f"code {code} outside 0..2048")
     step = 1 if rng == "precise" else 8
     if code % step:
         raise ValueError(f"a {rng} code is a multiple of {step}: {code}")
-    return (code + step / 2) / 2048.0
+    n = 2048 // step
+    return (code // step - 0.5) / (n - 1)
 
 
 def tool_env(run: Path) -> dict:

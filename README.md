@@ -11,7 +11,8 @@ Both ranges are one chopped conversion: two halves of N/2 cycles (N = 256 fast, 
 second half the HBT currents swap, the Cu path's sampling order reverses and the comparator's sense
 inverts, and between the halves one mirror cycle carries the integrator's state across, mirrored about
 VREF1 (VINT -> 2*VREF1 - VINT), so that the halves add up to one conversion with a one-count band whatever
-the OTA's offset makes of each half. The readout centres the band: mu = (N1 + 1/2)/N. The precise range
+the OTA's offset makes of each half. The readout takes the band's centre: the integrator starts at
+the comparator threshold, so mu = (N1 - 1/2)/(N - 1). The precise range
 has one offset trim at 27 degC. Supply 1.08-1.32 V (sg13_lv devices), 1 MHz clock.
 
 ```
