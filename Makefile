@@ -18,9 +18,9 @@ ifneq ($(PASSIVES),)
 PASSIVES_ARG := --passives $(PASSIVES)
 endif
 
-.PHONY: setup size bench convert readout pytest test clean core core-plot
+.PHONY: setup size bench convert readout pytest test clean core core-plot datasheet
 
-# Python environment in the clone (numpy, pytest)
+# Python environment in the clone (numpy, pytest, gdstk, matplotlib, docutils)
 $(PY): requirements.txt
 	python3 -m venv .venv
 	$(PY) -m pip install --quiet -r requirements.txt
@@ -70,6 +70,16 @@ core: $(PY)
 core-plot:
 	klayout -zz -r layout/plot.py -rd gds=build/core/tupix_core.gds -rd png=doc/plots/core_layout.png \
 		-rd lyp=$(KIT_KLAYOUT)/tech/sg13g2.lyp
+
+# the datasheet from one sign-off run: doc/datasheet.rst and doc/plots/{fast_error,mismatch,noise}.png
+# (generated, committed with tupix/datasheet.py), with the .noise estimate of benches/noise.sp run here
+# at the three corners. RUN names the run that made the figures; SIGNOFF_OUT is its folder, e.g.
+# make datasheet RUN="CI run of commit d9da66b" SIGNOFF_OUT=build/signoff
+RUN         ?=
+SIGNOFF_OUT ?= build/signoff
+datasheet: $(PY)
+	@test -n "$(RUN)" || { echo 'make datasheet: name the sign-off run, e.g. RUN="CI run of commit d9da66b"'; exit 1; }
+	$(PY) -m tupix.datasheet --signoff-dir "$(SIGNOFF_OUT)" --run "$(RUN)"
 
 pytest: $(PY)
 	$(PY) -m pytest -q tests

@@ -273,3 +273,12 @@ stopped again at 87.5 us; with only the dummies left out it ran past 95 us.
 *Fix:* ``make core`` writes the signed-off netlist without devices whose every terminal is on one net (they
 carry no current, and LVS drops them as shorted dummies), with selft=0 on the HBTs
 (layout/signed_netlist.py, with tests); ``signoff run signoff/core.toml`` passes on it.
+
+Noise bench: the operating point of the .noise run did not converge
+-------------------------------------------------------------------
+*Seen:* the first run of benches/noise.sp found the plain operating point (with gmin stepping) but the
+``noise`` analysis then stopped with 'Too many iterations without convergence' and printed nothing.
+*Cause:* not isolated: the noise analysis solves its operating point again, and the supply, its input
+source, had no AC value (ngspice warned of that).
+*Fix:* ``itl1 = itl6 = 1000`` (as ota_ac uses) and ``ac 1`` on the supply, changed together (which of the
+two mattered was not tried apart): the three .noise runs converge at tt, slow_cold and fast_hot.
