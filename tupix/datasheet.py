@@ -491,12 +491,12 @@ def plot_fast_error(points: list[dict], limit: float, run: str, out: Path) -> No
     ax.axhline(0, color="0.8", lw=0.8)
     gone = [p for p in points if p["t_c"] is None]
     if gone:
-        ax.text(0.02, 0.04, "no value: " + ", ".join(f"{p['corner']} {fmt(p['temp'])} degC" for p in gone),
+        ax.text(0.02, 0.86, "no value: " + ", ".join(f"{p['corner']} {fmt(p['temp'])} degC" for p in gone),
                 transform=ax.transAxes, fontsize=8, color="0.3")
     ax.set_xlabel("bench temperature (degC)")
     ax.set_ylabel("reading - temperature (degC)")
     ax.set_title(f"Fast range on transistors, no trim ({run})", fontsize=9)
-    ax.legend(fontsize=8, loc="center left")
+    ax.legend(fontsize=8, loc="lower right")
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out, metadata=PNG_NOTE)
