@@ -20,6 +20,16 @@ def test_values_parse():
     assert vals[2]["where"] == "tt sample 1" and vals[2]["value"] < 0   # the sign is kept
 
 
+def test_values_with_crlf_line_ends_parse(tmp_path):
+    # signoff writes values.csv with CRLF line ends: a column must still be found by its name
+    p = tmp_path / "values.csv"
+    p.write_bytes((CASES / "values_ok.csv").read_bytes().replace(b"\n", b"\r\n"))
+    assert [v["value"] for v in ds.read_values(p)] == [v["value"] for v in ds.read_values(CASES / "values_ok.csv")]
+    p.write_bytes((CASES / "values_no_netlist.csv").read_bytes().replace(b"\n", b"\r\n"))
+    with pytest.raises(ds.DatasheetError, match="netlist"):
+        ds.read_values(p)
+
+
 @pytest.mark.parametrize("case, says", [("values_no_netlist.csv", "netlist"),
                                         ("values_garbled.csv", "not a number"),
                                         ("values_short_row.csv", "fields")])
