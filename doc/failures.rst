@@ -314,3 +314,12 @@ commit d9da66b, read through the old formula, had signed errors of +0.28/+0.16/+
 (slow_cold) and +2.91/+2.88/+4.71 degC (fast_hot), a mean of +1.4 degC, about the half count (1.36 degC)
 that the new formula takes off. The circuit's own mirror error (conv_fast's mirror_err_mv) and the
 comparator's offset still shift the band by a fraction of a count.
+
+Noise bench: the operating point of the .noise run did not converge
+-------------------------------------------------------------------
+*Seen:* the first run of benches/noise.sp found the plain operating point (with gmin stepping) but the
+``noise`` analysis then stopped with 'Too many iterations without convergence' and printed nothing.
+*Cause:* not isolated: the noise analysis solves its operating point again, and the supply, its input
+source, had no AC value (ngspice warned of that).
+*Fix:* ``itl1 = itl6 = 1000`` (as ota_ac uses) and ``ac 1`` on the supply, changed together (which of the
+two mattered was not tried apart): the three .noise runs converge at tt, slow_cold and fast_hot.
