@@ -34,11 +34,12 @@ CELLS = ["tupix_bias", "tupix_core", "tupix_sc", "tupix_ota", "tupix_cmp", "tupi
 T_RSTN = 9.7e-6
 T_RESET = 12.5e-6
 T_CONV = 14.5e-6
-# Step control of the whole-circuit transient: trap at reltol 3e-4 with a 100 ns largest step keeps
-# VINT at the end of each of 20 cycles within 72 uV (0.09 % of a step) of the gear, reltol 1e-4,
-# 20 ns run, at 2,260 Newton iterations a cycle against 3,970 (doc/failures.rst, "Cost of a
-# whole conversion")
-OPTIONS = "method=trap reltol=3e-4"
+# Step control of the whole-circuit transient: trap at reltol 1e-3 with xmu = 0.45 (a little damping of
+# the trapezoidal rule's step-to-step ringing on stiff nodes, such as the controller's lines behind
+# 1 kohm) and a 100 ns largest step, under ngspice's trtol of 1 with XSPICE present: VINT at the end of
+# each of 19 cycles within 41 uV (0.059 % of a step) of the gear, reltol 1e-4, 20 ns run, at 1,633
+# Newton iterations a microsecond against 3,989 (doc/failures.rst, "Cost of a whole conversion")
+OPTIONS = "method=trap reltol=1e-3 xmu=0.45"
 MAXSTEP = 100e-9
 XTRTOL = 1
 RETRY_MAXSTEP = 90e-9

@@ -97,8 +97,10 @@ def run() -> dict[str, float]:
     if WORK.exists():
         shutil.rmtree(WORK)
     (WORK / "sta").mkdir(parents=True)
-    env = {k: v for k, v in os.environ.items() if k not in ("TEMP", "TMP")}
-    env.update(TMPDIR="/tmp", NUM_CORES=CORES)
+    (WORK / "tmp").mkdir()
+    # a clean temporary folder of the run's own: GNU make hands TEMP=27 and the like to every tool
+    env = dict(os.environ)
+    env.update(TMPDIR=str(WORK / "tmp"), TEMP=str(WORK / "tmp"), TMP=str(WORK / "tmp"), NUM_CORES=CORES)
 
     _run(["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
           f"WORK_HOME={WORK}", f"NUM_CORES={CORES}", "route"], WORK / "make.log", env)
