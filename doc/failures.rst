@@ -262,6 +262,25 @@ trajectory, not on the circuit's state.
 largest step when ngspice stops so, and prints step_retries. The two draws, run again with the summing
 node held for the operating point (above), ran whole without a rerun (err_c 2.88 degC each).
 
+Whole conversion at slow_cold, -40 degC: the trapezoidal rule's ringing
+---------------------------------------------------------------------
+*Seen:* conv_fast at slow_cold, -40 degC, on the extracted core stopped in every try made from the CI's
+own files of commit d9da66b (trap 3e-4, 100 ns: 124.5 us; 90 ns: 232.5 us; with xtrtol 7: 39.0 us; with
+xmu 0.45 and xtrtol 7: 106.0 us; with xmu 0.45: 111.5 us), each time with a step of delmin/8 (1.25e-19 s)
+naming the first QA unit (X45); the same point on the schematic core had run whole.
+*Found:* the solution written up to the stop (the run's own raw file, saved vectors only) shows the
+trapezoidal rule's step-to-step ringing: v(CLK) alternates +-30 uV from one accepted point to the next,
+and so do HALF and MIR (the controller's lines behind 1 kohm) and the QA unit's base current; over 10
+cycles of a tt run, 82-93 % of the successive changes of HALF and MIR turn sign under trap, 20-27 %
+under gear. These nodes are stiff (1 kohm with a few fF, and the kit's substrate network of each HBT,
+Rsub with Csub, about 9 ps, against steps of 0.1-100 ns), where trap has no damping. The stops come
+2-11 ns after a CLK edge, as the phases start to move the HBT nodes.
+*Fix, as far as run:* a little damping of the trapezoidal rule (ngspice's xmu = 0.45) and reltol 1e-3:
+the same slow_cold, -40 degC files then ran past 130 us (where the five tries above had stopped), and VINT
+stays within 0.059 % of a step of the gear reference (above). xmu 0.45 at reltol 3e-4 still stopped
+(111.5 us), so the damping alone is not the whole cause; the conversion benches keep their one rerun at a
+90 ns largest step.
+
 Extracted core: dummy HBTs and the simulator's stops
 ----------------------------------------------------
 *Seen:* in the first CI run of this landing (the conversions on the extracted core) five of nine conv_fast

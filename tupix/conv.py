@@ -42,7 +42,12 @@ T_CONV = 14.5e-6
 OPTIONS = "method=trap reltol=1e-3 xmu=0.45"
 MAXSTEP = 100e-9
 XTRTOL = 1
-RETRY_MAXSTEP = 90e-9
+# The rerun when the trapezoidal run stops with 'timestep too small' (at -40 degC it does so often, 2-11 ns
+# after a CLK edge, naming the QA HBTs; doc/failures.rst): gear, which damps the stiff nodes' ringing, at
+# the reference's reltol with a 50 ns largest step, VINT within 3.6 uV (0.005 % of a step) of the
+# reference at 3,948 iterations a microsecond
+RETRY_OPTIONS = "method=gear reltol=1e-4"
+RETRY_MAXSTEP = 50e-9
 
 
 def n_cycles(rng: str) -> int:
@@ -222,18 +227,17 @@ def main(argv=None) -> int:
     log = run / "conv.log"
     t0 = time.process_time()
     retries = 0
-    for maxstep in (args.maxstep, RETRY_MAXSTEP):
+    tries = ((args.options, args.maxstep), (RETRY_OPTIONS, RETRY_MAXSTEP))
+    for k, (options, maxstep) in enumerate(tries):
         (run / "conv.sp").write_text(deck(args.range, vdd, header_inc, netlist_inc, tstop, maxstep,
-                                          args.options, full=args.stop_cycles is None, raw=args.raw,
+                                          options, full=args.stop_cycles is None, raw=args.raw,
                                           xtrtol=args.xtrtol))
         (run / "ctrl_log.txt").unlink(missing_ok=True)
         with open(log, "w") as f:
             proc = subprocess.run([ngspice, "-b", "conv.sp"], cwd=run, stdout=f,
                                   stderr=subprocess.STDOUT, env=tenv)
         text = log.read_text(errors="replace")
-        # ngspice's event-driven stepping with d_cosim stops now and then at a quiet instant with a
-        # step of 1e-19 s (doc/failures.rst): the run is made once more with another largest step
-        if "Timestep too small" not in text or maxstep == RETRY_MAXSTEP:
+        if "Timestep too small" not in text or k == len(tries) - 1:
             break
         (run / "conv_first_try.log").write_text(text)
         retries += 1
@@ -259,6 +263,8 @@ def main(argv=None) -> int:
     print(f"iterations_per_cycle = {st['iterations'] / cycles_sim:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"step_retries = {retries}")
+    if retries:
+        print("the first try stopped; rerun under gear at reltol 1e-4, largest step 50 ns")
     if args.stop_cycles is not None:
         print(f"rate run: {n_run} cycles from the first conversion cycle, stopped before done")
         return 0

@@ -641,7 +641,8 @@ class Datasheet:
             f"{self.core['n8'] // self.core['ni']}I by a {self.core['ni']}:{self.core['n8']} PMOS mirror) gives "
             "VBE and dVBE; a first-order incremental charge-balancing converter integrates -VBE and "
             f"+alpha*dVBE (alpha = {fmt(r.alpha)}) and counts the ones N1 of N cycles. The readout formula "
-            "turns mu = (N1 + 1/2)/N into degrees:",
+            "turns mu = (N1 - 1/2)/(N - 1), the centre of the one-count band of a conversion that "
+            "starts at the comparator threshold, into degrees:",
             "",
             "::",
             "",
