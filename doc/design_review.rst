@@ -118,15 +118,20 @@ extracted, signoff/core.toml and signoff/tupix.toml).
        by CKC); SUM is held for the operating point only (it has no DC path, and slow_cold found no
        operating point without it). A rarer stop remains, at quiet instants with a 1e-19 s step, only
        with XSPICE instances present; the extracted core's zero-biased dummy HBTs made it frequent, and
-       the signed-off netlist leaves them out; the bench reruns once with a 90 ns largest step.
+       the signed-off netlist leaves them out. Under trap the stiff nodes ring from one step to the
+       next (CLK, HALF, MIR behind 1 kohm, the HBTs' substrate networks); the bench reruns once under
+       gear at reltol 1e-4, 50 ns, which damps them, when the trapezoidal run stops.
      - Own runs, fast range, -40 degC, schematic core: tt 0.28 degC, slow_cold 0.28 degC, ff at 1.32 V
        2.91 degC; conv_fast at all nine points in CI on the extracted core (README). doc/failures.rst.
    * - R10
      - A precise conversion cost about 4 hours (7 s of CPU a cycle).
      - serious
-     - Clock block 274 -> 184 MOS; step control chosen by a 20-cycle accuracy run (trap, reltol 3e-4,
-       100 ns: 2,260 iterations a cycle against 3,970 for gear 1e-4). Not enough: conv_precise would
-       still take about 4 hours and is not run in CI.
+     - Clock block 274 -> 184 MOS; step control chosen by 20-cycle accuracy runs (tupix/stepcheck.py):
+       ngspice forces trtol to 1 with XSPICE present, and of 20 settings trap at reltol 1e-3 with
+       xmu 0.45 is the cheapest that holds VINT within 0.1 % of a step (1,633 iterations a microsecond
+       against 3,989 for the gear reference). Not enough: conv_precise would take about 2 hours, and is
+       not run in CI; 390 of the 428 points a cycle lie in the 25 ns after the CLK edges, the clock
+       block's chain of gate transitions, which is the next lever.
      - signoff/pending rows precise_tt and power, with the attempts; doc/failures.rst ("Cost of a whole
        conversion").
    * - R11

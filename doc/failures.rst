@@ -242,7 +242,15 @@ trtol option changed nothing; ``set xtrtol=N`` sets it back. Iterations a micros
 - trap 3e-4, xtrtol 7: 1,424, 370 uV (0.54 %); trap 5e-4 / 1e-3, xtrtol 7: 1,081 / 737 iterations, steps
   off by up to 0.96 / 1.27 mV and decisions near the threshold taken the other way.
 
-So trtol buys at most 16 % at the accuracy that the benches keep, far from the 900. Where the points go
+- with xmu (damped trap), trtol 1: reltol 3e-4, xmu 0.45: 2,337, 5.4 uV (0.008 %); 5e-4, 0.45: 2,018,
+  23 uV (0.034 %); 7e-4, 0.4: 1,933, 34 uV (0.049 %); 1e-3, 0.45: 1,633, 41 uV (0.059 %); 1e-3, 0.4:
+  1,682, 73 uV (0.106 %); with xtrtol 7 the damping leaves a bias of 36-58 uV a step (0.8-1.6 %);
+- gear, reltol 1e-4, 50 ns: 3,948, 3.6 uV (0.005 %).
+
+So trtol buys at most 16 % at the accuracy that the benches keep; trap at reltol 1e-3 with xmu 0.45 is
+the cheapest setting that holds 0.1 % of a step (1,633 iterations, 28 % fewer than trap at 3e-4), and
+the conversion benches use it, still far from the 900. A timed 100-cycle run (tt, 27 degC, the CI's
+extracted core, trap 3e-4) took 421 points, 2,376 iterations and 5.7 s of CPU a microsecond. Where the points go
 (trap 3e-4, trtol 1): 221 of 428 points a cycle fall in the 25 ns after CLK rises and 169 in the 25 ns
 after it falls, the clock block's chain of about 25 gate transitions in a row (non-overlap NORs, the early
 and late delays, the gap chains, the comparator clock, the controller's lines and the gating) and the
@@ -275,11 +283,18 @@ cycles of a tt run, 82-93 % of the successive changes of HALF and MIR turn sign 
 under gear. These nodes are stiff (1 kohm with a few fF, and the kit's substrate network of each HBT,
 Rsub with Csub, about 9 ps, against steps of 0.1-100 ns), where trap has no damping. The stops come
 2-11 ns after a CLK edge, as the phases start to move the HBT nodes.
-*Fix, as far as run:* a little damping of the trapezoidal rule (ngspice's xmu = 0.45) and reltol 1e-3:
-the same slow_cold, -40 degC files then ran past 130 us (where the five tries above had stopped), and VINT
-stays within 0.059 % of a step of the gear reference (above). xmu 0.45 at reltol 3e-4 still stopped
-(111.5 us), so the damping alone is not the whole cause; the conversion benches keep their one rerun at a
-90 ns largest step.
+*Tried:* a little damping of the trapezoidal rule (ngspice's xmu = 0.45) with reltol 1e-3 ran the same
+slow_cold, -40 degC files past 130 us, where the five tries above had stopped, but the whole run then
+stopped at 261.5 us; the same setting stopped at tt, -40 degC (53.5 us, and 106.5 us with a 90 ns largest
+step), and xmu 0.45 at reltol 3e-4 stopped at slow_cold (111.5 us): the damping does not remove the stop. With the QA units' quasi-saturation
+(epi) resistance set to zero in a copy of the kit's model, the slow_cold run stopped at the same instant
+after the same 6,235 points, so the epi model is not its cause. Gear at reltol 1e-4 with a 50 ns largest
+step, which damps every stiff mode, ran the slow_cold, -40 degC files to 130 us without a stop
+(857 points a microsecond).
+*Fix (of the bench's step control, not of the circuit):* the conversion benches run trap (reltol 1e-3,
+xmu 0.45) first and, when it stops, rerun once under gear at reltol 1e-4 with a 50 ns largest step, whose
+VINT lies within 3.6 uV (0.005 % of a step) of the reference; they print step_retries. The device-level
+reason why the trapezoidal runs stop at -40 degC is not known.
 
 Extracted core: dummy HBTs and the simulator's stops
 ----------------------------------------------------
