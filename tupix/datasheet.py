@@ -438,6 +438,11 @@ class ConfigRun:
         """model, schematic or extracted, from what the bench's runs simulated."""
         if bench in self._tags:
             return self._tags[bench]
+        b = self.benches.get(bench, {})
+        if "no_corners" in b and "cell" not in b:
+            # a command bench that names no SPICE cell: the controller's RTL (logic_tb, logic_flow)
+            self._tags[bench] = "RTL"
+            return "RTL"
         folders = self.bench_folders(bench)
         if not folders:
             raise DatasheetError(f"{self.dir}/spec/{bench}: no run folder")
@@ -743,8 +748,8 @@ class Datasheet:
             f"N/2 cycles with HALF = 1, then DONE (done high one cycle, code valid). "
             f"Fast range: N = {nf}, {cyc(nf)} cycles from RESET to done, {cyc(nf) * ts * 1e6:.0f} us; "
             f"precise range: N = {npr}, {cyc(npr)} cycles, {cyc(npr) * ts * 1e3:.3f} ms. "
-            f"code = N1 * {r['fast_scale']} (fast) or N1 (precise), so that "
-            f"mu = (code + {r['fast_scale']}/2)/{npr} or (code + 1/2)/{npr}. With START held high the "
+            f"code = N1 * {r['fast_scale']} (fast) or N1 (precise), and the readout takes "
+            f"mu = (N1 - 1/2)/(N - 1) (tupix/conv.py). With START held high the "
             "conversions follow each other; RANGE and START act at the next RESET, rst_n at once.",
             "",
             "Phase and comparator timing of the run:",
@@ -979,8 +984,7 @@ class Datasheet:
             list_table(["corner", "temp (degC)", "VDD (V)", "power (uW)", "tag", "run"], rows,
                        [12, 10, 8, 10, 30, 30]),
             "The controller's power is not in these figures (it is logic outside the transistor bench; "
-            "its figure is to come from the flow's report, which is not built: signoff/pending, "
-            f"logic_flow: {esc(self.pending.get('logic_flow', 'no row'))}).",
+            "the flow script, tupix/flow.py, prints no power figure yet).",
             "",
         ]
         return "\n".join(lines)

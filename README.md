@@ -30,50 +30,51 @@ has one offset trim at 27 degC. Supply 1.08-1.32 V (sg13_lv devices), 1 MHz cloc
 
 Tags: **schematic** (transistors with junction areas and estimated wire loads), **extracted** (the drawn
 core, `make core`: layout, the kit's DRC, LVS, extraction with selft = 0 added), **model** (the
-real-number model: not built yet). "CI" is `.ci/run` on a clean clone of commit 8849261 with an empty
-HOME (`signoff run` on signoff/core.toml and signoff/tupix.toml; the conversions there use the extracted
+real-number model: its core and ideal-converter run exist, its block-parameter runs do not, so no row
+carries this tag yet). "CI" is `.ci/run` on a clean clone of commit 052471b with an empty HOME
+(`signoff run` on signoff/core.toml and signoff/tupix.toml; the conversions there use the extracted
 core); "signoff sim" is `signoff sim signoff/tupix.toml BENCH --corner C`; "own run" is
-`python -m tupix.conv` (schematic core) outside CI.
+`python -m tupix.conv` outside CI.
 
 | figure | value | limit | corner | tag | run |
 |---|---|---|---|---|---|
-| fast_error (conv_fast.err_c) | tt: 0.28 (-40), 0.16 (27), 1.88 (125) degC; slow_cold: no value at -40 (ngspice stops, pending), 0.16 (27), 0.94 (125); fast_hot: 2.91 (-40, after one rerun), 2.88 (27), 4.71 (125) | <= 6 degC | all | extracted core, rest schematic | CI |
-| fast_error at -40 degC, schematic core | tt 0.28, slow_cold 0.28, ff 1.32 V 2.91 degC | <= 6 degC | -40 degC | schematic | own runs |
-| fast_error_tt_stretch | 0.16 to 1.88 degC | <= 3 degC (stretch) | tt | extracted core | CI |
-| fast_error, five mismatch draws (conv_fast at 27 degC) | 0.16, 2.88, 2.88, 0.16, 2.88 degC (seeds 1-5; N1 = 119 or 120, one count = 2.7 degC) | <= 6 degC | tt | schematic | own runs, `python -m tupix.conv --range fast --corner tt --seed S` |
-| mirror_err_mv (VINT after the mirror cycle against 2*VREF1 - VINT) | -20.1 to +25.1 mV over the eight points that ran; mismatch draws -7.9 to -36.3 mV | (about +-20 mV, plan) | all | schematic | CI; own runs |
-| conv_fast cost a cycle | 395-429 accepted points, 2,248-2,660 Newton iterations; 1,857-2,804 s of CPU a run (8 runs at once on 8 cores) | (plan: about 900 iterations) | all | schematic | CI |
-| precise_tt, power (conv_precise) | not run: about 4 hours in one run | <= 2 degC, <= 100 uW | tt | schematic | signoff/pending |
+| fast_error (conv_fast.err_c) | tt: 1.39 (-40), 1.29 (27), 0.77 (125) degC; slow_cold: 1.39 (-40, rerun under gear), 1.29 (27), 2.07 (125); fast_hot: 3.90 (-40), 1.44 (27, rerun under gear), 3.60 (125) | <= 6 degC | all | extracted core, rest schematic | CI |
+| fast_error_tt_stretch | 0.77 to 1.39 degC | <= 3 degC (stretch) | tt | extracted core | CI |
+| fast_error, five mismatch draws (conv_fast at 27 degC) | N1 = 119, 120, 120, 119, 120 (seeds 1-5): 1.29, 1.44, 1.44, 1.29, 1.44 degC through the readout's centre (one count = 2.7 degC) | <= 6 degC | tt | schematic | own runs (`python -m tupix.conv --range fast --corner tt --seed S`, trap 3e-4, made before the readout's centre changed), their codes read through the present mu_of |
+| mirror_err_mv (VINT after the mirror cycle against 2*VREF1 - VINT) | -22.1 to +24.9 mV over the nine points; mismatch draws -7.9 to -36.3 mV | (about +-20 mV, plan) | all | extracted core | CI; own runs |
+| conv_fast cost a microsecond | trap runs (six): 239-271 accepted points, 1,662-2,096 Newton iterations, 1,328-1,768 s of CPU a run; gear reruns (three): 859-867 points, 4,163-4,242 iterations, 3,802-4,799 s (with the stopped first try); 371 CPU-minutes for the nine | (plan: about 900 iterations) | all | extracted core | CI |
+| step control (20 cycles against gear 1e-4 / 20 ns) | trap 1e-3, xmu 0.45: VINT within 41 uV (0.059 % of a step) at 1,633 iterations; gear 1e-4 / 50 ns (the rerun): 3.6 uV at 3,948 | 0.1 % of a step | tt | schematic | own runs, `python -m tupix.stepcheck` (doc/failures.rst) |
+| timed 100-cycle run | 421 points, 2,376 iterations, 5.7 s of CPU a microsecond (trap 3e-4, the earlier setting) | | tt | extracted core | own run, `--stop-cycles 100` |
+| precise_tt, power (conv_precise) | not run in CI: about 2.8 hours in one run | <= 2 degC, <= 100 uW | tt | | signoff/pending |
 | supply_shift (fe_supply.shift_c) | worst 0.187 degC (slow_cold) | <= 0.5 degC | all | extracted | CI (both configurations) |
 | drawn core (tupix_core) | 3327 um2, 70.5 fF of wiring; 0 DRC errors, LVS match (21 devices) | | | extracted | CI (signoff/core.toml) |
-| ota_gain (ota_ac.gain_db) | 74.4 dB tt, 76.8 slow_cold, 71.6 fast_hot | >= 60 dB | all | schematic | signoff sim ota_ac (commit a2335e0) |
-| ota_phase_margin (ota_ac.pm_deg) | 70.8 deg tt (loops 78.1 / 70.8 / 86.1), 68.1 slow_cold, 67.1 fast_hot | >= 55 deg | all | schematic | signoff sim ota_ac (commit a2335e0) |
+| ota_gain (ota_ac.gain_db) | 74.4 dB tt, 76.8 slow_cold, 71.6 fast_hot | >= 60 dB | all | schematic | CI |
+| ota_phase_margin (ota_ac.pm_deg) | 70.8 deg tt, 68.1 slow_cold, 67.1 fast_hot | >= 55 deg | all | schematic | CI |
 | bias_settle (bias_start.settle_us) | 0 us at every corner | <= 20 us | all | schematic | CI |
 | bias_dip (bias_dip.settle_us) | worst 0.98 us (dips to 0 V and to the highest level that stops the loop) | <= 20 us | all | schematic | CI |
-| fast_fe_mismatch (front end, 30 samples) | 1.50 degC (worst of 30) | <= 6 degC | tt | schematic | CI |
-| clk_gap / clk_early / clk_ctl_window | worst 7.66 / 1.49 / 7.49 ns | 5-30 / >= 1 / >= 3 ns | all | schematic | CI |
-| cmp_offset (30 samples) / cmp_delay | worst 3.43 mV / 4.4 ns tt, 10.5 slow_cold | +-5 mV / <= 30 ns | tt / all | schematic | CI |
+| fast_fe_mismatch (front end, 30 samples) | 1.50 degC (worst of 30) | <= 6 degC | tt | extracted core | CI |
+| clk_gap / clk_early / clk_ctl_window | 7.66-8.47 / 1.49-1.67 / 7.49-8.22 ns | 5-30 / >= 1 / >= 3 ns | all | schematic | CI |
+| cmp_offset (30 samples) / cmp_delay | -2.73 to +3.43 mV / 3.2-10.5 ns | +-5 mV / <= 30 ns | tt / all | schematic | CI |
+| logic_bench / logic_reset (logic_tb) | 0 failed checks / 0 unknown outputs after reset; the fault ctrl_half_low caught | 0 / 0 | | RTL with the model's core | CI |
+| logic_setup_slack / logic_hold_slack / logic_route_violations (logic_flow) | 1.95 ns / 0.125 ns / 0 (stock ORFS, ihp-sg13g2, slow and fast, 5 % derate) | >= 0 / >= 0 / 0 | | routed tupix_ctrl | CI |
+| ideal converter (make model IDEAL=1) | band 0.947-0.951 counts, -0.47 to +0.49 about the readout's centre, at -40/27/125 degC, both ranges; 1.90-1.97 counts with a reset between the halves | one count (plan F1) | | model core | own run |
 | int_step alpha_eff (half 0 / 1) | 10.051 / 9.997 | (model input) | tt | schematic | python -m tupix.intstep --corner tt |
 | int_step q0, q1 (half 0 / 1) | -0.127, +0.306 / +0.009, -0.136 mV at VINT | (model input) | tt | schematic | python -m tupix.intstep --corner tt |
 | int_step ref_residual_uv, reset_err_mv | 0.006 uV, 0.85 mV | <= 20 uV (budget) | tt | schematic | python -m tupix.intstep --corner tt |
 | crossings (slow and cold, fast at 1.08 V and hot, passives against MOS) | every row holds; the OTA misses its 70 dB design target at ff, 1.08 V, 125 degC | | | schematic | doc/crossings.rst |
 
-The CI run of commit 8849261 on a clean clone with an empty HOME took 64 minutes of wall time: SIGNOFF
-PASS on signoff/core.toml; on signoff/tupix.toml SIGNOFF FAIL: every row met or pending except three,
-fast_error (its run at slow_cold, -40 degC stopped in ngspice; the next commit lists it in
-`signoff/pending`) and ota_gain and ota_phase_margin, whose bench still used the switched-capacitor
-network's old port list (mended in the next commit; then `signoff sim ... ota_ac` at tt, slow_cold and fast_hot: 74.4 /
-76.8 / 71.6 dB and 70.8 / 68.1 / 67.1 deg). That run stopped at `make test` before printing its CPU total;
-the eight conv_fast runs that finished took 283 CPU-minutes, against the 200 CPU-minutes set for the
-whole CI (signoff/pending). The commits after it change ota_ac.sp, pending and the documents only; the
-whole CI was then run once more, on commit d9da66b (clean clone, empty HOME): signoff/core.toml SIGNOFF
-PASS, signoff/tupix.toml SIGNOFF OPEN in 3776 s of wall time, the same conv_fast figures; its printed CPU
-total (0.0 min) is wrong, as .ci/run's reading leaves the simulators' CPU out (a known defect).
+The CI run of commit 052471b (clean clone, empty HOME) gave SIGNOFF PASS on signoff/core.toml and, on
+signoff/tupix.toml, every row met or pending except two pending rows that had nothing left to hold:
+fast_error, met at all nine points, and the stretch row precise_error_stretch, which gates nothing. The
+next commit removes both from `signoff/pending` (and makes .ci/run print its totals when `make test`
+fails); signoff/tupix.toml took 98 minutes of wall time on 8 cores. The CI run of that commit is named
+below.
 
 Every row of the specification is judged by the CI run at every corner; what is not met or not built
 stands in `signoff/pending`, which CI prints. The cause of the first landing's stopping transients
-(design review R9), the cost of a conversion and the simulator stops that remain are in
-doc/failures.rst; the review's rows with the runs that cover them in doc/design_review.rst.
+(design review R9), the cost of a conversion, the trapezoidal runs' stops at -40 degC with their rerun
+under gear, and the readout's centring are in doc/failures.rst; the review's rows with the runs that
+cover them in doc/design_review.rst. doc/datasheet.rst is generated by `make datasheet` from a CI run.
 
 ## Set-up (two commands)
 
