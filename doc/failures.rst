@@ -268,7 +268,8 @@ stopped at the same point after the same 14,178 points, so it is not Newton's it
 trajectory, not on the circuit's state.
 *Fix (a workaround of the simulator, not of the circuit):* the conversion bench reruns once with a 90 ns
 largest step when ngspice stops so, and prints step_retries. The two draws, run again with the summing
-node held for the operating point (above), ran whole without a rerun (err_c 2.88 degC each).
+node held for the operating point (above), ran whole without a rerun (err_c 2.88 degC each, through the
+readout of that time). The 90 ns rerun later stopped too; it is now a rerun under gear (next note).
 
 Whole conversion at slow_cold, -40 degC: the trapezoidal rule's ringing
 ---------------------------------------------------------------------

@@ -31,7 +31,8 @@ has one offset trim at 27 degC. Supply 1.08-1.32 V (sg13_lv devices), 1 MHz cloc
 Tags: **schematic** (transistors with junction areas and estimated wire loads), **extracted** (the drawn
 core, `make core`: layout, the kit's DRC, LVS, extraction with selft = 0 added), **model** (the
 real-number model: its core and ideal-converter run exist, its block-parameter runs do not, so no row
-carries this tag yet). "CI" is `.ci/run` on a clean clone of commit 052471b with an empty HOME
+carries this tag yet). "CI" is `.ci/run` on a clean clone of commit 936ad2e with an empty HOME, whose
+figures equal, value for value, those of the run of commit 052471b
 (`signoff run` on signoff/core.toml and signoff/tupix.toml; the conversions there use the extracted
 core); "signoff sim" is `signoff sim signoff/tupix.toml BENCH --corner C`; "own run" is
 `python -m tupix.conv` outside CI.
@@ -45,7 +46,7 @@ core); "signoff sim" is `signoff sim signoff/tupix.toml BENCH --corner C`; "own 
 | conv_fast cost a microsecond | trap runs (six): 239-271 accepted points, 1,662-2,096 Newton iterations, 1,328-1,768 s of CPU a run; gear reruns (three): 859-867 points, 4,163-4,242 iterations, 3,802-4,799 s (with the stopped first try); 371 CPU-minutes for the nine | (plan: about 900 iterations) | all | extracted core | CI |
 | step control (20 cycles against gear 1e-4 / 20 ns) | trap 1e-3, xmu 0.45: VINT within 41 uV (0.059 % of a step) at 1,633 iterations; gear 1e-4 / 50 ns (the rerun): 3.6 uV at 3,948 | 0.1 % of a step | tt | schematic | own runs, `python -m tupix.stepcheck` (doc/failures.rst) |
 | timed 100-cycle run | 421 points, 2,376 iterations, 5.7 s of CPU a microsecond (trap 3e-4, the earlier setting) | | tt | extracted core | own run, `--stop-cycles 100` |
-| precise_tt, power (conv_precise) | not run in CI: about 2.8 hours in one run | <= 2 degC, <= 100 uW | tt | | signoff/pending |
+| precise_tt, power (conv_precise) | not run in CI (about 2.8 hours in one run, signoff/pending); own run at tt, 27 degC: N1 = 956 (479 first half, 477 second), 27.15 degC through the readout's centre (0.15 degC off; it printed 0.33 through the earlier (N1 + 1/2)/N), 32.2 uW; VINT 0.5145 V before the mirror cycle and 0.4636 V after it (mirror error -17.0 mV); 425 points, 2,416 iterations a microsecond, 13,233 s of CPU | <= 2 degC, <= 100 uW | tt | extracted core | own run with the CI's header and netlist of commit d9da66b at tt, 27 degC, trap 3e-4 (`python -m tupix.conv --range precise`, 2048 cycles, one ngspice run) |
 | supply_shift (fe_supply.shift_c) | worst 0.187 degC (slow_cold) | <= 0.5 degC | all | extracted | CI (both configurations) |
 | drawn core (tupix_core) | 3327 um2, 70.5 fF of wiring; 0 DRC errors, LVS match (21 devices) | | | extracted | CI (signoff/core.toml) |
 | ota_gain (ota_ac.gain_db) | 74.4 dB tt, 76.8 slow_cold, 71.6 fast_hot | >= 60 dB | all | schematic | CI |
@@ -63,12 +64,12 @@ core); "signoff sim" is `signoff sim signoff/tupix.toml BENCH --corner C`; "own 
 | int_step ref_residual_uv, reset_err_mv | 0.006 uV, 0.85 mV | <= 20 uV (budget) | tt | schematic | python -m tupix.intstep --corner tt |
 | crossings (slow and cold, fast at 1.08 V and hot, passives against MOS) | every row holds; the OTA misses its 70 dB design target at ff, 1.08 V, 125 degC | | | schematic | doc/crossings.rst |
 
-The CI run of commit 052471b (clean clone, empty HOME) gave SIGNOFF PASS on signoff/core.toml and, on
-signoff/tupix.toml, every row met or pending except two pending rows that had nothing left to hold:
-fast_error, met at all nine points, and the stretch row precise_error_stretch, which gates nothing. The
-next commit removes both from `signoff/pending` (and makes .ci/run print its totals when `make test`
-fails); signoff/tupix.toml took 98 minutes of wall time on 8 cores. The CI run of that commit is named
-below.
+The CI run of commit 936ad2e (clean clone, empty HOME): signoff/core.toml SIGNOFF PASS, signoff/tupix.toml
+SIGNOFF OPEN (every row met or on `signoff/pending`), faults caught (bias start-up leg, ctrl_half_low,
+core_wrong_side); CI wall time 5046 s, CI CPU total 474.9 min (against 200: signoff/pending). The run of
+commit 052471b before it had failed only on two pending rows with nothing left to hold (fast_error, met
+at all nine points, and the stretch row precise_error_stretch), which 936ad2e removes. Commits after
+936ad2e change documents, the datasheet and its generator's wording only (pytest passes; CI not rerun).
 
 Every row of the specification is judged by the CI run at every corner; what is not met or not built
 stands in `signoff/pending`, which CI prints. The cause of the first landing's stopping transients
