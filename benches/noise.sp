@@ -12,10 +12,6 @@
 * bias's thermal and 1/f noise and the switches' thermal noise, each shaped by the node it crosses.
 * Not here: the OTA, the phi2 top plates on the OTA's virtual ground, the comparator and VREF1
 * (those act inside the loop), and the chopping of slow noise by the half boundary.
-* Writes, in the run folder, noise_<name>.txt (frequency in Hz, output noise density in V/rtHz) for
-* ua (alpha*Cu, copy a), uu (Cu, copy a) and ub (alpha*Cu, copy b); prints the operating point
-* vbe_i_v, vbe_8i_v and the noise integrated to 10 GHz of each, ua_uv, uu_uv, ub_uv (rms, uV).
-* The reduction to degrees over a conversion is tupix/noise.py's (make datasheet).
 * rshunt (1 Tohm from every node) gives the summing node, the integrator's plates and VINT, which
 * no OTA holds here, a DC level; it is 1e7 times the HBT node's resistance.
 

@@ -19,6 +19,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from .conv import tool_env
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "tupix_model.sv"
@@ -49,17 +50,6 @@ def parse_figures(text: str, names, pattern: str = INT) -> dict:
             raise FigureError(f"figure {name}: not a number of its kind: {lines[0].strip()!r}")
         out[name] = float(m.group(1)) if pattern == NUM else int(m.group(1))
     return out
-
-
-def tool_env(run: Path) -> dict:
-    """A clean temporary folder of the run's own: GNU make hands its command-line variables
-    (TEMP=27) to every tool, and Icarus takes TEMP as its temporary folder."""
-    tmp = run / "tmp"
-    tmp.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ)
-    for k in ("TMPDIR", "TEMP", "TMP"):
-        env[k] = str(tmp)
-    return env
 
 
 def run_bench(bench: str, run: Path, ctrl: Path = CTRL, source: Path | None = None,
