@@ -50,13 +50,19 @@ readout: $(PY)
 logic: $(PY)
 	$(PY) -m tupix.logic
 
-# the model: IDEAL=1 runs it as an ideal converter with the halves' mu difference swept over one
-# count, both ranges, at -40, 27 and 125 degC, and prints each quantization band in counts
+# the model at one corner (tt, slow_cold or fast_hot; ss and ff name the last two), its parameters
+# from block runs of the schematic cells (tupix/model.py, the bench model_precise), SEED=N for one
+# mismatch draw: prints err_c and the parameters, writes the error curve to build/model/<corner>/curve.csv.
+# IDEAL=1 runs it as an ideal converter with the halves' mu difference swept over one count, both
+# ranges, at -40, 27 and 125 degC, and prints each quantization band in counts
+ifneq ($(SEED),)
+SEED_ARG := --seed $(SEED)
+endif
 model: $(PY)
 ifeq ($(IDEAL),1)
 	$(PY) -m tupix.logic --ideal
 else
-	@echo "make model: only IDEAL=1 (the ideal-converter run) is built; the model run with block-simulation parameters is not (signoff/pending: model)"; exit 1
+	$(PY) -m tupix.model --corner $(CORNER) $(SEED_ARG) --curve build/model/curve_$(CORNER)$(SEED).csv
 endif
 
 # the drawn core: kit PMOS PCells (KLayout), layout/core.py (gdstk) -> build/core/tupix_core.gds; the

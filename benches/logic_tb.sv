@@ -49,7 +49,7 @@ module logic_tb;
                      .vbe_h0(vbe0), .vbe_h1(vbe1), .dvbe_h0(dv0), .dvbe_h1(dv1),
                      .alpha_eff(alpha), .cu_cint(g),
                      .q0_h0(q00), .q1_h0(q10), .q0_h1(q01), .q1_h1(q11),
-                     .lambda(lam), .v_th(vth), .v_os(vos), .v_m(vm),
+                     .lambda0(lam), .lambda1(lam), .v_th(vth), .v_os(vos), .v_rst(vth), .v_m(vm),
                      .bse(bse_model), .v(vint));
 
     int checks = 0;
@@ -179,7 +179,7 @@ module logic_tb;
             for (int k = 0; k < n / 2; k++) begin
                 b = (x < vth + vos) ^ h[0];
                 n1 += b;
-                x = (1.0 - lam) * x
+                x = vth + (1.0 - lam) * (x - vth)
                     + sg * (b ? g * (h ? vbe1 : vbe0) : -alpha * g * (h ? dv1 : dv0))
                     + (h ? (b ? q11 : q01) : (b ? q10 : q00));
             end

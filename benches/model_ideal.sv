@@ -38,7 +38,7 @@ module model_ideal;
                      .vbe_h0(vbe), .vbe_h1(vbe), .dvbe_h0(dv), .dvbe_h1(dv),
                      .alpha_eff(alpha), .cu_cint(g),
                      .q0_h0(q), .q1_h0(q), .q0_h1(q), .q1_h1(q),
-                     .lambda(zero), .v_th(vth), .v_os(zero), .v_m(vth),
+                     .lambda0(zero), .lambda1(zero), .v_th(vth), .v_os(zero), .v_rst(vth), .v_m(vth),
                      .bse(bse), .v(vint));
 
     // the bench's own loop with a reset to the threshold between the halves (no mirror)

@@ -28,9 +28,10 @@ package tupix_model_pkg;
 endpackage
 
 // Per cycle and half h (half = 0, 1), s = +1 in the first half and -1 in the second:
-//     v <- (1 - lambda)*v + s*[ bse ? +cu_cint*vbe_h : -alpha_eff*cu_cint*dvbe_h ] + q_h(bse)
+//     v <- v_th + (1 - lambda(bse))*(v - v_th) + s*[ bse ? +cu_cint*vbe_h : -alpha_eff*cu_cint*dvbe_h ]
+//          + q_h(bse)
 //     bs = (v < v_th + v_os);   bse = bs xor half
-//     v <- v_th in a reset cycle (int_rst);   v <- 2*v_m - v in the mirror cycle (mir)
+//     v <- v_rst in a reset cycle (int_rst);   v <- 2*v_m - v in the mirror cycle (mir)
 // v is VINT. In the circuit (tupix_sc, tupix_clk) a bse = 1 cycle moves Cu's bottom plate VBEA -> VSS
 // in the first half and VINT rises by Cu*VBE/Cint; a bse = 0 cycle moves alpha*Cu's bottom plate
 // VBEA -> VBEB (+dVBE in the first half, -dVBE after the swap) and VINT falls by alpha*Cu*dVBE/Cint in
@@ -39,8 +40,12 @@ endpackage
 // The controller's outputs (int_rst, half, mir) change as a cycle begins; the model takes the cycle's
 // phi1 decision and phi2 transfer at the falling edge of the controller's clock, halfway through the
 // cycle, so bse is stable when the controller counts it at the next rising edge.
-// The parameters are real inputs, so that a run can feed block-simulation values (int_step's
-// alpha_eff, q0_mv_h*, q1_mv_h* in volts here, the comparator's offset) and change them during a run.
+// The leakage acts on VINT's distance from the threshold, and differs with the capacitor that
+// moves: the OTA's finite gain leaves the switched top plate a little off the virtual ground, so a
+// bse = 0 cycle (alpha*Cu) loses about alpha times what a bse = 1 cycle (Cu) loses.
+// The parameters are real inputs, so that a run can feed block-simulation values (tupix/model.py:
+// alpha_eff, Cu/Cint, the offset steps and leakage of each half, the reset and mirror levels, the
+// comparator's offset) and change them between conversions.
 module tupix_model (
     input  logic clk,         // the controller's clock (CKC)
     input  logic int_rst,     // from tupix_ctrl
@@ -56,9 +61,11 @@ module tupix_model (
     input  real  q1_h0,       // offset step [V] of a bse = 1 cycle, first half
     input  real  q0_h1,       // the same, second half
     input  real  q1_h1,
-    input  real  lambda,      // integrator leakage a cycle
-    input  real  v_th,        // VREF1: reset level and comparator threshold [V]
+    input  real  lambda0,     // integrator leakage a bse = 0 cycle
+    input  real  lambda1,     // integrator leakage a bse = 1 cycle
+    input  real  v_th,        // VREF1: the comparator's threshold before its offset [V]
     input  real  v_os,        // comparator offset [V]
+    input  real  v_rst,       // VINT after a reset cycle [V]
     input  real  v_m,         // mirror level [V]
     output logic bse,         // the bit used, to tupix_ctrl
     output real  v            // VINT at the end of the cycle's phi2 [V]
@@ -76,7 +83,7 @@ module tupix_model (
         if ((^{int_rst, half, mir}) === 1'bx) begin
             bse <= 1'bx;
         end else if (int_rst) begin
-            v = v_th;
+            v = v_rst;
         end else if (mir) begin
             v = 2.0 * v_m - v;
         end else begin
@@ -84,7 +91,7 @@ module tupix_model (
             vbe_h  = half ? vbe_h1 : vbe_h0;
             dvbe_h = half ? dvbe_h1 : dvbe_h0;
             q_h    = half ? ((bs ^ half) ? q1_h1 : q0_h1) : ((bs ^ half) ? q1_h0 : q0_h0);
-            v = (1.0 - lambda) * v
+            v = v_th + (1.0 - ((bs ^ half) ? lambda1 : lambda0)) * (v - v_th)
                 + s * ((bs ^ half) ? cu_cint * vbe_h : -alpha_eff * cu_cint * dvbe_h)
                 + q_h;
         end

@@ -92,8 +92,8 @@ module tupix_ctrl (
                             int_rst <= 1'b1;
                             half    <= 1'b0;
                             done    <= 1'b1;
-                            // N1 * (precise ? 1 : 8): mu = (code + (precise ? 1 : 8) / 2) / 2048
-                            // in both ranges (the readout centres the one-count band)
+                            // N1 * (precise ? 1 : 8); the readout takes mu = (N1 - 1/2)/(N - 1),
+                            // the centre of the one-count band (tupix/conv.py)
                             code    <= precise ? (n1 + 12'(bse))
                                                : ((n1 + 12'(bse)) << 3);
                         end

@@ -176,6 +176,8 @@ def main(argv=None) -> int:
                     help="own run: one mismatch draw of the kit (fixed seed)")
     ap.add_argument("--raw", action="store_true",
                     help="also write conv.raw (VINT, BSE, HALF, MIR, VREF1) for a look at the waveforms")
+    ap.add_argument("--no-model", action="store_true",
+                    help="fast range: skip the model's run on the same conversion (count_diff)")
     ap.add_argument("--stop-cycles", type=int, default=None,
                     help="rate run: stop after this many conversion cycles (prints counts, no code)")
     args = ap.parse_args(argv)
@@ -304,6 +306,35 @@ def main(argv=None) -> int:
     print(f"mirror_err_mv = {(vals['vint_b'] - (2 * vals['vref1'] - vals['vint_a'])) * 1e3:.3f}")
     if args.range == "precise":
         print(f"power_uw = {abs(vals['iavg']) * vdd * 1e6:.4f}")
+    if args.range == "fast" and not args.no_model:
+        return model_agreement(run, vdd, temp, header_inc, netlist_inc, code)
+    return 0
+
+
+def model_agreement(run: Path, vdd: float, temp: float, header_inc: str, netlist_inc: str,
+                    code: int) -> int:
+    """The model on the same conversion (row model_agreement): its parameters from this corner's
+    block runs, made here (tupix/model.py), the fast range at this temperature and supply."""
+    from . import model
+    mrun = run / "model"
+    mrun.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        if not any(abs(vdd - v) < 1e-9 for v in model.VDDS):
+            raise RuntimeError(f"the model's front-end sweep holds {model.VDDS} V, not {vdd} V")
+        vdd_m = min(model.VDDS, key=lambda v: abs(v - vdd))
+        fe, par = model.block_runs(mrun, vdd_m, header_inc, netlist_inc)
+        keys, rows = model.table_rows(fe, par, temps=[temp], vdds=[vdd_m], ranges=(0,))
+        m_code = model.run_model(mrun, rows)[0]
+    except (RuntimeError, ValueError, OSError) as exc:
+        print(f"error: the model's run: {exc}", file=sys.stderr)
+        return 1
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    diff = m_code // 8 - code // 8
+    print(f"model_code = {m_code}")
+    print(f"count_diff_signed = {diff}")
+    print(f"count_diff = {abs(diff)}")
+    print(f"model_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     return 0
 
 
