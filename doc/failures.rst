@@ -358,3 +358,48 @@ Noise bench: the operating point of the .noise run did not converge
 source, had no AC value (ngspice warned of that).
 *Fix:* ``itl1 = itl6 = 1000`` (as ota_ac uses) and ``ac 1`` on the supply, changed together (which of the
 two mattered was not tried apart): the three .noise runs converge at tt, slow_cold and fast_hot.
+
+Model's block runs: the integrator with the clock block costs too much
+----------------------------------------------------------------------
+*Seen:* int_step as built (tupix/intstep.py: the integrator, the comparator and tupix_clk with forced
+decisions, Thevenin HBT nodes, gear at reltol 1e-4) took 62 s of CPU for one 14.7 us transient (4.2 s a
+microsecond, own run at tt, 27 degC); the model needs about 40 integrator cycles in each of 93 runs
+(design review F3), which at that rate is about 170 s a run and 265 CPU-minutes in all.
+*Cause:* the clock block's chains (gap and early-phase inverters at L = 1.4-3 um) make most of a cycle's
+time points (390 of 428 in the 25 ns after the CLK edges, doc "Cost of a whole conversion"), and its 184
+MOS are most of the device evaluations.
+*Fix:* model_precise drives the switch phases from ideal sources that follow tupix_clk's logic (every
+output's gate equation) and its typical timing, 0.1 ns edges as its drivers give; the comparator and the
+extracted core stay in the run. 42 cycles, the front end's .dc sweeps and the model's 210 conversions take
+about 63 s of CPU (own run at tt). The idealisation is checked by model_agreement: the model's fast-range
+codes at tt, -40, 27 and 125 degC are the codes of the CI's transistor conversions of commit 936ad2e (752,
+952, 1240: count difference 0).
+
+Model's step fit: VREF1's dip taken for a step
+----------------------------------------------
+*Seen:* the first fits gave second-half steps 7 mV larger (U) and 5 mV smaller (A) than the first half's,
+level-dependent by 1.5 %, and a leak of -8,700 ppm a cycle.
+*Cause:* the fit took steps of VINT - VREF1; in the mirror cycle Cr's bottom plate draws VREF1 (a 250 kohm
+tap with 4 pF) down by tens of millivolts, and it recovers over microseconds, so VREF1's recovery was read
+as part of each step.
+*Fix:* steps are changes of VINT alone, levels are taken against VREF1 settled at the end of the first
+half. The halves' steps then agree to 0.3 % (U +78.46/-78.73 mV, A -68.90/+68.67 mV at tt, 27 degC).
+
+Model's step fit: the cycle after a reset or mirror cycle
+---------------------------------------------------------
+*Seen:* with the steps read right, the first U step after the reset was 0.7 mV, and the first after the
+mirror cycle 3.3 mV, smaller than the next U steps; a fit that used them gave a leak of 3-7 % a cycle for
+the Cu cycles.
+*Cause:* the reset's and the mirror's switches (RC1/RO, TM2/TM0) open as the next cycle begins and leave
+their charge in that cycle's step: a residue of the reset or mirror, not of the step.
+*Fix:* the fit leaves out the first cycle after a reset or mirror cycle and folds its residue into the
+reset level and the mirror level that the model uses (tupix/model.py, steps()); the leak is fitted on the
+alpha*Cu cycles (two in a row each half) and scaled to Cu: 469 and 47 ppm a cycle at tt, 27 degC.
+
+Model's block runs: one order of cycles at every temperature
+------------------------------------------------------------
+*Seen:* with one schedule of forced cycles for all three temperatures, VINT reached 218 mV below VREF1 at
+125 degC (the A steps are 93 mV there, the U steps 60 mV), beyond the OTA's designed 150 mV.
+*Fix:* each temperature has its own order of cycles (tupix/model.py, SCHEDULES), chosen so that VINT
+stays within about 140 mV of VREF1 with that temperature's steps; the ideal phase sources of the three
+orders are chosen per transient.

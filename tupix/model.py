@@ -10,7 +10,7 @@ tupix_sc, tupix_ota and tupix_cmp wired as in tupix_afe with its estimated wire 
 phases from ideal sources that follow tupix_clk's logic and timing (below), and two current sources
 that can push 1 uA into VBEA and VBEB. In it:
 
-  front end   .dc over temperature, -40..125 degC in 1 degC steps, at 1.08, 1.20 and 1.32 V, for
+  front end   .dc over temperature, -40..125 degC in 5 degC steps, at 1.08, 1.20 and 1.32 V, for
               both HBT states (SWAP low and high): VBE_h and dVBE_h of each half; .op at 27 degC and
               the corner's supply with the 1 uA pushed in.
   integrator  a transient at -40, 27 and 125 degC of twelve cycles: reset, five cycles of the
@@ -102,6 +102,9 @@ CMP_SPAN = 6e-3
 EDGE = 0.1e-9
 MAXSTEP = 50e-9
 OPTIONS = "method=gear reltol=1e-4"
+# the front end's .dc steps; VBE between them is read by straight lines (VBE's curvature, about
+# -(eta - 1)(k/q)/T = -0.9 uV/K^2, leaves under 3 uV in a 5 degC step: 0.005 degC)
+DC_STEP = 5.0
 
 PHASE_NETS = ["TA1", "TA2", "BA1", "BA1B", "BA2", "BA2B", "TU1", "TU2", "BU1", "BU1B", "BU2", "BU2B",
               "SWAP", "SWAPB", "RS", "RC1", "RC1B", "RO", "ROB", "TM0", "TMV", "TMVB", "TM2", "TR1",
@@ -191,7 +194,7 @@ def cmp_pwl(vdd: float):
     return " ".join(ck), ramp
 
 
-def deck(vdd: float, header: str, netlist: str) -> str:
+def deck(vdd: float, header: str, netlist: str, options: str = OPTIONS) -> str:
     srcs = [pwl_sources(vdd, SCHEDULES[t]) for t in T_PARAM]
     ck_test, ramp = cmp_pwl(vdd)
     lines = []
@@ -244,12 +247,12 @@ alter vswbdc dc=0""")
             dcs.append(f"""alter vdd dc={v}
 alter vswdc dc={v if h else 0}
 alter vswbdc dc={-vdd if h else v - vdd:.4f}
-dc temp -40 125 1
+dc temp -40 125 {DC_STEP:g}
 write dc_{j}_{h}.raw""")
     return f"""* Tupix model_precise: block runs of one corner and sample ({temps} degC transients)
 .include {header}
 .include {netlist}
-.options {OPTIONS}
+.options {options}
 Vdd VDD 0 {vdd}
 Xbias VDD 0 VBP VBN VBPC VBNC VREF1 VREF2 tupix_bias
 Xcore VDD 0 VBP SWAP SWAPB VBEA VBEB tupix_core
@@ -335,8 +338,9 @@ def front_end(run: Path):
             plot = read_raw(run / f"dc_{j}_{h}.raw")[0]
             temp = vector(plot, "temp-sweep")
             a, b = vector(plot, "v(vbea)"), vector(plot, "v(vbeb)")
-            if len(temp) != 166 or abs(temp[0] + 40) > 1e-6 or abs(temp[-1] - 125) > 1e-6:
-                raise RuntimeError(f"dc_{j}_{h}.raw: the sweep is not -40..125 degC in 1 degC steps")
+            if (len(temp) != round(165 / DC_STEP) + 1 or abs(temp[0] + 40) > 1e-6
+                    or abs(temp[-1] - 125) > 1e-6):
+                raise RuntimeError(f"dc_{j}_{h}.raw: the sweep is not -40..125 degC in {DC_STEP:g} degC steps")
             fe[(v, h)] = (np.asarray(temp), np.asarray(a), np.asarray(b))
     return fe
 
@@ -564,9 +568,9 @@ def ngspice(run: Path, name: str) -> str:
     return text
 
 
-def block_runs(run: Path, vdd: float, header: str, netlist: str):
+def block_runs(run: Path, vdd: float, header: str, netlist: str, options: str = OPTIONS):
     corners.spiceinit(run)
-    (run / "model_blocks.sp").write_text(deck(vdd, header, netlist))
+    (run / "model_blocks.sp").write_text(deck(vdd, header, netlist, options))
     ngspice(run, "model_blocks.sp")
     ops = {}
     for h in (0, 1):
@@ -604,13 +608,14 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=None, help="own run at a named corner (tt, slow_cold, fast_hot)")
     ap.add_argument("--seed", type=int, default=None, help="own run: one mismatch draw (fixed seed)")
+    ap.add_argument("--options", default=OPTIONS, help="ngspice options of the block runs")
     ap.add_argument("--curve", default=None,
                     help="also write the error curve's data (CSV, as the run folder's curve.csv) here")
     args = ap.parse_args(argv)
     try:
         run, header, netlist, vdd = setup(args)
         readout = load_inc()
-        fe, par = block_runs(run, vdd, header, netlist)
+        fe, par = block_runs(run, vdd, header, netlist, args.options)
         keys, rows = table_rows(fe, par)
         codes = run_model(run, rows)
         read, err = errors(keys, codes, readout)
