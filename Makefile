@@ -97,7 +97,8 @@ core-plot:
 flow: $(PY)
 	$(PY) -m tupix.flow
 
-# the datasheet from one sign-off run: doc/datasheet.rst and doc/plots/{fast_error,mismatch,noise}.png
+# the datasheet from one sign-off run: doc/datasheet.rst and
+# doc/plots/{fast_error,precise_error,mismatch,model_mismatch,noise}.png
 # (generated, committed with tupix/datasheet.py), with the .noise estimate of benches/noise.sp run here
 # at the three corners. RUN names the run that made the figures; SIGNOFF_OUT is its folder, e.g.
 # make datasheet RUN="CI run of commit d9da66b" SIGNOFF_OUT=build/signoff

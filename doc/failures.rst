@@ -358,3 +358,13 @@ Noise bench: the operating point of the .noise run did not converge
 source, had no AC value (ngspice warned of that).
 *Fix:* ``itl1 = itl6 = 1000`` (as ota_ac uses) and ``ac 1`` on the supply, changed together (which of the
 two mattered was not tried apart): the three .noise runs converge at tt, slow_cold and fast_hot.
+
+Datasheet: a model run without value refused although signoff reported it
+---------------------------------------------------------------------------
+*Seen:* in a trial of ``make datasheet``'s model sections on a sign-off folder with the own ``signoff sim``
+runs of model_precise at tt and no runs at slow_cold and fast_hot, the generator stopped at fast_hot:
+"report.json does not say that the run at fast_hot gave no value".
+*Cause:* the generator asked report.json to name each corner that gave no value, but signoff's text names
+only the first ("N of M runs gave no value: at ...").
+*Fix:* the generator counts the runs without a value (nominal corners, or missing samples of a mismatch
+row) and requires that number to be signoff's N; any other gap still stops it.

@@ -153,3 +153,192 @@ def test_committed_datasheet_is_clean_restructuredtext():
                                  settings_overrides={"report_level": 1, "halt_level": 5,
                                                      "warning_stream": warn})
     assert warn.getvalue() == ""
+
+
+# ---- the model's rows (model_precise): tests/cases/datasheet/model, a bench that runs tupix.model
+
+MODEL = CASES / "model"
+
+
+def model_run(root=MODEL) -> "ds.ConfigRun":
+    return ds.ConfigRun(root / "signoff" / "model.toml", root / "run", root)
+
+
+def copy_model(tmp_path) -> Path:
+    dst = tmp_path / "model"
+    shutil.copytree(MODEL, dst)
+    return dst
+
+
+def test_curve_parses_with_its_trim_offset():
+    c = ds.read_curve(MODEL / "run" / "model" / "spec" / "mp" / "tt" / "curve.csv")
+    assert c["vdds"] == [1.08, 1.2, 1.32] and c["temps"] == [-40.0, 27.0, 125.0]
+    assert c["trim_offset"] == pytest.approx(0.3)
+    assert c["points"][("precise", 1.2, 125.0)] == (126.2, 0.9)
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda t: t.replace("range,vdd", "rng,vdd"), "header"),
+    (lambda t: t.replace("precise,1.2,125,126.2000,0.9000", "precise,1.2,125,126.2000,nan"), "not a number"),
+    (lambda t: t.replace("fast,1.32,27,27.7000,0.7000\n", ""), "points"),
+    (lambda t: t.replace("precise,1.2,27,27.3000,0.0000\n", "precise,1.2,27,27.3000,0.0000\n" * 2), "second time"),
+    (lambda t: t.replace("fast,1.08,125,127.1000,2.1000", "fast,1.08,125,127.1000,2.5000"), "is not the reading"),
+    (lambda t: t.replace("precise,1.08,125,125.9000,0.6000", "precise,1.08,125,125.9000,0.9000"), "trim offset"),
+    (lambda t: t.replace("fast,1.2,27,", "slow,1.2,27,"), "range 'slow'"),
+    (lambda t: t.replace("fast,1.08,-40,-41.2000,-1.2000", "fast,1.08,-40,-41.2000"), "fields"),
+])
+def test_garbled_curve_fails(tmp_path, edit, says):
+    p = tmp_path / "curve.csv"
+    p.write_text(edit((MODEL / "run" / "model" / "spec" / "mp" / "tt" / "curve.csv").read_text()))
+    with pytest.raises(ds.DatasheetError, match=says):
+        ds.read_curve(p)
+
+
+def test_model_bench_is_tagged_model_with_its_block_runs():
+    assert model_run().tag("mp") == "model (block runs: extracted: blk_b; schematic: blk_a)"
+    # a bench that runs no model keeps its plain tag
+    assert ds.ConfigRun(MINI / "signoff" / "mini.toml", MINI / "run", MINI).tag("b1").startswith("extracted")
+
+
+def test_model_nominal_runs_and_a_reported_run_without_value():
+    pts = ds.model_nominal(model_run(), "precise_error")
+    assert [p["corner"] for p in pts] == ["tt", "slow_cold", "fast_hot"]
+    assert pts[0]["err_c"] == 0.9 and pts[1]["fast_err_c"] == 3.1
+    assert pts[1]["curve"]["trim_offset"] == pytest.approx(-0.5)
+    assert "curve" not in pts[2] and pts[2]["why"].startswith("error: ngspice")
+
+
+def test_model_run_without_value_that_the_report_does_not_name_fails(tmp_path):
+    m = copy_model(tmp_path)
+    rep = m / "run" / "model" / "report.json"
+    rep.write_text(rep.read_text().replace("1 of 3 runs gave no value", "0 of 3 runs gave no value"))
+    with pytest.raises(ds.DatasheetError, match="gave no value"):
+        ds.model_nominal(model_run(m), "precise_error")
+
+
+@pytest.mark.parametrize("edit, says", [
+    (("spec/mp/tt/command.log", "err_c = 0.9\n", "err_c = 0.8\n"), "not the largest"),
+    (("spec/mp/tt/command.log", "err_at_temp = 125", "err_at_temp = -40"), "not the largest"),
+    (("spec/mp/slow_cold/command.log", "fast_err_c = 3.1", "fast_err_c = 2.9"), "not the largest"),
+    (("spec/mp/tt/command.log", "v_os_mv = 0.5\n", ""), "no v_os_mv"),
+    (("spec/mp/tt/command.log", "alpha_eff = 10.046", "alpha_eff = ten"), "not a number"),
+    (("spec/values.csv", "precise_error,tt,0.9,", "precise_error,tt,0.95,"), "prints"),
+    (("spec/values.csv", "precise_error,slow_cold,1.1,degC,extracted\n", ""), "no precise_error at slow_cold"),
+])
+def test_model_run_that_disagrees_fails(tmp_path, edit, says):
+    m = copy_model(tmp_path)
+    f, old, new = edit
+    p = m / "run" / "model" / f
+    assert old in p.read_text()
+    p.write_text(p.read_text().replace(old, new))
+    with pytest.raises(ds.DatasheetError, match=says):
+        ds.model_nominal(model_run(m), "precise_error")
+
+
+@pytest.mark.parametrize("missing", ["spec/mp/tt/curve.csv", "spec/mp/slow_cold/command.log"])
+def test_model_run_file_missing_fails(tmp_path, missing):
+    m = copy_model(tmp_path)
+    (m / "run" / "model" / missing).unlink()
+    with pytest.raises(ds.DatasheetError, match="cannot read"):
+        ds.model_nominal(model_run(m), "precise_error")
+
+
+def test_samples_per_corner():
+    by = model_run().samples("precise_error_mismatch")
+    assert by == {"tt": {1: 0.75, 2: 1.25}, "slow_cold": {1: 0.95, 2: 1.45}, "fast_hot": {1: 0.65}}
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("precise_error_mismatch,tt sample 2,1.25,degC,extracted\n", "", "does not say that 2 runs"),
+    ("precise_error_mismatch,tt sample 2,", "precise_error_mismatch,tt sample 3,", "out of 1..2"),
+    ("precise_error_mismatch,tt sample 2,", "precise_error_mismatch,tt sample 1,", "given twice"),
+    ("precise_error_mismatch,tt sample 2,", "precise_error_mismatch,ss sample 2,", "no sample of the row's corners"),
+    ("precise_error_mismatch,tt sample 2,", "precise_error_mismatch,tt,", "no sample of the row's corners"),
+])
+def test_samples_short_or_misplaced_fail(tmp_path, old, new, says):
+    m = copy_model(tmp_path)
+    v = m / "run" / "model" / "spec" / "values.csv"
+    v.write_text(v.read_text().replace(old, new))
+    with pytest.raises(ds.DatasheetError, match=says):
+        model_run(m).samples("precise_error_mismatch")
+
+
+def model_sheet(tmp_path, root=MODEL, pending=None) -> "ds.Datasheet":
+    """A datasheet of the model case without the project's own sources and noise runs: only what
+    the model's sections read."""
+    d = ds.Datasheet.__new__(ds.Datasheet)
+    d.root, d.run, d.main = root, "a test run", model_run(root)
+    d.configs = {"model": d.main}
+    d.pending = pending or {}
+    d.rtl = {"n_half_precise": 1024, "n_half_fast": 128, "fast_scale": 8}
+    d.plot_dir = tmp_path / "plots"
+    d.plot_dir.mkdir()
+    d.plots = {}
+    return d
+
+
+def test_precise_section_shows_each_corner_the_model_tag_and_the_plot(tmp_path):
+    d = model_sheet(tmp_path, pending={"model:spec:precise_error": "a reason still open", "other": "x"})
+    text = d.section_precise()
+    assert "model (block runs: extracted: blk_b; schematic: blk_a)" in text
+    assert "   * - tt\n     - 0.90\n     - 125 degC, 1.2 V\n     - +0.30\n     - 2.40\n" in text
+    assert "   * - fast_hot\n     - no value\n     - error: ngspice model_blocks.sp failed (exit 1)\n" in text
+    assert "signoff's status: not met" in text and "- model:spec:precise_error: a reason still open" in text
+    assert "other" not in text
+    assert "a test run" in text and (d.plot_dir / "precise_error.png").stat().st_size > 1000
+    assert set(d.plots) == {"precise_error.png"}
+
+
+def test_precise_section_without_runs_prints_the_pending_reasons(tmp_path):
+    m = copy_model(tmp_path)
+    shutil.rmtree(m / "run" / "model" / "spec" / "mp")
+    d = model_sheet(tmp_path, m, pending={"model:spec:precise_error": "the model is not built yet",
+                                          "model": "partly built"})
+    text = d.section_precise()
+    assert "**not measured yet**" in text and "- model:spec:precise_error: the model is not built yet" in text
+    assert "- model: partly built" in text and not d.plots
+
+
+def test_model_mismatch_rows_per_corner_and_plot(tmp_path):
+    d = model_sheet(tmp_path)
+    cr = d.main
+    # the case has only the model's mismatch rows: the section's first two are the project's tt rows
+    for name in ("fast_fe_mismatch", "cmp_offset"):
+        cr.specs[name] = dict(cr.specs["fast_error_mismatch_model"], name=name, figure="fe.err_c",
+                              corners=["tt"], samples=2)
+    cr._tags["fe"] = "schematic"
+    cr.values += [{"row": n, "where": f"tt sample {k}", "value": v, "unit": "degC", "netlist": "x"}
+                  for n in ("fast_fe_mismatch", "cmp_offset") for k, v in ((1, 0.5), (2, 0.7))]
+    text = d.section_mismatch()
+    assert ("   * - precise_error_mismatch (mp.err_c)\n     - the same, every mismatch sample at every corner\n"
+            "     - tt\n     - 2\n     - 1\n     - 0.354\n     - 0.75 to 1.25\n") in text
+    assert "     - fast_hot\n     - 1 of 2\n     - 0.65\n     - one sample\n" in text
+    assert set(d.plots) == {"mismatch.png", "model_mismatch.png"}
+
+
+def test_model_code_cell_checks_the_difference():
+    d = model_sheet_free()
+    p = {"folder": Path("f"), "code": 952, "model_code": 968, "count_diff_signed": 2, "count_diff": 2}
+    assert d.model_code_cell(p) == "968 (+2)"
+    assert d.model_code_cell({"folder": Path("f"), "code": 952}) == "not printed"
+    with pytest.raises(ds.DatasheetError, match="not the model's N1"):
+        d.model_code_cell(dict(p, count_diff_signed=1))
+    with pytest.raises(ds.DatasheetError, match="without count_diff"):
+        d.model_code_cell({"folder": Path("f"), "code": 952, "model_code": 968, "count_diff_signed": 2})
+
+
+def model_sheet_free() -> "ds.Datasheet":
+    d = ds.Datasheet.__new__(ds.Datasheet)
+    d.rtl = {"fast_scale": 8}
+    return d
+
+
+def test_model_sections_are_clean_restructuredtext(tmp_path):
+    import docutils.core
+    import io
+    d = model_sheet(tmp_path, pending={"model": "a reason with a | bar"})
+    text = "Title\n=====\n\n" + d.section_precise()
+    warn = io.StringIO()
+    docutils.core.publish_string(text, writer="null", settings_overrides={"report_level": 1, "halt_level": 5,
+                                                                         "warning_stream": warn})
+    assert warn.getvalue() == ""

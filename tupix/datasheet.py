@@ -4,7 +4,8 @@ Reads, for each configuration signoff/NAME.toml (limits files aside), the run's 
 SIGNOFF_DIR/NAME/: spec/values.csv (every figure judged), spec/table.md (signoff's worst value and
 status of each row), report.json (each row's outcome and the layout checks) and the benches' run
 folders under spec/ (cells.spice says which cells ran extracted; command.log and conv.log hold what
-the command benches printed). The limits, units and corners come from the configurations and their
+the command benches printed; curve.csv, the model's error at each temperature and supply, of each
+nominal model_precise run). The limits, units and corners come from the configurations and their
 included limits files; the pins and the conversion's sequence from spice/tupix_afe.spice and
 rtl/tupix_ctrl.sv; the readout constants from model/readout.inc. The noise estimate comes from own
 .noise runs of benches/noise.sp at the three locked corners (tupix/noise.py), made here.
@@ -36,6 +37,12 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
 TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
+CURVE_COLUMNS = ("range", "vdd", "temp_c", "reading_c", "error_c")
+CURVE_RANGES = ("precise", "fast")
+# tupix/model.py's offset trim: the precise range's reading at 1.20 V and 27 degC is set to 27 degC
+TRIM_VDD, TRIM_TEMP = 1.2, 27.0
+# a command bench that runs the real-number model with parameters from its own block runs
+MODEL_COMMAND = "-m tupix.model"
 SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -153,6 +160,44 @@ def read_figures(path) -> dict[str, float]:
             continue
         figs[m.group(1)] = number(m.group(2), f"{path}:{k}")
     return figs
+
+
+def read_curve(path) -> dict:
+    """curve.csv of a model_precise run: the model's reading and error at each range, supply and
+    temperature. The precise range's error is after the offset trim, the fast range's without one:
+    error = reading - temperature - offset, offset 0 (fast) or the precise reading at the trim point
+    minus its temperature; every point of one range's supply-by-temperature grid is present in both."""
+    text = _read(path)
+    rows = list(csv.reader(text.splitlines()))
+    if not rows or tuple(h.strip() for h in rows[0]) != CURVE_COLUMNS:
+        raise DatasheetError(f"{path}: header is not {','.join(CURVE_COLUMNS)}")
+    pts = {}
+    for k, r in enumerate(rows[1:], start=2):
+        if not r or all(not x.strip() for x in r):
+            continue
+        if len(r) != len(CURVE_COLUMNS):
+            raise DatasheetError(f"{path}:{k}: {len(r)} fields, not {len(CURVE_COLUMNS)}")
+        rng = r[0].strip()
+        if rng not in CURVE_RANGES:
+            raise DatasheetError(f"{path}:{k}: range {rng!r} is not one of {', '.join(CURVE_RANGES)}")
+        vdd, temp, reading, error = (number(x, f"{path}:{k}") for x in r[1:])
+        if (rng, vdd, temp) in pts:
+            raise DatasheetError(f"{path}:{k}: {rng} at {vdd} V, {temp} degC a second time")
+        pts[(rng, vdd, temp)] = (reading, error)
+    vdds = sorted({v for _, v, _ in pts})
+    temps = sorted({t for _, _, t in pts})
+    grid = {(rng, v, t) for rng in CURVE_RANGES for v in vdds for t in temps}
+    if not pts or set(pts) != grid:
+        raise DatasheetError(f"{path}: {len(pts)} points, not the {len(grid)} of both ranges at "
+                             f"{len(vdds)} supplies and {len(temps)} temperatures")
+    if ("precise", TRIM_VDD, TRIM_TEMP) not in pts:
+        raise DatasheetError(f"{path}: no precise point at the trim point {TRIM_VDD} V, {TRIM_TEMP} degC")
+    offset = {"fast": 0.0, "precise": pts[("precise", TRIM_VDD, TRIM_TEMP)][0] - TRIM_TEMP}
+    for (rng, v, t), (reading, error) in pts.items():
+        if abs(reading - t - offset[rng] - error) > 1e-3:
+            raise DatasheetError(f"{path}: {rng} at {v} V, {t} degC: error {error} is not the reading "
+                                 f"{reading} minus {t} degC" + (" and the trim offset" if offset[rng] else ""))
+    return {"points": pts, "vdds": vdds, "temps": temps, "trim_offset": offset["precise"]}
 
 
 def read_pending(path) -> dict[str, str]:
@@ -464,8 +509,52 @@ class ConfigRun:
             t = "extracted"
         else:
             t = "schematic"
+        if self.is_model(bench):
+            # the figures come from the real-number model; the cells are those of its block runs
+            t = f"model (block runs: {t})"
         self._tags[bench] = t
         return t
+
+    def is_model(self, bench: str) -> bool:
+        return MODEL_COMMAND in self.benches.get(bench, {}).get("command", "")
+
+    def samples(self, name: str) -> dict[str, dict[int, float]]:
+        """A mismatch row's figures per corner and sample, from values.csv ('CORNER sample K'). A
+        corner with fewer samples than the row asks must be the run's own finding (report.json:
+        the row not passed, runs that gave no value), never a silent gap."""
+        spec = self.specs[name]
+        want = spec.get("samples")
+        if not want:
+            raise DatasheetError(f"{self.rel}: row {name} draws no samples")
+        corners = spec.get("corners") or list(self.corners)
+        out = {c: {} for c in corners}
+        for v in self.row_values(name):
+            m = re.match(r"^(\S+) sample (\d+)$", v["where"])
+            if not m or m.group(1) not in out:
+                raise DatasheetError(f"{self.dir}/spec/values.csv: {name} at {v['where']!r} is no sample "
+                                     f"of the row's corners {', '.join(corners)}")
+            k = int(m.group(2))
+            if k < 1 or k > want or k in out[m.group(1)]:
+                raise DatasheetError(f"{self.dir}/spec/values.csv: {name} at {v['where']!r}: sample {k} "
+                                     f"out of 1..{want} or given twice")
+            out[m.group(1)][k] = v["value"]
+        short = [c for c, s in out.items() if len(s) != want]
+        gone = sum(want - len(out[c]) for c in short)
+        if gone and self.gave_no_value(name) != gone:
+            raise DatasheetError(
+                f"{self.dir}/spec/values.csv: {name} has "
+                + ", ".join(f"{len(out[c])} samples at {c}" for c in short)
+                + f", the row asks {want}, and report.json does not say that {gone} runs gave no value")
+        return out
+
+    def gave_no_value(self, name: str) -> int | None:
+        """How many of a row's runs gave no value, as report.json says ('N of M runs gave no value'),
+        when the row did not pass; None when it says nothing of the kind."""
+        item = self.items.get(name, {})
+        m = re.search(r"\b(\d+) of (\d+) runs? gave no value", item.get("text", ""))
+        if item.get("status") == "pass" or not m:
+            return None
+        return int(m.group(1))
 
 
 # ---------------------------------------------------------------- plots
@@ -523,6 +612,60 @@ def plot_mismatch(sets: list[tuple[str, list[float], str]], run: str, out: Path)
     plt.close(fig)
 
 
+def plot_precise_error(points: list[dict], limit: float, stretch: float | None, run: str, out: Path) -> None:
+    """The model's trimmed error against temperature, a panel per corner, a line per supply."""
+    plt = _pyplot()
+    shown = [p for p in points if "curve" in p]
+    fig, axes = plt.subplots(1, max(1, len(shown)), figsize=(7.5, 3.6), dpi=100, sharey=True, squeeze=False)
+    for ax, p in zip(axes[0], shown):
+        c = p["curve"]
+        for v in c["vdds"]:
+            ax.plot(c["temps"], [c["points"][("precise", v, t)][1] for t in c["temps"]], lw=1.2,
+                    label=f"{fmt(v)} V")
+        ax.axhline(limit, color="0.4", ls="--", lw=1)
+        ax.axhline(-limit, color="0.4", ls="--", lw=1, label=f"+-{fmt(limit)} degC")
+        if stretch is not None:
+            ax.axhline(stretch, color="0.6", ls=":", lw=1)
+            ax.axhline(-stretch, color="0.6", ls=":", lw=1, label=f"+-{fmt(stretch)} degC (stretch)")
+        ax.axhline(0, color="0.85", lw=0.8)
+        ax.set_title(p["corner"], fontsize=9)
+        ax.set_xlabel("temperature (degC)", fontsize=8)
+        ax.tick_params(labelsize=8)
+        ax.grid(alpha=0.3)
+    axes[0][0].set_ylabel("error after the trim (degC)", fontsize=8)
+    axes[0][0].legend(fontsize=7, loc="lower left")
+    gone = [p["corner"] for p in points if "curve" not in p]
+    fig.suptitle(f"Precise range on the model, one offset trim ({run})"
+                 + (f"; no value at {', '.join(gone)}" if gone else ""), fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, metadata=PNG_NOTE)
+    plt.close(fig)
+
+
+def plot_model_mismatch(sets: list[tuple[str, str, dict, float]], run: str, out: Path) -> None:
+    """Each mismatch sample's figure against its number, a marker per corner, the row's limit."""
+    plt = _pyplot()
+    fig, axes = plt.subplots(1, len(sets), figsize=(7.5, 3.6), dpi=100, squeeze=False)
+    marks = {"tt": "o", "slow_cold": "v", "fast_hot": "^"}
+    for ax, (label, unit, by, limit) in zip(axes[0], sets):
+        for corner, vals in by.items():
+            ks = sorted(vals)
+            ax.plot(ks, [vals[k] for k in ks], ls="none", marker=marks.get(corner, "s"), ms=4,
+                    label=f"{corner} ({len(ks)})")
+        ax.axhline(limit, color="0.4", ls="--", lw=1, label=f"limit {fmt(limit)} {unit}")
+        ax.set_ylim(0, 1.1 * max([limit] + [v for vals in by.values() for v in vals.values()]))
+        ax.set_xlabel("sample", fontsize=8)
+        ax.set_ylabel(unit, fontsize=8)
+        ax.set_title(label, fontsize=8)
+        ax.tick_params(labelsize=8)
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=7, loc="best")
+    fig.suptitle(f"Model under mismatch, every corner ({run})", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, metadata=PNG_NOTE)
+    plt.close(fig)
+
+
 def plot_noise(spectra: dict[str, tuple], label: str, out: Path) -> None:
     plt = _pyplot()
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
@@ -536,6 +679,65 @@ def plot_noise(spectra: dict[str, tuple], label: str, out: Path) -> None:
     fig.tight_layout()
     fig.savefig(out, metadata=PNG_NOTE)
     plt.close(fig)
+
+
+# ---------------------------------------------------------------- the model's runs
+
+# what a model_precise run prints (tupix/model.py) and the datasheet shows
+MODEL_FIGURES = ("err_c", "err_at_temp", "err_at_vdd", "fast_err_c", "fast_err_at_temp", "fast_err_at_vdd",
+                 "alpha_eff", "cu_cint", "q0_mv_h0", "q1_mv_h0", "q0_mv_h1", "q1_mv_h1", "lambda0_ppm",
+                 "lambda1_ppm", "v_os_mv", "mirror_err_mv", "reset_err_mv")
+
+
+def _worst_agrees(curve: dict, rng: str, figs: dict, key: str, log: Path) -> None:
+    """The largest |error| that command.log prints, and where, is the curve's."""
+    errs = {(v, t): e for (r, v, t), (_, e) in curve["points"].items() if r == rng}
+    worst = max(abs(e) for e in errs.values())
+    at = (figs[f"{key}_at_vdd"], figs[f"{key}_at_temp"])
+    if abs(worst - figs[f"{key}_c"]) > 1e-3 or at not in errs or abs(abs(errs[at]) - worst) > 1e-3:
+        raise DatasheetError(f"{log}: {key}_c {figs[f'{key}_c']} at {at[1]} degC, {at[0]} V is not the largest "
+                             f"|error| of curve.csv's {rng} range ({worst:.4f})")
+
+
+def model_nominal(cr: ConfigRun, name: str) -> list[dict]:
+    """The nominal runs of a model row's bench at each of its corners: command.log's figures and
+    curve.csv, which must agree with each other and with the figure that values.csv judged. A run
+    that printed no err_c must be the run's own finding in report.json."""
+    spec = cr.specs[name]
+    bench = spec["figure"].split(".")[0]
+    fig = spec["figure"].split(".", 1)[1]
+    judged = {v["where"]: v["value"] for v in cr.row_values(name)}
+    points = []
+    for corner in spec.get("corners") or list(cr.corners):
+        folder = cr.dir / "spec" / bench / corner
+        log = folder / "command.log"
+        figs = read_figures(log)
+        p = {"corner": corner, "folder": folder}
+        if fig not in figs:
+            first = _read(log).strip().splitlines()
+            p["why"] = (first[0] if first else "empty command.log").split("; see")[0]
+            points.append(p)
+            continue
+        missing = [k for k in MODEL_FIGURES if k not in figs]
+        if missing:
+            raise DatasheetError(f"{log}: no {', '.join(missing)}")
+        curve = read_curve(folder / "curve.csv")
+        _worst_agrees(curve, "precise", figs, "err", log)
+        _worst_agrees(curve, "fast", figs, "fast_err", log)
+        if corner not in judged:
+            raise DatasheetError(f"{cr.dir}/spec/values.csv: no {name} at {corner}, whose command.log "
+                                 f"prints {fig} = {figs[fig]}")
+        if abs(judged[corner] - figs[fig]) > 1e-6 * max(1.0, abs(figs[fig])):
+            raise DatasheetError(f"{cr.dir}/spec/values.csv: {name} at {corner} is {judged[corner]}, "
+                                 f"{log} prints {figs[fig]}")
+        p.update(figs)
+        p["curve"] = curve
+        points.append(p)
+    gone = [p["corner"] for p in points if "curve" not in p]
+    if gone and cr.gave_no_value(name) != len(gone):
+        raise DatasheetError(f"{cr.dir}/spec/{bench}: no {fig} at {', '.join(gone)}, and report.json does not "
+                             f"say that {len(gone)} of {name}'s runs gave no value")
+    return points
 
 
 # ---------------------------------------------------------------- the noise runs
@@ -666,11 +868,19 @@ class Datasheet:
             "",
             "Tags: **schematic** (transistors with junction areas and estimated wire loads), **extracted** "
             "(the drawn core, tupix_core: layout, the kit's DRC, LVS and capacitance extraction with selft = 0 "
-            "added, as signoff/tupix.toml's [[cell]] entry names it), **model** (the real-number model: not "
-            "built yet, so no figure carries this tag). Each figure's tag is read from the netlists that its "
+            "added, as signoff/tupix.toml's [[cell]] entry names it), **model** ("
+            + self.model_words() + "). Each figure's tag is read from the netlists that its "
             "bench's runs simulated.",
             "",
         ])
+
+    def model_words(self) -> str:
+        benches = [b for b in self.main.benches if self.main.is_model(b)]
+        if not benches:
+            return "the real-number model: no bench of the configuration runs it, so no figure carries this tag"
+        return ("the real-number model, model/tupix_model.sv clocked by rtl/tupix_ctrl.sv in Icarus, with "
+                "its parameters from block runs of the same corner and sample: the figures of "
+                + ", ".join(benches) + "; the tag names the cells of those block runs, each as above")
 
     def section_corners(self) -> str:
         rows = []
@@ -855,6 +1065,117 @@ class Datasheet:
                 points.append(p)
         return points
 
+    def model_code_cell(self, p: dict) -> str:
+        """conv_fast's model on the same conversion (model_code, count_diff_signed = the model's N1
+        minus the transistors' N1, count_diff its size), checked against each other and the code."""
+        keys = ("model_code", "count_diff_signed", "count_diff")
+        have = [k for k in keys if k in p]
+        if not have:
+            return "not printed"
+        if len(have) != len(keys):
+            raise DatasheetError(f"{p['folder']}/command.log: {', '.join(have)} without "
+                                 f"{', '.join(k for k in keys if k not in have)}")
+        scale = self.rtl["fast_scale"]
+        m, d = int(p["model_code"]), int(p["count_diff_signed"])
+        if d != m // scale - int(p["code"]) // scale or int(p["count_diff"]) != abs(d):
+            raise DatasheetError(f"{p['folder']}/command.log: count_diff_signed {d} and count_diff "
+                                 f"{p['count_diff']} are not the model's N1 ({m}/{scale}) minus the code's "
+                                 f"({int(p['code'])}/{scale})")
+        return f"{m} ({d:+d})"
+
+    def model_keys(self) -> list[str]:
+        """The pending keys of the model's rows (rows whose bench runs the model) and the model's own."""
+        cr = self.main
+        rows = [n for n, sp in cr.specs.items() if cr.is_model(sp["figure"].split(".")[0])]
+        return [k for k in [f"{cr.name}:spec:{n}" for n in rows] + ["model", "fault_model"] if k in self.pending]
+
+    def section_precise(self) -> str:
+        cr = self.main
+        name = "precise_error"
+        spec = cr.specs.get(name)
+        if spec is None:
+            raise DatasheetError(f"{cr.rel}: no row {name}")
+        bench = spec["figure"].split(".")[0]
+        stretch = cr.specs.get("precise_error_stretch")
+        tmin, tmax, vmin, vmax = self.spec_range()
+        n_prec = 2 * self.rtl["n_half_precise"]
+        head = [title("Precise range after the offset trim (model)", "-")]
+        pend = [f"- {k}: {esc(self.pending[k])}" for k in self.model_keys()]
+        if bench not in cr.benches or not cr.bench_folders(bench):
+            # the bench is not in the configuration or made no run: signoff's finding and the pending rows
+            item = cr.items.get(name, {})
+            said = "" if f"{cr.name}:spec:{name}" in self.pending else f" ({esc(item.get('text', 'no item'))})"
+            return "\n".join(head + [
+                f"Precise range after the offset trim (row {name}, on the model at every corner over {fmt(tmin)} "
+                f"to {fmt(tmax)} degC and the supply range, and under mismatch): **not measured yet**{said}. "
+                "signoff/pending:", ""] + pend + [""])
+        pts = model_nominal(cr, name)
+        tag = cr.tag(bench)
+        rows, prows = [], []
+        for p in pts:
+            if "curve" not in p:
+                rows.append([p["corner"], "no value", p["why"], "", "", "", tag, self.run_of(cr)])
+                continue
+            rows.append([p["corner"], f"{p['err_c']:.2f}", f"{fmt(p['err_at_temp'])} degC, {fmt(p['err_at_vdd'])} V",
+                         f"{p['curve']['trim_offset']:+.2f}", f"{p['fast_err_c']:.2f}",
+                         f"{fmt(p['fast_err_at_temp'])} degC, {fmt(p['fast_err_at_vdd'])} V", tag, self.run_of(cr)])
+            prows.append([p["corner"], f"{p['alpha_eff']:.4f}", f"{p['cu_cint']:.4f}",
+                          f"{p['q0_mv_h0']:.3f} / {p['q0_mv_h1']:.3f}", f"{p['q1_mv_h0']:.3f} / {p['q1_mv_h1']:.3f}",
+                          f"{p['lambda0_ppm']:.0f} / {p['lambda1_ppm']:.0f}", f"{p['v_os_mv']:.2f}",
+                          f"{p['reset_err_mv']:.2f} / {p['mirror_err_mv']:.2f}", self.run_of(cr)])
+        shown = [p for p in pts if "curve" in p]
+        lines = head + [
+            f"Precise range ({n_prec} cycles) on the real-number model: model/tupix_model.sv clocked by "
+            "rtl/tupix_ctrl.sv in Icarus, its parameters from block runs of the same corner in one ngspice run "
+            f"(bench {bench}, tupix/model.py): the front end's VBE and dVBE over temperature and supply for both "
+            "HBT states, the integrator's steps and leak at -40, 27 and 125 degC interpolated over temperature, "
+            "and the comparator's threshold offset. The model converts each temperature and supply; one offset "
+            f"trim sets the reading at {fmt(TRIM_TEMP)} degC and {fmt(TRIM_VDD)} V to {fmt(TRIM_TEMP)} degC, and "
+            "the same trim holds everywhere else (readout constants of model/readout.inc)."]
+        if shown:
+            c = shown[0]["curve"]
+            lines[-1] += (f" Points: {len(c['temps'])} temperatures from {fmt(c['temps'][0])} to "
+                          f"{fmt(c['temps'][-1])} degC at {', '.join(fmt(v) for v in c['vdds'])} V (the run's "
+                          "curve.csv).")
+        lines[-1] += (f" Limit: \\|error\\| {limit_text(spec)} ({name}, signoff's status: "
+                      f"{cr.table_row(name)['Status']})")
+        if stretch:
+            lines[-1] += (f"; precise_error_stretch: {limit_text(stretch)}, signoff's status: "
+                          f"{cr.table_row('precise_error_stretch')['Status']}")
+        lines[-1] += ("). The trim offset is the untrimmed reading at the trim point minus its temperature. "
+                      "The fast range on the same model, without a trim, is beside it. Nominal run of each corner:")
+        lines += [
+            "",
+            list_table(["corner", "largest |error| after the trim (degC)", "at", "trim offset (degC)",
+                        "fast range, no trim: largest |error| (degC)", "at", "tag", "run"], rows,
+                       [9, 10, 12, 8, 10, 12, 21, 18]),
+        ]
+        if shown:
+            plot = self.plot_dir / "precise_error.png"
+            plot_precise_error(pts, spec["max"], stretch.get("max") if stretch else None, self.run, plot)
+            self.plots["precise_error.png"] = plot
+            lines += [
+                ".. figure:: plots/precise_error.png",
+                "   :width: 650",
+                "",
+                f"   Error after the offset trim against temperature, precise range on the model, one line a "
+                f"supply, per corner ({self.run}, {cr.rel}, {bench}, the nominal runs' curve.csv).",
+                "",
+                f"The model's parameters at 27 degC and the corner's supply (command.log of the same runs): "
+                "Cu/Cint, the gain of a Cu step from the sampled voltage to VINT; alpha_eff, that of an alpha*Cu "
+                "step over it; q0 and q1, the offset steps of an alpha*Cu (BSE = 0) and a Cu (BSE = 1) cycle in "
+                "each half; lambda0 and lambda1, the share of VINT - VREF1 that such a step loses toward VREF1; v_os, the "
+                "comparator's threshold offset; the reset and mirror levels that the following cycles see, "
+                "minus VREF1.",
+                "",
+                list_table(["corner", "alpha_eff", "Cu/Cint", "q0 half 0 / 1 (mV)", "q1 half 0 / 1 (mV)",
+                            "lambda0 / lambda1 (ppm)", "v_os (mV)", "reset / mirror level (mV)", "run"], prows,
+                           [9, 8, 8, 11, 11, 10, 7, 11, 18]),
+            ]
+        if pend:
+            lines += ["signoff/pending, as committed with this datasheet, still lists:", ""] + pend + [""]
+        return "\n".join(lines)
+
     def section_error(self) -> str:
         cr = self.main
         pts = self.fast_points()
@@ -866,25 +1187,31 @@ class Datasheet:
         rows = []
         for p in pts:
             if p["t_c"] is None:
-                rows.append([p["corner"], fmt(p["temp"]), fmt(p["vdd"]), "no value", p["why"], "", "", tag,
-                             self.run_of(cr)])
+                rows.append([p["corner"], fmt(p["temp"]), fmt(p["vdd"]), "no value", p["why"], "", "", "",
+                             tag, self.run_of(cr)])
             else:
                 rows.append([p["corner"], fmt(p["temp"]), fmt(p["vdd"]), f"{p['t_c']:.2f}",
                              f"{p['t_c'] - p['temp']:+.2f}", str(int(p["code"])),
-                             f"{int(p['n1_first'])} + {int(p['n1_second'])}", tag, self.run_of(cr)])
+                             f"{int(p['n1_first'])} + {int(p['n1_second'])}", self.model_code_cell(p), tag,
+                             self.run_of(cr)])
         missing = [p for p in pts if p["t_c"] is None]
         pend = self.pending.get("tupix:spec:fast_error")
-        prec = [k for k in ("tupix:spec:precise_error", "tupix:spec:precise_error_mismatch", "model")
-                if k in self.pending]
+        agree = cr.specs.get("model_agreement")
+        if agree is None:
+            raise DatasheetError(f"{cr.rel}: no row model_agreement")
         lines = [
             title("Error against temperature", "-"),
             f"Fast range (conv_fast: {2 * self.rtl['n_half_fast']} cycles of the whole circuit on transistors "
             "with tupix_ctrl in d_cosim), typical readout constants, no trim; reading T = readout(mu) against "
             f"the bench temperature, at each corner's supply. Limit: \\|error\\| {limit_text(spec)} (fast_error). "
-            "Figures as each run's command.log prints them.",
+            "Figures as each run's command.log prints them. The model's code is the real-number model's on "
+            "the same conversion (parameters from block runs of the same corner, tupix/model.py), with its "
+            "N1 minus the transistors' N1 (row model_agreement: "
+            f"\\|difference\\| {limit_text(agree)}).",
             "",
             list_table(["corner", "temp (degC)", "VDD (V)", "reading (degC)", "error (degC)", "code",
-                        "N1 (halves)", "tag", "run"], rows, [9, 7, 6, 9, 14, 6, 8, 21, 20]),
+                        "N1 (halves)", "model's code (N1 difference)", "tag", "run"], rows,
+                       [9, 7, 6, 8, 12, 6, 8, 9, 18, 17]),
             ".. figure:: plots/fast_error.png",
             "   :width: 600",
             "",
@@ -894,11 +1221,6 @@ class Datasheet:
         if missing:
             lines += ["Not measured: " + "; ".join(f"{p['corner']} at {fmt(p['temp'])} degC" for p in missing)
                       + (f" (signoff/pending: {esc(pend)})" if pend else " (not on signoff/pending)"), ""]
-        tmin, tmax, _, _ = self.spec_range()
-        lines += ["Precise range after the offset trim (the model, row precise_error, at every corner over "
-                  f"{fmt(tmin)} to {fmt(tmax)} degC and the supply range, and under mismatch): **not measured yet**. "
-                  "signoff/pending:", ""]
-        lines += [f"- {k}: {esc(self.pending[k])}" for k in prec] + [""]
         pt = self.pending.get("tupix:spec:precise_tt")
         if pt:
             lines += [f"Precise range on transistors at typical (precise_tt): **not measured yet** "
@@ -908,40 +1230,84 @@ class Datasheet:
 
     def section_mismatch(self) -> str:
         cr = self.main
-        sets, rows = [], []
-        for name in ("fast_fe_mismatch", "cmp_offset"):
+        rows, hists, model_sets, absent = [], [], [], []
+        for name in ("fast_fe_mismatch", "cmp_offset", "precise_error_mismatch", "fast_error_mismatch_model"):
             spec = cr.specs.get(name)
             if spec is None:
                 raise DatasheetError(f"{cr.rel}: no row {name}")
-            vals = [v["value"] for v in cr.row_values(name) if " sample " in v["where"]]
-            if len(vals) < 2:
-                raise DatasheetError(f"{cr.dir}/spec/values.csv: {name} has {len(vals)} samples")
-            if spec.get("samples") and len(vals) != spec["samples"]:
-                raise DatasheetError(f"{cr.dir}/spec/values.csv: {name} has {len(vals)} samples, "
-                                     f"the row asks {spec['samples']}")
-            a = np.array(vals)
+            bench = spec["figure"].split(".")[0]
+            model = cr.is_model(bench)
+            if model and not cr.row_values(name):
+                # the model's rows before its bench has run: signoff's finding or the pending reason
+                absent.append(name)
+                continue
+            by = cr.samples(name)
             unit = spec.get("unit", "")
-            sets.append((name, vals, unit))
-            rows.append([f"{name} ({spec['figure']})", spec.get("about", ""), str(len(vals)),
-                         f"{a.mean():.3g}", f"{a.std(ddof=1):.3g}", f"{a.min():.3g} to {a.max():.3g}",
-                         limit_text(spec), cr.tag(spec["figure"].split(".")[0]), self.run_of(cr)])
+            tag = cr.tag(bench)
+            for j, (corner, vals) in enumerate(by.items()):
+                a = np.array([vals[k] for k in sorted(vals)])
+                n = f"{len(a)}" if len(a) == spec["samples"] else f"{len(a)} of {spec['samples']}"
+                stats = ["no value"] * 3 if len(a) == 0 else [
+                    f"{a.mean():.3g}", f"{a.std(ddof=1):.3g}" if len(a) > 1 else "one sample",
+                    f"{a.min():.3g} to {a.max():.3g}"]
+                # the row's words once, on its first corner
+                rows.append([f"{name} ({spec['figure']})", "" if j else spec.get("about", ""), corner, n] + stats
+                            + [limit_text(spec), tag, self.run_of(cr)])
+            if model:
+                model_sets.append((name, unit, by, spec["max"]))
+            else:
+                vals = [v for s in by.values() for v in s.values()]
+                if len(vals) < 2:
+                    raise DatasheetError(f"{cr.dir}/spec/values.csv: {name} has {len(vals)} samples")
+                hists.append((name, vals, unit))
         plot = self.plot_dir / "mismatch.png"
-        plot_mismatch(sets, self.run, plot)
+        plot_mismatch(hists, self.run, plot)
         self.plots["mismatch.png"] = plot
-        return "\n".join([
+        lines = [
             title("Mismatch", "-"),
-            "Fixed-seed mismatch draws of the kit at the typical corner: the front end alone through the "
-            "readout formula and the comparator's threshold offset (each row's words in the table). Mean and "
-            "standard deviation over the samples.",
+            "Fixed-seed mismatch draws of the kit: at the typical corner the front end alone through the "
+            "readout formula and the comparator's threshold offset; at every corner the model with its "
+            "parameters from block runs of the same sample (model_precise: the precise range after the "
+            "offset trim, and the fast range without one). Each row's words are in the table; mean, standard "
+            "deviation and range over each corner's samples.",
             "",
-            list_table(["row (figure)", "what", "samples", "mean", "std", "range", "limit", "tag", "run"],
-                       rows, [12, 26, 6, 7, 7, 10, 8, 12, 12]),
+            list_table(["row (figure)", "what", "corner", "samples", "mean", "std", "range", "limit", "tag", "run"],
+                       rows, [12, 22, 7, 6, 6, 6, 9, 7, 13, 12]),
             ".. figure:: plots/mismatch.png",
             "   :width: 600",
             "",
-            f"   Histograms of the mismatch samples ({self.run}, {cr.rel}).",
+            f"   Histograms of the mismatch samples at tt ({self.run}, {cr.rel}).",
             "",
-        ])
+        ]
+        if model_sets:
+            plot = self.plot_dir / "model_mismatch.png"
+            plot_model_mismatch([(f"{n} ({cr.specs[n]['figure']})", u, by, lim) for n, u, by, lim in model_sets],
+                                self.run, plot)
+            self.plots["model_mismatch.png"] = plot
+            lines += [
+                ".. figure:: plots/model_mismatch.png",
+                "   :width: 650",
+                "",
+                f"   Each sample's figure on the model, every corner, with the row's limit ({self.run}, {cr.rel}, "
+                "values.csv).",
+                "",
+            ]
+        for name in absent:
+            key = f"{cr.name}:spec:{name}"
+            if key in self.pending:
+                why = f"signoff/pending: {esc(self.pending[key])}"
+            else:
+                it = cr.items.get(name)
+                if it is None and cr.specs[name].get("stretch"):
+                    why = "a stretch row"
+                elif it is None:
+                    raise DatasheetError(f"{cr.dir}/report.json: no item {name}")
+                else:
+                    why = f"signoff: {esc(it.get('text', ''))}" + (
+                        "; signoff/pending: the entry model, under Precise range after the offset trim"
+                        if "model" in self.pending else "")
+            lines += [f"{name} ({cr.specs[name]['figure']}): **not measured yet** ({why}).", ""]
+        return "\n".join(lines)
 
     def section_supply(self) -> str:
         rows, about = [], ""
@@ -1107,6 +1473,7 @@ class Datasheet:
             self.section_timing(),
             self.section_results(),
             self.section_error(),
+            self.section_precise(),
             self.section_mismatch(),
             self.section_supply(),
             self.section_power(),

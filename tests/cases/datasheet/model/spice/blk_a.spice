@@ -1,0 +1,2 @@
+.subckt blk_a VDD VSS OUT
+.ends blk_a

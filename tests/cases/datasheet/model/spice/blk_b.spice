@@ -1,0 +1,2 @@
+.subckt blk_b VDD VSS OUT
+.ends blk_b
