@@ -403,3 +403,13 @@ Model's block runs: one order of cycles at every temperature
 *Fix:* each temperature has its own order of cycles (tupix/model.py, SCHEDULES), chosen so that VINT
 stays within about 140 mV of VREF1 with that temperature's steps; the ideal phase sources of the three
 orders are chosen per transient.
+
+Datasheet: a model run without value refused although signoff reported it
+---------------------------------------------------------------------------
+*Seen:* in a trial of ``make datasheet``'s model sections on a sign-off folder with the own ``signoff sim``
+runs of model_precise at tt and no runs at slow_cold and fast_hot, the generator stopped at fast_hot:
+"report.json does not say that the run at fast_hot gave no value".
+*Cause:* the generator asked report.json to name each corner that gave no value, but signoff's text names
+only the first ("N of M runs gave no value: at ...").
+*Fix:* the generator counts the runs without a value (nominal corners, or missing samples of a mismatch
+row) and requires that number to be signoff's N; any other gap still stops it.
