@@ -558,7 +558,8 @@ def ngspice(run: Path, name: str) -> str:
         raise RuntimeError("ngspice not on PATH")
     log = run / (name + ".log")
     with open(log, "w") as f:
-        p = subprocess.run([exe, "-b", name], cwd=run, stdout=f, stderr=subprocess.STDOUT)
+        p = subprocess.run([exe, "-b", name], cwd=run, stdout=f, stderr=subprocess.STDOUT,
+                           env=tool_env(run))
     text = log.read_text(errors="replace")
     if p.returncode != 0:
         raise RuntimeError(f"ngspice {name} failed (exit {p.returncode}); see {log}")
