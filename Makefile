@@ -20,7 +20,7 @@ endif
 
 .PHONY: setup size bench convert readout logic model pytest test clean core core-plot flow datasheet
 
-# Python environment in the clone (numpy, pytest, gdstk, matplotlib, docutils)
+# Python environment in the clone (numpy, pytest, gdstk, matplotlib, docutils, spicelib for the raw files)
 $(PY): requirements.txt
 	python3 -m venv .venv
 	$(PY) -m pip install --quiet -r requirements.txt
