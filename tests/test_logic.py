@@ -67,7 +67,7 @@ def test_reset_test_counts_an_unreset_output(tmp_path):
     """A copy of the controller whose reset leaves mir out: exactly one unknown output."""
     (tmp_path / "rtl").mkdir()
     shutil.copy(ROOT / "rtl" / "tupix_ctrl.sv", tmp_path / "rtl" / "tupix_ctrl.sv")
-    subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / "ctrl_mir_unreset.patch")], cwd=tmp_path,
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "ctrl_mir_unreset.patch")], cwd=tmp_path,
                    check=True)
     rc, text = logic.run_bench("logic_tb", tmp_path / "run", ctrl=tmp_path / "rtl" / "tupix_ctrl.sv")
     assert rc == 0
