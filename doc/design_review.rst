@@ -23,7 +23,9 @@ Figures name the run that made them; "tt" is typical process at 1.20 V and 27 de
      - ``int_step`` at tt (python -m tupix.intstep --corner tt): per-cycle offset steps q0 = -0.026 /
        +0.070 mV and q1 = -0.024 / -0.078 mV at VINT in the first / second half (input-referred: divide
        by Cu/Cint = 0.125). The counts of each half of a conv_precise are not recorded yet (conv_precise
-       not run, signoff/pending). ``precise_error_mismatch`` waits for the model.
+       not run, signoff/pending). ``precise_error_mismatch`` (the model, 30 samples at every corner, CI
+       of commit 9ab0d99): 1.36 degC at tt, 2.16 at slow_cold (1 of 30 outside 2 degC), 2.52 at fast_hot
+       (9 of 30 outside): the halves' offset steps do not cancel fully (row R4 below, signoff/pending).
    * - R2
      - A ladder tap cannot refill the top plates in phi1 (11-16 mV left, following the last bit).
      - serious
@@ -44,7 +46,10 @@ Figures name the run that made them; "tt" is typical process at 1.20 V and 27 de
      - Chopping with the HBT swap, half-step interleaved resets, per-temperature budget.
      - Front-end process line, python -m tupix.frontend, run once outside CI: after the 27 degC trim,
        0.90 degC at 125 degC and 0.55 degC at -40 degC at ss/wcs, 1.08 V (plan: 1.08 degC at 125 degC);
-       0.33 degC at ff/bcs, 1.32 V. The whole row waits for the model.
+       0.33 degC at ff/bcs, 1.32 V. ``precise_error`` (the model, CI of commit 9ab0d99): 0.48 degC at
+       tt, 1.47 at slow_cold (125 degC, 1.20 V), 1.51 at fast_hot (120 degC, 1.08 V); the front end
+       alone gives 1.05 and 0.47 degC of that at slow_cold and fast_hot, the integrator's offset steps
+       most of the rest (doc/failures.rst, signoff/pending: precise_error_mismatch).
    * - R5
      - The longest CI run passes 30 minutes at the plan's rates.
      - moderate
@@ -55,9 +60,11 @@ Figures name the run that made them; "tt" is typical process at 1.20 V and 27 de
    * - R6
      - The supply budget covered the front end only (reference moves 0.11 V over the supply range).
      - moderate
-     - Chopping cancels reference and offset paths in the precise range; int_step to run at both
-       supplies for the model.
-     - ``fe_supply`` (supply_shift): 0.075 degC at tt; int_step at 1.08 and 1.32 V waits for the model.
+     - Chopping cancels reference and offset paths in the precise range. The model's integrator runs are
+       made at each corner's own supply (1.08 V slow_cold, 1.20 V tt, 1.32 V fast_hot), its front end at
+       all three supplies: the integrator's own supply dependence is not in the model (within a corner),
+       left to be measured (a run of model_precise's transients at the other supplies).
+     - ``fe_supply`` (supply_shift): 0.075 degC at tt; ``precise_error`` over 1.08-1.32 V on the model.
    * - R7
      - The reset fought the OTA through the reference tap (37 mV high, relaxing afterwards).
      - moderate
@@ -73,25 +80,32 @@ Figures name the run that made them; "tt" is typical process at 1.20 V and 27 de
    * - C1
      - Fast range leaves HBT (and OTA) mismatch uncorrected; no row or bench saw it.
      - serious
-     - HBT part fixed: XCH swaps the currents and exchanges the sampled nodes for the fast range's last
-       128 cycles, without reset, keeping the sign. The OTA offset in the fast range stays uncorrected:
-       not measured under mismatch yet (int_step with samples, for the model).
+     - HBT part fixed first by an exchange for the fast range's last 128 cycles; since the second
+       landing both ranges are chopped through the mirrored half boundary (F1, F2), which also takes the
+       OTA's and the comparator's offsets out of the fast range.
      - ``fe_mismatch`` (row fast_fe_mismatch, 30 samples at tt): worst 14.3 degC without the exchange,
-       1.55 degC with it (front end alone, ideal converter).
+       1.55 degC with it (front end alone, ideal converter). The whole fast range under mismatch: the
+       project row fast_error_mismatch_model (the model, 30 samples at every corner, no trim, CI of commit
+       9ab0d99): 4.06 degC at tt, 5.55 at slow_cold, 5.77 at fast_hot (limit 6).
    * - C2
      - The model would take int_step's integrator errors at one temperature per corner, so a loss at
        125 degC only would pass unseen.
      - serious
-     - Not built yet: the rule is written into the model's item (int_step at -40, 27 and 125 degC for
-       every corner and sample, interpolated over temperature, trim with the 27 degC values).
-     - signoff/pending: model.
+     - model_precise runs the integrator at -40, 27 and 125 degC in every corner and sample (one
+       ngspice run a sample), and interpolates its offset steps, leak, reset and mirror levels through the
+       three points; the trim uses the model's own 27 degC conversion.
+     - ``precise_error`` and ``precise_error_mismatch`` (CI of commit 9ab0d99). The case was real: the
+       offset steps at 125 degC differ from those at 27 degC by up to 2.8 mV (q0, fast_hot sample 1) and
+       3.8 mV (q0, slow_cold sample 2), and every sample outside 2 degC fails at 115-125 degC.
    * - C3
      - Comparator offset (20 mV allowed) shifts the two halves' quantization in opposite directions and
        spoils the half-step interleave; the model never receives it.
      - moderate
-     - Comparator held to 5 mV (sampled inputs, large pair, drain caps); the model's v_os is to come
-       from cmp_offset (written into the model's item).
-     - Rows cmp_offset (30 samples at tt, |offset| at most 5 mV) and cmp_offset_corners.
+     - Comparator held to 5 mV (sampled inputs, large pair, drain caps); the model takes v_os from the
+       comparator's own short run in the same ngspice run and sample (twelve decisions on a 1 mV ramp).
+     - Rows cmp_offset (30 samples at tt, offset within +-5 mV) and cmp_offset_corners; model_precise's
+       v_os_mv (CI of commit 9ab0d99): -5.5 to +4.5 mV over the 90 samples; setting it to zero leaves the
+       worst samples' error as it is (own runs of the model's bench on those parameters).
 
 Review of the first landing (R9-R15) and of the plan's changes (F1-F5)
 ----------------------------------------------------------------------
@@ -138,7 +152,9 @@ extracted, signoff/core.toml and signoff/tupix.toml).
      - The fast range left the OTA and comparator offsets uncorrected (about 3 degC per mV).
      - serious
      - Both ranges chopped the same way through the mirrored half boundary (F1, F2); XCH is gone.
-     - Own runs, conv_fast at tt, 27 degC, five fixed-seed mismatch draws (seeds 1-5): README.
+     - Own runs, conv_fast at tt, 27 degC, five fixed-seed mismatch draws (seeds 1-5): README. The
+       model's fast-range mismatch row fast_error_mismatch_model (30 samples at every corner, no trim,
+       CI of commit 9ab0d99): at most 4.06 / 5.55 / 5.77 degC at tt / slow_cold / fast_hot (limit 6).
    * - R12
      - The bias might not restart after a supply dip.
      - moderate
@@ -189,8 +205,12 @@ extracted, signoff/core.toml and signoff/tupix.toml).
    * - F3
      - The model's block runs do not fit CI.
      - serious
-     - Not built in this landing (the model comes with the third landing).
-     - signoff/pending: model.
+     - A count budget: the model's run simulates 42 integrator cycles (three temperatures of twelve, six
+       with a pushed current), the front end's .dc, and the comparator's twelve decisions, with the switch
+       phases from ideal sources after tupix_clk's logic (the clock block's chains made a 14.7 us run cost
+       62 s: doc/failures.rst).
+     - model_precise in CI of commit 9ab0d99: 93 runs, 73-101 s of CPU each, 123.5 CPU-minutes in all
+       (the CI's total stays over 200 CPU-minutes: signoff/pending ci_cpu_budget).
    * - F4
      - The extracted core turns self-heating back on.
      - moderate

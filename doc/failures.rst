@@ -156,7 +156,7 @@ OTA: output cascode in the triode edge at fast_hot (design review R13)
 VDS - VDSAT with VINT at VREF1 +- 0.15 V, the mirror MP1/MP2 51 mV, the folding sinks 58 mV; the
 phase margin of the phi2 loop with Cu was 59.3 deg (ota_ac).
 *Cause:* two. The mirror and its cascode share VSG(MP): with MP at W/L = 1/2 and the kit's PMOS
-|VT| of 0.235 V at fast_hot, the two margins together came to 113 mV, for 100 mV needed. And the
+\|VT\| of 0.235 V at fast_hot, the two margins together came to 113 mV, for 100 mV needed. And the
 second stage ran at the mirror's current density while the folding sinks' low output resistance
 sent 1.28 I into the cascode branch there, so O1 sat 40-45 mV above X and MPC2 lost that much.
 *Fix:* the output stage at five units (1.25 times the mirror's density, O1 a little below X, more
@@ -272,7 +272,7 @@ node held for the operating point (above), ran whole without a rerun (err_c 2.88
 readout of that time). The 90 ns rerun later stopped too; it is now a rerun under gear (next note).
 
 Whole conversion at slow_cold, -40 degC: the trapezoidal rule's ringing
----------------------------------------------------------------------
+-----------------------------------------------------------------------
 *Seen:* conv_fast at slow_cold, -40 degC, on the extracted core stopped in every try made from the CI's
 own files of commit d9da66b (trap 3e-4, 100 ns: 124.5 us; 90 ns: 232.5 us; with xtrtol 7: 39.0 us; with
 xmu 0.45 and xtrtol 7: 106.0 us; with xmu 0.45: 111.5 us), each time with a step of delmin/8 (1.25e-19 s)
@@ -403,6 +403,27 @@ Model's block runs: one order of cycles at every temperature
 *Fix:* each temperature has its own order of cycles (tupix/model.py, SCHEDULES), chosen so that VINT
 stays within about 140 mV of VREF1 with that temperature's steps; the ideal phase sources of the three
 orders are chosen per transient.
+
+Precise error under mismatch at 115-125 degC (not solved)
+---------------------------------------------------------
+*Seen:* in the CI run of commit 9ab0d99 the model's precise error after the trim stays within 2 degC at
+every corner without mismatch (0.48, 1.47, 1.51 degC) and at tt in all 30 samples (1.36 at most), but 1
+sample of 30 at slow_cold (2.16 degC) and 9 of 30 at fast_hot (up to 2.52 degC) leave it, all at 115-125
+degC and 1.08 V.
+*Cause (as far as found):* own runs of the model's bench on the CI's parameters, each part set ideal in
+turn: the front end alone gives 1.55 and 1.17 degC for the two worst samples, the integrator's offset
+steps the rest (with them at zero: 1.45 and 1.55 degC). What the chopping leaves of them, the halves'
+difference, changes with temperature: the ratio (A steps / dVBE) / (U steps / VBE) goes from 10.002 at
+-40 degC to 10.081 at 125 degC at fast_hot (10.000 to 10.028 at tt), the U steps' gain falling 1.3 %.
+At 27 degC ideal sources in place of the HBT nodes leave the halves' U steps as they are (within 10 uV),
+so it lies in the SC network or the OTA; bottom-plate phases rising 1.5 ns after the top-plate ones (a
+what-if on the ideal phases) change it by a tenth. At ss, 1.08 V, 125 degC the OTA's NMOS cascodes sit
+80 mV into triode (make size): VINT still moves 100-300 uV in the last 200 ns of an alpha*Cu cycle and
+the leak reaches 3,000-4,600 ppm a cycle there. And two alpha*Cu steps in a row differ by 30-100 uV
+more than the fitted leak explains (the cycle before them, or a leak that is not linear in VINT: the
+model's equations hold neither).
+*Fix:* not yet (signoff/pending: precise_error_mismatch). Next: the OTA's headroom at 1.08 V and 125 degC
+(ss and ff), the Cu path's drift with temperature, and the model's integrator runs at all three supplies.
 
 Datasheet: a model run without value refused although signoff reported it
 ---------------------------------------------------------------------------

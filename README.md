@@ -30,20 +30,28 @@ has one offset trim at 27 degC. Supply 1.08-1.32 V (sg13_lv devices), 1 MHz cloc
 
 Tags: **schematic** (transistors with junction areas and estimated wire loads), **extracted** (the drawn
 core, `make core`: layout, the kit's DRC, LVS, extraction with selft = 0 added), **model** (the
-real-number model: its core and ideal-converter run exist, its block-parameter runs do not, so no row
-carries this tag yet). "CI" is `.ci/run` on a clean clone of commit 936ad2e with an empty HOME, whose
-figures equal, value for value, those of the run of commit 052471b
-(`signoff run` on signoff/core.toml and signoff/tupix.toml; the conversions there use the extracted
-core); "signoff sim" is `signoff sim signoff/tupix.toml BENCH --corner C`; "own run" is
-`python -m tupix.conv` outside CI.
+real-number model, model/tupix_model.sv with the real controller, its parameters from block runs of the
+same corner and sample: the extracted core and the schematic bias, SC network, OTA and comparator, the
+switch phases from ideal sources after the clock block's logic; tupix/model.py). "CI" is `.ci/run` on a
+clean clone of commit 9ab0d99 with an empty HOME (`signoff run` on signoff/core.toml and
+signoff/tupix.toml; the conversions there use the extracted core); "signoff sim" is
+`signoff sim signoff/tupix.toml BENCH --corner C`; "own run" is `python -m tupix.conv` (or
+`tupix.model`) outside CI.
 
 | figure | value | limit | corner | tag | run |
 |---|---|---|---|---|---|
-| fast_error (conv_fast.err_c) | tt: 1.39 (-40), 1.29 (27), 0.77 (125) degC; slow_cold: 1.39 (-40, rerun under gear), 1.29 (27), 2.07 (125); fast_hot: 3.90 (-40), 1.44 (27, rerun under gear), 3.60 (125) | <= 6 degC | all | extracted core, rest schematic | CI |
+| fast_error (conv_fast.err_c) | tt: 1.39 (-40, rerun under gear), 1.29 (27), 0.77 (125) degC; slow_cold: 1.39 (-40, rerun under gear), 1.29 (27), 2.07 (125); fast_hot: 3.90 (-40), 1.44 (27, rerun under gear), 3.60 (125) | <= 6 degC | all | extracted core, rest schematic | CI |
+| precise_error (model_precise.err_c, one offset trim at 27 degC, 1.20 V) | tt 0.48 (115 degC, 1.08 V); slow_cold 1.47 (125 degC, 1.20 V); fast_hot 1.51 (120 degC, 1.08 V) degC; trim offsets +0.15 / -1.20 / +1.17 degC | <= 2 degC | all | model | CI |
+| precise_error_mismatch (30 samples a corner) | at most 1.36 (tt, 0 of 30 outside), 2.16 (slow_cold, 1 outside), 2.52 degC (fast_hot, 9 outside, all at 115-125 degC, 1.08 V): missed, signoff/pending with the analysis | <= 2 degC | all | model | CI |
+| precise_error_stretch | 0.48 / 1.47 / 1.51 degC | <= 1 degC (stretch) | all | model | CI |
+| fast_error_mismatch_model (fast range on the model, 30 samples a corner, no trim) | at most 4.06 (tt), 5.55 (slow_cold), 5.77 degC (fast_hot) | <= 6 degC | all | model | CI |
+| model_agreement (conv_fast.count_diff: the model on the same conversion) | 0 counts at eight points, 1 at fast_hot, -40 degC (model 760, transistors 768) | <= 2 counts | all | model against extracted core | CI |
+| model parameters at 27 degC (model_precise, nominal) | tt: alpha_eff 10.044, Cu/Cint 0.1245, leak 469 / 47 ppm a cycle (alpha*Cu / Cu), comparator offset +0.5 mV (1 mV steps), mirror level -8.0 mV from VREF1; over the 90 samples alpha_eff 9.97-10.16, comparator offset -5.5 to +4.5 mV | (model inputs) | all | model | CI |
+| model_precise cost | 42 integrator cycles a run; 65-101 s of CPU a run, 123.5 CPU-minutes for the 93 runs | (plan F3: about 40 cycles) | all | model | CI |
 | fast_error_tt_stretch | 0.77 to 1.39 degC | <= 3 degC (stretch) | tt | extracted core | CI |
 | fast_error, five mismatch draws (conv_fast at 27 degC) | N1 = 119, 120, 120, 119, 120 (seeds 1-5): 1.29, 1.44, 1.44, 1.29, 1.44 degC through the readout's centre (one count = 2.7 degC) | <= 6 degC | tt | schematic | own runs (`python -m tupix.conv --range fast --corner tt --seed S`, trap 3e-4, made before the readout's centre changed), their codes read through the present mu_of |
 | mirror_err_mv (VINT after the mirror cycle against 2*VREF1 - VINT) | -22.1 to +24.9 mV over the nine points; mismatch draws -7.9 to -36.3 mV | (about +-20 mV, plan) | all | extracted core | CI; own runs |
-| conv_fast cost a microsecond | trap runs (six): 239-271 accepted points, 1,662-2,096 Newton iterations, 1,328-1,768 s of CPU a run; gear reruns (three): 859-867 points, 4,163-4,242 iterations, 3,802-4,799 s (with the stopped first try); 371 CPU-minutes for the nine | (plan: about 900 iterations) | all | extracted core | CI |
+| conv_fast cost a microsecond | trap runs (six): 239-271 accepted points, 1,662-2,096 Newton iterations, 1,226-1,546 s of CPU a run; gear reruns (three): 859-867 points, 4,163-4,242 iterations, 3,203-4,189 s (with the stopped first try); 323 CPU-minutes for the nine, and 66-101 s each for the model's run on the same conversion | (plan: about 900 iterations) | all | extracted core | CI |
 | step control (20 cycles against gear 1e-4 / 20 ns) | trap 1e-3, xmu 0.45: VINT within 41 uV (0.059 % of a step) at 1,633 iterations; gear 1e-4 / 50 ns (the rerun): 3.6 uV at 3,948 | 0.1 % of a step | tt | schematic | own runs, `python -m tupix.stepcheck` (doc/failures.rst) |
 | timed 100-cycle run | 421 points, 2,376 iterations, 5.7 s of CPU a microsecond (trap 3e-4, the earlier setting) | | tt | extracted core | own run, `--stop-cycles 100` |
 | precise_tt, power (conv_precise) | not run in CI (about 2.8 hours in one run, signoff/pending); own run at tt, 27 degC: N1 = 956 (479 first half, 477 second), 27.15 degC through the readout's centre (0.15 degC off; it printed 0.33 through the earlier (N1 + 1/2)/N), 32.2 uW; VINT 0.5145 V before the mirror cycle and 0.4636 V after it (mirror error -17.0 mV); 425 points, 2,416 iterations a microsecond, 13,233 s of CPU | <= 2 degC, <= 100 uW | tt | extracted core | own run with the CI's header and netlist of commit d9da66b at tt, 27 degC, trap 3e-4 (`python -m tupix.conv --range precise`, 2048 cycles, one ngspice run) |
@@ -64,12 +72,12 @@ core); "signoff sim" is `signoff sim signoff/tupix.toml BENCH --corner C`; "own 
 | int_step ref_residual_uv, reset_err_mv | 0.006 uV, 0.85 mV | <= 20 uV (budget) | tt | schematic | python -m tupix.intstep --corner tt |
 | crossings (slow and cold, fast at 1.08 V and hot, passives against MOS) | every row holds; the OTA misses its 70 dB design target at ff, 1.08 V, 125 degC | | | schematic | doc/crossings.rst |
 
-The CI run of commit 936ad2e (clean clone, empty HOME): signoff/core.toml SIGNOFF PASS, signoff/tupix.toml
-SIGNOFF OPEN (every row met or on `signoff/pending`), faults caught (bias start-up leg, ctrl_half_low,
-core_wrong_side); CI wall time 5046 s, CI CPU total 474.9 min (against 200: signoff/pending). The run of
-commit 052471b before it had failed only on two pending rows with nothing left to hold (fast_error, met
-at all nine points, and the stretch row precise_error_stretch), which 936ad2e removes. Commits after
-936ad2e change documents, the datasheet and its generator's wording only (pytest passes; CI not rerun).
+The CI run of commit 9ab0d99 (clean clone, empty HOME): signoff/core.toml SIGNOFF PASS, pytest 160 passed,
+signoff/tupix.toml SIGNOFF OPEN (21 of 24 rows met; open, on `signoff/pending`: precise_error_mismatch,
+precise_tt, power); five faults caught (bias start-up leg, ctrl_half_low, ctrl_mir_unreset, alpha_cu_short
+in signoff/tupix.toml; core_wrong_side in signoff/core.toml); CI wall time 5472 s, CI CPU total 573.1 min
+(against 200: signoff/pending). conv_fast's figures equal, value for value, those of the CI runs of commits
+052471b and 936ad2e.
 
 Every row of the specification is judged by the CI run at every corner; what is not met or not built
 stands in `signoff/pending`, which CI prints. The cause of the first landing's stopping transients
