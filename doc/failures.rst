@@ -416,14 +416,24 @@ steps the rest (with them at zero: 1.45 and 1.55 degC). What the chopping leaves
 difference, changes with temperature: the ratio (A steps / dVBE) / (U steps / VBE) goes from 10.002 at
 -40 degC to 10.081 at 125 degC at fast_hot (10.000 to 10.028 at tt), the U steps' gain falling 1.3 %.
 At 27 degC ideal sources in place of the HBT nodes leave the halves' U steps as they are (within 10 uV),
-so it lies in the SC network or the OTA; bottom-plate phases rising 1.5 ns after the top-plate ones (a
-what-if on the ideal phases) change it by a tenth. At ss, 1.08 V, 125 degC the OTA's NMOS cascodes sit
+so it lies in the SC network or the OTA. A transient at fast_hot, 125 degC with SUM and the top plate
+saved shows it: at the start of a first-half Cu cycle's phi2 (bottom plate from VBE down to VSS) SUM dips
+to -0.14 V and the top plate to -0.17 V before the OTA answers, which opens the VSS-tied NMOS switches on
+them (RS, TU1; VT about 0.2 V at ff, hot), so that half's Cu packets lose charge (its U gain 0.1214
+against 0.1253 in the second half, where the bottom plate rises). Bottom-plate phases rising 1.5 ns
+after the top-plate ones (a what-if on the ideal phases) change it by a tenth. At ss, 1.08 V, 125 degC the OTA's NMOS cascodes sit
 80 mV into triode (make size): VINT still moves 100-300 uV in the last 200 ns of an alpha*Cu cycle and
 the leak reaches 3,000-4,600 ppm a cycle there. And two alpha*Cu steps in a row differ by 30-100 uV
 more than the fitted leak explains (the cycle before them, or a leak that is not linear in VINT: the
 model's equations hold neither).
-*Fix:* not yet (signoff/pending: precise_error_mismatch). Next: the OTA's headroom at 1.08 V and 125 degC
-(ss and ff), the Cu path's drift with temperature, and the model's integrator runs at all three supplies.
+*Tried:* those switches at L = 0.5 um (less subthreshold current): the first half's U gain fell further
+(0.1164, one transient), dropped; about 300 fF from SUM to VSS (holds the dip): the halves' U gains came
+within 1.4 % of each other and model_precise gave at most 1.98 degC at fast_hot (30 samples), 2.16 at
+slow_cold as before, but the fast range under mismatch rose to 7.72 and 10.23 degC at sample 14 (offset
+steps of -13 mV, a reset level 21 mV low), so it was not taken.
+*Fix:* not yet (signoff/pending: precise_error_mismatch). Next: the dip itself (slower bottom-plate edges
+in phi2, or the top plates' reference), the OTA's headroom at 1.08 V and 125 degC (ss and ff), and the
+model's integrator runs at all three supplies.
 
 Datasheet: a model run without value refused although signoff reported it
 ---------------------------------------------------------------------------
