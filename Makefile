@@ -52,7 +52,8 @@ logic: $(PY)
 
 # the model at one corner (tt, slow_cold or fast_hot; ss and ff name the last two), its parameters
 # from block runs of the schematic cells (tupix/model.py, the bench model_precise), SEED=N for one
-# mismatch draw: prints err_c and the parameters, writes the error curve to build/model/<corner>/curve.csv.
+# mismatch draw: prints err_c and the parameters, writes the error curve to build/model/curve_<corner><seed>.csv
+# (and to curve.csv in its run folder build/model/<corner>[_seed<N>]/).
 # IDEAL=1 runs it as an ideal converter with the halves' mu difference swept over one count, both
 # ranges, at -40, 27 and 125 degC, and prints each quantization band in counts
 ifneq ($(SEED),)

@@ -6,6 +6,7 @@ import pytest
 from tupix import model
 from tupix.conv import mu_of
 from tupix.readout import load_inc
+from test_conv import _first_order_count
 
 
 def test_phase_logic_follows_the_clock_blocks_gates():
@@ -77,17 +78,6 @@ def _ideal_row(i, precise, vbe, dv, q=0.0):
     return f"{i} {precise} " + " ".join(f"{x:.9e}" for x in vals)
 
 
-def _ideal_count(mu, n):
-    v, n1 = 0.0, 0
-    for _ in range(n):
-        if v < 0:
-            v += 1 - mu
-            n1 += 1
-        else:
-            v -= mu
-    return n1
-
-
 def test_model_bench_converts_as_an_ideal_first_order_loop(tmp_path):
     rows = [_ideal_row(0, 1, 0.62, 0.055), _ideal_row(1, 0, 0.62, 0.055), _ideal_row(2, 1, 0.47, 0.072)]
     codes = model.run_model(tmp_path, rows)
@@ -96,7 +86,7 @@ def test_model_bench_converts_as_an_ideal_first_order_loop(tmp_path):
         mu = 10 * dv / (vbe + 10 * dv)
         # ideal values: the mirrored boundary makes one conversion of N cycles, started at the
         # threshold; the comparator's "v < threshold" is the ideal loop's
-        assert code // step == pytest.approx(_ideal_count(mu, n), abs=1)
+        assert code // step == pytest.approx(_first_order_count(mu, n), abs=1)
 
 
 def test_model_bench_refuses_a_garbled_table(tmp_path):

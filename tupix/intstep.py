@@ -21,8 +21,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -30,6 +28,7 @@ import numpy as np
 
 from . import corners
 from .conv import CELLS
+from .model import ngspice
 from .raw import read_raw, vector
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,19 +109,6 @@ print v(VBEA) v(VBEB)
 .endc
 .end
 """
-
-
-def ngspice(run: Path, name: str) -> str:
-    exe = shutil.which("ngspice")
-    if not exe:
-        raise RuntimeError("ngspice not on PATH")
-    log = run / (name + ".log")
-    with open(log, "w") as f:
-        p = subprocess.run([exe, "-b", name], cwd=run, stdout=f, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if p.returncode != 0:
-        raise RuntimeError(f"ngspice {name} failed (exit {p.returncode}); see {log}")
-    return text
 
 
 def front_end(run: Path, vdd: float, header: str, netlist: str, half: int):

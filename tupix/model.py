@@ -16,7 +16,7 @@ that can push 1 uA into VBEA and VBEB. In it:
   integrator  a transient at -40, 27 and 125 degC of twelve cycles: reset, five cycles of the
               first half, the mirror cycle, five of the second (SCHEDULES: U is a Cu cycle, BSE =
               1, and A an alpha*Cu cycle, BSE = 0, in an order that keeps VINT within about 130 mV
-              of VREF1 at that temperature); and one at 27 degC with the 1 uA pushed in, to the
+              of VREF1 at that temperature, 145 mV at most); and one at 27 degC with the 1 uA pushed in, to the
               end of the first half (six cycles): 42 cycles in all. VINT at the end of each cycle
               gives the steps. The cycle after a reset or mirror cycle carries their switches'
               residue (0.7 and 3.3 mV in a U step at tt) and is left out of the fit; per run a
@@ -79,10 +79,9 @@ T_PARAM = (-40.0, 27.0, 125.0)          # integrator transients (design review C
 T_GRID = sorted(set([float(t) for t in range(-40, 126, 5)] + [27.0]))
 I_PUSH = 1e-6                           # pushed into VBEA and VBEB for g_u and g_a
 
-# the schedule of each transient: cycle 0 is a reset whose phi2 is held through the comparator's
-# window; cycles 1..10 follow from T1
-# The schedule of each temperature's transient after the reset cycle 0: R, then five cycles of the
-# first half, the mirror cycle M, five of the second. The order keeps VINT within about 130 mV of
+# Cycle 0 of each transient is a reset whose phi2 is held through the comparator's window; cycles
+# 1..12 follow from T1, one schedule a temperature: R, five cycles of the first half, the mirror
+# cycle M, five of the second. The order keeps VINT within about 145 mV of
 # VREF1 (the OTA's designed range is 150 mV) with the steps of that temperature (U: +90, +78, +60
 # mV and A: -53, -69, -93 mV at -40, 27, 125 degC, signs turned in the second half), and gives each
 # half two A cycles in a row (for the leak) and a U after an A.
@@ -96,7 +95,7 @@ N_SCHED = 12
 PUSH_T = 27.0                           # the pushed run takes the 27 degC schedule
 PUSH_CYCLES = 6                         # and stops after the first half
 T1 = 3.5e-6
-CMP_T0, CMP_T1 = 1.0e-6, 3.4e-6     # comparator window: INN = VREF1 + a ramp of 0.5 mV a decision
+CMP_T0, CMP_T1 = 1.0e-6, 3.4e-6     # comparator window: INN = VREF1 + a ramp of 1 mV a decision
 CMP_PERIOD = 200e-9
 CMP_SPAN = 6e-3
 EDGE = 0.1e-9
@@ -270,7 +269,8 @@ Vcen CEN 0 dc 0
 Bcin CMPN VINT v = v(CWIN) * v(CEN) * (v(VREF1) + v(CRAMP) - v(VINT))
 Vcwin CWIN 0 pwl(0 0 {CMP_T0 - 0.2e-6:.6e} 0 {CMP_T0 - 0.2e-6 + EDGE:.6e} 1 {CMP_T1:.6e} 1 {CMP_T1 + EDGE:.6e} 0)
 Xcmp VDD 0 VREF1 CMPN CK BS BSB tupix_cmp
-* the comparator's outputs carry the clock block's input gates, as in tupix_afe
+* the comparator's BS carries the clock block's input inverter (wire loads as in tupix_afe; the
+* diffusion of its transmission gate on BS is left out)
 XLP1 BSL BS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XLN1 BSL BS 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 * switch phases and CK: ideal sources after tupix_clk's logic, one set a temperature's schedule,

@@ -47,7 +47,7 @@ signoff/tupix.toml; the conversions there use the extracted core); "signoff sim"
 | fast_error_mismatch_model (fast range on the model, 30 samples a corner, no trim) | at most 4.06 (tt), 5.55 (slow_cold), 5.77 degC (fast_hot) | <= 6 degC | all | model | CI |
 | model_agreement (conv_fast.count_diff: the model on the same conversion) | 0 counts at eight points, 1 at fast_hot, -40 degC (model 760, transistors 768) | <= 2 counts | all | model against extracted core | CI |
 | model parameters at 27 degC (model_precise, nominal) | tt: alpha_eff 10.044, Cu/Cint 0.1245, leak 469 / 47 ppm a cycle (alpha*Cu / Cu), comparator offset +0.5 mV (1 mV steps), mirror level -8.0 mV from VREF1; over the 90 samples alpha_eff 9.97-10.16, comparator offset -5.5 to +4.5 mV | (model inputs) | all | model | CI |
-| model_precise cost | 42 integrator cycles a run; 65-101 s of CPU a run, 123.5 CPU-minutes for the 93 runs | (plan F3: about 40 cycles) | all | model | CI |
+| model_precise cost | 42 integrator cycles a run; 73-101 s of CPU a run, 123.5 CPU-minutes for the 93 runs | (plan F3: about 40 cycles) | all | model | CI |
 | fast_error_tt_stretch | 0.77 to 1.39 degC | <= 3 degC (stretch) | tt | extracted core | CI |
 | fast_error, five mismatch draws (conv_fast at 27 degC) | N1 = 119, 120, 120, 119, 120 (seeds 1-5): 1.29, 1.44, 1.44, 1.29, 1.44 degC through the readout's centre (one count = 2.7 degC) | <= 6 degC | tt | schematic | own runs (`python -m tupix.conv --range fast --corner tt --seed S`, trap 3e-4, made before the readout's centre changed), their codes read through the present mu_of |
 | mirror_err_mv (VINT after the mirror cycle against 2*VREF1 - VINT) | -22.1 to +24.9 mV over the nine points; mismatch draws -7.9 to -36.3 mV | (about +-20 mV, plan) | all | extracted core | CI; own runs |
@@ -67,8 +67,8 @@ signoff/tupix.toml; the conversions there use the extracted core); "signoff sim"
 | logic_bench / logic_reset (logic_tb) | 0 failed checks / 0 unknown outputs after reset; the fault ctrl_half_low caught | 0 / 0 | | RTL with the model's core | CI |
 | logic_setup_slack / logic_hold_slack / logic_route_violations (logic_flow) | 1.95 ns / 0.125 ns / 0 (stock ORFS, ihp-sg13g2, slow and fast, 5 % derate) | >= 0 / >= 0 / 0 | | routed tupix_ctrl | CI |
 | ideal converter (make model IDEAL=1) | band 0.947-0.951 counts, -0.47 to +0.49 about the readout's centre, at -40/27/125 degC, both ranges; 1.90-1.97 counts with a reset between the halves | one count (plan F1) | | model core | own run |
-| int_step alpha_eff (half 0 / 1) | 10.051 / 9.997 | (model input) | tt | schematic | python -m tupix.intstep --corner tt |
-| int_step q0, q1 (half 0 / 1) | -0.127, +0.306 / +0.009, -0.136 mV at VINT | (model input) | tt | schematic | python -m tupix.intstep --corner tt |
+| int_step alpha_eff (half 0 / 1) | 10.051 / 9.997 | (the int_step bench; the model takes model_precise's own runs) | tt | schematic | python -m tupix.intstep --corner tt |
+| int_step q0, q1 (half 0 / 1) | -0.127, +0.306 / +0.009, -0.136 mV at VINT | (the int_step bench) | tt | schematic | python -m tupix.intstep --corner tt |
 | int_step ref_residual_uv, reset_err_mv | 0.006 uV, 0.85 mV | <= 20 uV (budget) | tt | schematic | python -m tupix.intstep --corner tt |
 | crossings (slow and cold, fast at 1.08 V and hot, passives against MOS) | every row holds; the OTA misses its 70 dB design target at ff, 1.08 V, 125 degC | | | schematic | doc/crossings.rst |
 
