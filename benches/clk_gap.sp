@@ -1,4 +1,4 @@
-* clk_gap: tupix_clk phase timing, comparator clock delay and current, with its switch loads
+* clk_gap: tupix_clk phase timing and current, with its switch loads
 
 .options method=gear reltol=1e-4
 .csparam vddc = {vdd}
@@ -15,45 +15,45 @@ Vhalf HALFS 0 PWL(0 0 6.5025u 0 6.5035u {vdd} 10.5025u {vdd} 10.5035u 0)
 Rhalf HALFS HALF 1k
 Vmir MIRS 0 PWL(0 0 6.5025u 0 6.5035u {vdd} 7.5025u {vdd} 7.5035u 0)
 Rmir MIRS MIR 1k
-* BS changes 25 ns after CLK rises, as the comparator does (1, 0, 0, 1 in cycles 2-5)
+* BS changes 25 ns after CLK rises, as the comparator does (1, 0, 0, 1 in cycles 2-5); BSB is its
+* complement (the comparator's SR latch gives both)
 Vbs BSS 0 PWL(0 0 2.525u 0 2.526u {vdd} 3.525u {vdd} 3.526u 0 5.525u 0 5.526u {vdd}
 + 8.525u {vdd} 8.526u 0 10.525u 0 10.526u {vdd} 11.525u {vdd} 11.526u 0)
 Rbs BSS BS 1k
+Ebsb BSBS 0 VDDK BSS 1
+Rbsb BSBS BSB 1k
 
-XDUT VDDK 0 CLK BS HALF MIR RST CK CKC BSE SWAP SWAPB
-+ TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BU1 BU1B BU2 BU2B RS RC1 RC1B RO ROB
-+ TM0 TMV TMVB TM2 TR1 BR1 BR1B BR2 tupix_clk
-* loads: each phase output 10 fF of switch gates and wire, SWAP/SWAPB 20 fF, CK 10 fF, BSE, CKC 5 fF
-XL1 TA1 0 cparasitic c=10f
-XL2 TA2 0 cparasitic c=10f
-XL3 BA1 0 cparasitic c=10f
-XL4 BA1B 0 cparasitic c=10f
+XDUT VDDK 0 CLK BS BSB HALF MIR RST CKC BSE SWAP SWAPB
++ T1 B1 B1B TA2 BA2 BA2B TU2 BU2 BU2B RS RSB RO ROB
++ TM0 TMV TMVB TM2 BR1 BR1B BR2 P2 tupix_clk
+* loads: each phase output 10 fF of switch gates and wire, the shared phi1 lines 20 fF (both
+* capacitors, Cr and the comparator), SWAP/SWAPB 20 fF, P2 and CKC 10 fF (the comparator's
+* sampling gates), BSE 5 fF
+XL1 T1 0 cparasitic c=20f
+XL2 B1 0 cparasitic c=20f
+XL3 B1B 0 cparasitic c=20f
+XL4 TA2 0 cparasitic c=10f
 XL5 BA2 0 cparasitic c=10f
 XL6 BA2B 0 cparasitic c=10f
-XL7 TU1 0 cparasitic c=10f
-XL8 TU2 0 cparasitic c=10f
-XL9 BU1 0 cparasitic c=10f
-XL10 BU1B 0 cparasitic c=10f
-XL11 BU2 0 cparasitic c=10f
-XL12 BU2B 0 cparasitic c=10f
-XL13 RS 0 cparasitic c=10f
-XL14 RC1 0 cparasitic c=10f
-XL15 RC1B 0 cparasitic c=10f
-XL16 RO 0 cparasitic c=10f
-XL17 ROB 0 cparasitic c=10f
-XL18 TM0 0 cparasitic c=10f
-XL19 TMV 0 cparasitic c=10f
-XL20 TMVB 0 cparasitic c=10f
-XL21 TM2 0 cparasitic c=10f
-XL22 TR1 0 cparasitic c=10f
-XL23 BR1 0 cparasitic c=10f
-XL24 BR1B 0 cparasitic c=10f
-XL25 BR2 0 cparasitic c=10f
-XL26 SWAP 0 cparasitic c=20f
-XL27 SWAPB 0 cparasitic c=20f
-XL28 CK 0 cparasitic c=10f
-XL29 BSE 0 cparasitic c=5f
-XL30 CKC 0 cparasitic c=5f
+XL7 TU2 0 cparasitic c=10f
+XL8 BU2 0 cparasitic c=10f
+XL9 BU2B 0 cparasitic c=10f
+XL10 RS 0 cparasitic c=10f
+XL11 RSB 0 cparasitic c=10f
+XL12 RO 0 cparasitic c=10f
+XL13 ROB 0 cparasitic c=10f
+XL14 TM0 0 cparasitic c=10f
+XL15 TMV 0 cparasitic c=10f
+XL16 TMVB 0 cparasitic c=10f
+XL17 TM2 0 cparasitic c=10f
+XL18 BR1 0 cparasitic c=10f
+XL19 BR1B 0 cparasitic c=10f
+XL20 BR2 0 cparasitic c=10f
+XL21 SWAP 0 cparasitic c=20f
+XL22 SWAPB 0 cparasitic c=20f
+XL23 P2 0 cparasitic c=10f
+XL24 CKC 0 cparasitic c=10f
+XL25 BSE 0 cparasitic c=5f
 
 .control
 set num_threads=1
@@ -61,32 +61,39 @@ tran 1n 12.4u 0 20n
 let h = vddc/2
 let gap = 1000
 let early = 1000
-let ckd = 1000
+let start = 1000
+let hold = 1000
 let ckw = 1000
 * over cycles 2-11, both CLK edges, at the block's own nodes (VDD/2): gap_ns the smallest gap (an
-* early phase rising after the other's late version fell); early_ns the smallest lead of phi1e (phi2e)
-* falling over phi1 (phi2); ck_ns phi1e rising to CK rising; ckc_window_ns CKC rising to phi1e rising
-* (the controller's outputs must settle in it); i_clk_ua the block's average supply current
+* early phase rising after the other's late version fell); early_ns the smallest lead of an early
+* phase (top plates) falling over its late one (bottom plates); early_start_ns the smallest lead of
+* an early phase rising over its late one; hold_ns the comparator's inputs held (P2 fallen, CKC
+* risen) before its tail turns on (B1B falling); ckc_window_ns CKC rising to phi1e rising (the
+* controller's outputs must settle in it); i_clk_ua the block's average supply current
 let k = 2
 while k < 12
   let tr = (k + 0.5)*1e-6
   let tf = (k + 1.0)*1e-6
-  * CLK fall: phi1 (late) falls = P1B rises; phi2e rises = P2EB falls
-  meas tran a1 when v(xdut.p1b)=$&h rise=1 from=$&tf
+  * CLK fall: phi1e falls (P1EB rises), then phi1 (B1B rises); phi2e rises (P2EB falls), then phi2
+  * (CKC falls)
+  meas tran a1 when v(b1b)=$&h rise=1 from=$&tf
   meas tran a2 when v(xdut.p2eb)=$&h fall=1 from=$&tf
   meas tran a3 when v(xdut.p1eb)=$&h rise=1 from=$&tf
-  * CLK rise: phi2 (late) falls = P2B rises; phi1e rises = P1EB falls
-  meas tran b1 when v(xdut.p2b)=$&h rise=1 from=$&tr
+  meas tran a4 when v(ckc)=$&h fall=1 from=$&tf
+  * CLK rise: phi2e falls (P2EB rises), then phi2 (CKC rises); phi1e rises (P1EB falls), then phi1
+  * (B1B falls)
+  meas tran b1 when v(ckc)=$&h rise=1 from=$&tr
   meas tran b2 when v(xdut.p1eb)=$&h fall=1 from=$&tr
   meas tran b3 when v(xdut.p2eb)=$&h rise=1 from=$&tr
-  meas tran b4 when v(ck)=$&h rise=1 from=$&tr
-  meas tran b5 when v(ckc)=$&h rise=1 from=$&tr
+  meas tran b4 when v(b1b)=$&h fall=1 from=$&tr
   let g1 = (a2 - a1)*1e9
   let g2 = (b2 - b1)*1e9
   let e1 = (a1 - a3)*1e9
   let e2 = (b1 - b3)*1e9
-  let c1 = (b4 - b2)*1e9
-  let w1 = (b2 - b5)*1e9
+  let s1 = (a4 - a2)*1e9
+  let s2 = (b4 - b2)*1e9
+  let c1 = (b4 - b1)*1e9
+  let w1 = (b2 - b1)*1e9
   if g1 < gap
     let gap = g1
   end
@@ -99,8 +106,14 @@ while k < 12
   if e2 < early
     let early = e2
   end
-  if c1 < ckd
-    let ckd = c1
+  if s1 < start
+    let start = s1
+  end
+  if s2 < start
+    let start = s2
+  end
+  if c1 < hold
+    let hold = c1
   end
   if w1 < ckw
     let ckw = w1
@@ -111,7 +124,8 @@ meas tran iav avg i(Vdd) from=2.5u to=12.4u
 let icl = -iav*1e6
 echo "gap_ns = $&gap"
 echo "early_ns = $&early"
-echo "ck_ns = $&ckd"
+echo "early_start_ns = $&start"
+echo "hold_ns = $&hold"
 echo "ckc_window_ns = $&ckw"
 echo "i_clk_ua = $&icl"
 .endc

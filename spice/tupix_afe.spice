@@ -10,16 +10,17 @@ Xbias VDD VSS VBP VBN VBPC VBNC VREF1 VREF2 tupix_bias
 Xcore VDD VSS VBP SWAP SWAPB VBEA VBEB tupix_core
 * switched-capacitor network with the mirror capacitors
 Xsc VDD VSS VBEA VBEB SUM VINT VREF1
-+ TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BU1 BU1B BU2 BU2B SWAP SWAPB RS RC1 RC1B RO ROB
-+ TM0 TMV TMVB TM2 TR1 BR1 BR1B BR2 tupix_sc
++ T1 B1 B1B TA2 BA2 BA2B TU2 BU2 BU2B SWAP SWAPB RS RSB RO ROB
++ TM0 TMV TMVB TM2 BR1 BR1B BR2 tupix_sc
 * integrator OTA: INP on VSS, so the top-plate reference is the ground itself (design review R2)
 Xota VDD VSS VSS SUM VINT VBP VBN VBPC VBNC tupix_ota
-* comparator: BS = 1 when VINT < VREF1
-Xcmp VDD VSS VREF1 VINT CK BS BSB tupix_cmp
-* clocks, flopped controls, BSE = BS xor HALF, phase gating, swap drivers
-Xclk VDD VSS CLK BS HALF MIR INT_RST CK CKC BSE SWAP SWAPB
-+ TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BU1 BU1B BU2 BU2B RS RC1 RC1B RO ROB
-+ TM0 TMV TMVB TM2 TR1 BR1 BR1B BR2 tupix_clk
+* comparator: BS = 1 when VINT < VREF1; it decides while B1B (the late phi1, active low) is low and
+* tracks its inputs in the late phi2 (P2, and CKC as its complement)
+Xcmp VDD VSS VREF1 VINT B1B P2 CKC BS BSB tupix_cmp
+* clocks: phases from one delay line, BSE = BS xor HALF, phase gating, swap drivers
+Xclk VDD VSS CLK BS BSB HALF MIR INT_RST CKC BSE SWAP SWAPB
++ T1 B1 B1B TA2 BA2 BA2B TU2 BU2 BU2B RS RSB RO ROB
++ TM0 TMV TMVB TM2 BR1 BR1B BR2 P2 tupix_clk
 
 * estimated wire loads of the nets between blocks (about 0.1 fF/um of Metal2 plus the far end's
 * via stack): bias lines run to the core, the OTA and the comparator (about 150 um); the HBT nodes
@@ -36,33 +37,29 @@ XCwSWAPB SWAPB VSS cparasitic c=12f
 XCwVR1 VREF1 VSS cparasitic c=5f
 XCwSUM SUM VSS cparasitic c=3f
 XCwVINT VINT VSS cparasitic c=4f
-XCwCK CK VSS cparasitic c=3f
 XCwBS BS VSS cparasitic c=3f
 XCwBSB BSB VSS cparasitic c=2f
 XCwBSE BSE VSS cparasitic c=3f
 XCwCKC CKC VSS cparasitic c=5f
-XCwTA1 TA1 VSS cparasitic c=5f
+XCwP2 P2 VSS cparasitic c=3f
+* the shared phi1 lines run along both capacitors' switches, Cr's and the comparator's (about 80 um)
+XCwT1 T1 VSS cparasitic c=8f
+XCwB1 B1 VSS cparasitic c=8f
+XCwB1B B1B VSS cparasitic c=8f
 XCwTA2 TA2 VSS cparasitic c=5f
-XCwBA1 BA1 VSS cparasitic c=5f
-XCwBA1B BA1B VSS cparasitic c=5f
 XCwBA2 BA2 VSS cparasitic c=5f
 XCwBA2B BA2B VSS cparasitic c=5f
-XCwTU1 TU1 VSS cparasitic c=5f
 XCwTU2 TU2 VSS cparasitic c=5f
-XCwBU1 BU1 VSS cparasitic c=5f
-XCwBU1B BU1B VSS cparasitic c=5f
 XCwBU2 BU2 VSS cparasitic c=5f
 XCwBU2B BU2B VSS cparasitic c=5f
 XCwRS RS VSS cparasitic c=5f
-XCwRC1 RC1 VSS cparasitic c=5f
-XCwRC1B RC1B VSS cparasitic c=5f
+XCwRSB RSB VSS cparasitic c=5f
 XCwRO RO VSS cparasitic c=5f
 XCwROB ROB VSS cparasitic c=5f
 XCwTM0 TM0 VSS cparasitic c=5f
 XCwTMV TMV VSS cparasitic c=5f
 XCwTMVB TMVB VSS cparasitic c=5f
 XCwTM2 TM2 VSS cparasitic c=5f
-XCwTR1 TR1 VSS cparasitic c=5f
 XCwBR1 BR1 VSS cparasitic c=5f
 XCwBR1B BR1B VSS cparasitic c=5f
 XCwBR2 BR2 VSS cparasitic c=5f

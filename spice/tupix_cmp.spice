@@ -1,55 +1,32 @@
-.subckt tupix_cmp VDD VSS INP INN CK BS BSB
-* tupix_cmp: sampled-input PMOS StrongARM latch (a StrongARM turned upside down: inputs near
+* tupix_cmp: Tupix comparator, a sampled-input PMOS StrongARM latch with an SR latch (hand-written)
+
+.subckt tupix_cmp VDD VSS INP INN CKB TR TRB BS BSB
+* A sampled-input PMOS StrongARM latch (a StrongARM turned upside down: inputs near
 * 0.5 V at 1.08 V leave a PMOS pair about 0.5 V of drive, an NMOS pair almost none) with a NAND
 * SR latch that holds BS (1 when INN < INP) through the reset phase. No static current.
 * cmp_offset at tt / slow_cold / fast_hot: delay at 5 mV overdrive 4.2 / 10.0 / 3.1 ns, current
 * at 1 MHz 0.31 / 0.23 / 0.69 uA (before the gate-level wire loads; the run with them is in
 * doc/crossings.rst). Junction areas: as = ad = W * 0.34u, ps = pd = 2 * (W + 0.34u).
 
-* clock shaping, minimum gates. CKD = CK behind two inverters (the second long, about 0.3 ns)
-XMA1P CKN1 CK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMA1N CKN1 CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMA2P CKD CKN1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMA2N CKD CKN1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-* TAILG = NAND(CK, CKD): the tail turns on only after CKD rises (gates isolated, reset off) and
-* off as soon as CK falls
-XMB1P TAILG CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XMB2P TAILG CKD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XMB1N TAILG CK NB1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XMB2N NB1 CKD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-* TRK = NOR(CK, CKD): reset of X1, X2, O1, O2; ends at once when CK rises, starts after CKD
-* has fallen (tail already off)
-XMC1P NC1 CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XMC2P TRK CKD NC1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XMC1N TRK CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMC2N TRK CKD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-* CKS = CK behind two L = 4 um inverters (about 8 ns): the gates reconnect only after the tail
-* has drained through the pair into the reset drains (reconnecting with TRK left the gates up to
-* 0.2 V above the pins at fast_hot and kicked INN by 15 mV)
-XME1P CKS1 CK VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XME1N CKS1 CK VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XME2P CKS CKS1 VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XME2N CKS CKS1 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-* TRS = NOR(CK, CKS): tracking of the input gates' NMOS; TRSB = !TRS their PMOS
-XMF1P NF1 CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XMF2P TRS CKS NF1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XMF1N TRS CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMF2N TRS CKS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMD1P TRSB TRS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMD1N TRSB TRS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* clocks from tupix_clk, no shaping here: CKB is the late phi1 inverted (low: tail on, reset off,
+* deciding; high: tail off, X1, X2, O1, O2 reset), TR/TRB the late phi2 and its complement (the
+* input gates track VINT and VREF1 in phi2 and hold from its end). The gates are isolated d - e
+* (5-30 ns, clk_gap) before the tail turns on, and reconnect the same gap after it has turned off,
+* so the tail has drained through the pair into the reset drains (reconnecting at once left the
+* gates up to 0.2 V above the pins at fast_hot and kicked INN by 15 mV)
 * input sampling: the pair's channel charge would kick INN (an OTA output) by about 50 mV, so
 * each gate sits on its own sampling cap behind a transmission gate that opens before the tail
 * turns on; W = 0.6 um gives R_on*C < 10 ns at slow_cold, and its injection is common mode
-XMSN1 GP TRS INP VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XMSP1 GP TRSB INP VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XMSN2 GN TRS INN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XMSP2 GN TRSB INN VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMSN1 GP TR INP VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMSP1 GP TRB INP VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMSN2 GN TR INN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XMSP2 GN TRB INN VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 * sampling caps, 11.5 um square MIM (0.2 pF): the kick lands on two equal caps as common mode
 * (45 mV at the decision); 1 %/sqrt(area) mismatch is < 0.1 mV of offset
 XCS1 GP VSS cap_cmim w=11.5u l=11.5u
 XCS2 GN VSS cap_cmim w=11.5u l=11.5u
 * tail switch: wide enough that its drop stays < 50 mV at the pair's peak current
-XMT TAIL TAILG VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT TAIL CKB VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * input pair, 10 um x 1 um (WL 10 um2, 2.2 mV*um/sqrt(WL) in this kit): 0.98 mV sigma, the
 * largest share of the offset (about 1.2 mV sigma in all by hand; the 30-sample run at tt with the
 * gate-level wire loads gives -2.73..3.43 mV, sigma 1.5 mV);
@@ -67,11 +44,11 @@ XM6 O2 O1 VSS VSS sg13_lv_nmos w=4.0u l=1.0u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 * mismatch reads as offset in inverse proportion (1.7 mV on the drains' own 6 fF; now 0.33 mV)
 XCX1 X1 VSS cap_cmim w=3.6u l=3.6u
 XCX2 X2 VSS cap_cmim w=3.6u l=3.6u
-* reset switches, small: X1, X2, O1, O2 to VSS while TRK is high (hundreds of ns to act)
-XMR1 X1 TRK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMR2 X2 TRK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMR3 O1 TRK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMR4 O2 TRK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* reset switches, small: X1, X2, O1, O2 to VSS while CKB is high (phi2 and both gaps to act)
+XMR1 X1 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMR2 X2 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMR3 O1 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMR4 O2 CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 * output inverters, equal loads on O1/O2: reset-low O -> reset-high active-low S/R
 XI1P R_N O1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XI1N R_N O1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
@@ -87,23 +64,15 @@ XS2PB BSB BS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u
 XS2NA BSB R_N NS2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XS2NB NS2 BS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 * estimated wire loads: the gate nets run from the MIM caps to the pair, the tail and drain nets
-* span the pair, TAILG runs to the tail switch
+* span the pair
 XCW1 TAIL VSS cparasitic c=2f
 XCW2 X1 VSS cparasitic c=1f
 XCW3 X2 VSS cparasitic c=1f
-XCW4 TAILG VSS cparasitic c=2f
 XCW5 GP VSS cparasitic c=2f
 XCW6 GN VSS cparasitic c=2f
 * gate-level nets, by estimated length: one gate away 0.5 fF, two gates 1 fF, a net that spans
-* the latch or both inputs 1.5-2 fF; O1/O2 and R_N/S_N equal, so the latch stays balanced. The
-* series nodes inside a gate (NB1, NC1, NF1, NS1, NS2) are shared diffusion, no wire
-XCW7 CKN1 VSS cparasitic c=0.5f
-XCW8 CKD VSS cparasitic c=1f
-XCW9 TRK VSS cparasitic c=2f
-XCW10 CKS1 VSS cparasitic c=0.5f
-XCW11 CKS VSS cparasitic c=0.5f
-XCW12 TRS VSS cparasitic c=1.5f
-XCW13 TRSB VSS cparasitic c=1.5f
+* the latch 1-2 fF; O1/O2 and R_N/S_N equal, so the latch stays balanced. The series nodes inside
+* a gate (NS1, NS2) are shared diffusion, no wire
 XCW14 O1 VSS cparasitic c=1f
 XCW15 O2 VSS cparasitic c=1f
 XCW16 R_N VSS cparasitic c=1f

@@ -1,7 +1,10 @@
 * tupix_sc: Tupix bottom-plate switched-capacitor network with the mirrored half boundary (hand-written)
 
 .subckt tupix_sc VDD VSS VBEA VBEB SUM VINT VREF1
-+ TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BU1 BU1B BU2 BU2B SWAP SWAPB RS RC1 RC1B RO ROB TM0 TMV TMVB TM2 TR1 BR1 BR1B BR2
++ T1 B1 B1B TA2 BA2 BA2B TU2 BU2 BU2B SWAP SWAPB RS RSB RO ROB TM0 TMV TMVB TM2 BR1 BR1B BR2
+* phi1 lines are shared by both sampling capacitors and Cr (T1: top plates to VSS; B1, B1B: bottom
+* plates to their phi1 input); the phi2 lines are gated by the decision in tupix_clk, so an idle
+* capacitor floats through phi2 with its phi1 charge
 
 * cap_cmim: PLUS = top plate, MINUS = bottom plate; every capacitor is a count of repeated units
 * Cu = 6u x 6u, 54.96 fF at typical (36 um2 * 1.5 fF/um2 + 24 um * 0.04 fF/um)
@@ -19,14 +22,14 @@ XCA9 TA BA cap_cmim w=6u l=6u
 * top-plate switches, minimum NMOS (top plates see only VSS or the virtual ground, gate drive >= 1.08
 * V): channel charge about 0.1 fC and gate leakage into SUM about 8 pA (tt) to 90 pA (fast_hot);
 * R_on about 3 kohm, 1.7 ns on alpha*Cu. MOS junction areas: W * 0.34u, perimeters 2 * (W + 0.34u)
-XMTA1 TA TA1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTA1 TA T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTA2 TA TA2 SUM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * bottom plate to VBEA (phi1) and VBEB (phi2): transmission gates, since at -40 degC and 1.08 V the
 * NMOS has under 0.35 V of drive at 0.76 V and at 125 degC the PMOS 0.44 V of VSG at 0.44 V;
 * NMOS 1u + PMOS 2u, R_on 1.4-6.8 kohm over the corners, R_on*10*Cu <= 3.8 ns; with the HBT node's
 * 26 kohm tau <= 18 ns, 26 tau in a phase
-XMBA1N BA BA1  VBEA VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBA1P BA BA1B VBEA VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBA1N BA B1   VBEA VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBA1P BA B1B  VBEA VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBA2N BA BA2  VBEB VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBA2P BA BA2B VBEB VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCwTA TA VSS cparasitic c=6f
@@ -34,11 +37,11 @@ XCwBA BA VSS cparasitic c=16f
 
 * Cu = 1 unit: one step Cu*VBE/Cint <= 0.095 V
 XCU0 TU BU cap_cmim w=6u l=6u
-XMTU1 TU TU1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTU1 TU T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTU2 TU TU2 SUM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * bottom plate to X1 (phi1) and X2 (phi2): 0.5u + 1u gates, a tenth of alpha*Cu's load
-XMBU1N BU BU1  X1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMBU1P BU BU1B X1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBU1N BU B1   X1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBU1P BU B1B  X1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBU2N BU BU2  X2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBU2P BU BU2B X2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * half multiplexers, set once a half (SWAP): first half X1 = VBEA, X2 = VSS; second half
@@ -64,13 +67,13 @@ XCI4 SUM CI cap_cmim w=6u l=6u
 XCI5 SUM CI cap_cmim w=6u l=6u
 XCI6 SUM CI cap_cmim w=6u l=6u
 XCI7 SUM CI cap_cmim w=6u l=6u
-* reset at the start of a conversion: SUM to VSS and CI to VREF1 in phi1 while the OTA's output
+* reset at the start of a conversion: SUM to VSS and CI to VREF1 in phi1e (both on RS) while the OTA's output
 * is disconnected (RO open); in phi2 the OTA closes its loop through Cint and keeps the charge that
 * the reset left on SUM, so VINT = VREF1 + Vos*(1 + Csum/Cint) whatever the OTA did meanwhile, and
 * the reference sees only Cint's charge, not the OTA (design review R7)
 XMRS  SUM RS   VSS   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMRC1N CI RC1  VREF1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRC1P CI RC1B VREF1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRC1N CI RS   VREF1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRC1P CI RSB  VREF1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * CI to VINT: 1u + 2u inside the OTA's loop, 440 fF * 5 kohm = 2 ns, a zero far above crossover
 XMRON CI RO  VINT VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMROP CI ROB VINT VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -129,9 +132,9 @@ XCR12 CRT CRB cap_cmim w=6u l=6u
 XCR13 CRT CRB cap_cmim w=6u l=6u
 XCR14 CRT CRB cap_cmim w=6u l=6u
 XCR15 CRT CRB cap_cmim w=6u l=6u
-* Cr's top plate: to VSS (TR1) or SUM (TM2), 1u NMOS; bottom plate: to VREF1 through a 1u + 2u
+* Cr's top plate: to VSS (T1, phi1e) or SUM (TM2), 1u NMOS; bottom plate: to VREF1 through a 1u + 2u
 * gate (outside the mirror cycle and in its phi1), to VSS in its phi2
-XMR1  CRT TR1  VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR1  CRT T1   VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR2  CRT TM2  SUM   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRBN CRB BR1  VREF1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRBP CRB BR1B VREF1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
