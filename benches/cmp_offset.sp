@@ -2,7 +2,8 @@
 *
 * INP: 0.5 V through 250 kOhm (the ladder tap) decoupled by 4 pF, as VREF1 is.
 * INN: driven through 5 kOhm with 0.3 pF (the OTA's closed-loop output and its load).
-* CK: through 1 kOhm with 1 ns edges.
+* CKB (deciding while low), TR and TRB (tracking while TR is high): through 1 kOhm with 1 ns edges,
+* with gaps between deciding and tracking as tupix_clk gives them.
 * BS and BSB each drive one gate (an inverter) plus wire, as in tupix_clk.
 *
 * Run 1 (20 MHz CK): INN ramps up from INP - 12 mV to INP + 12 mV in 12 us (0.1 mV a
@@ -10,8 +11,8 @@
 * last decision before BS flips and at the one that flips it (0.1 mV apart).
 *   offset_mv = mean of both ramps' thresholds - INP;  hyst_mv = up-ramp - down-ramp threshold
 * Run 2 (1 MHz CK, the product rate): INN alternates between threshold - 5 mV and
-* threshold + 5 mV (changing while CK is low), so BS flips at every decision.
-*   delay_ns = CK rise (VDD/2) -> BS at VDD/2, the slower of both directions
+* threshold + 5 mV (changing while the inputs track), so BS flips at every decision.
+*   delay_ns = CKB fall (VDD/2) -> BS at VDD/2, the slower of both directions
 *   i_cmp_ua = average comparator supply current over two cycles
 *   kick_inn_mv, kick_inp_mv = largest excursion of INN / INP from their sources in a cycle
 
@@ -32,12 +33,17 @@ Vinn INNS 0 PULSE(0.488 0.512 0.5u 12u 12u 1u 100u)
 Rinn INNS INN 5k
 Cinn INN 0 0.3p
 
-* clock: 20 MHz, 1 ns edges through 1 kOhm
-Vck CKS 0 PULSE(0 {vdd} 1n 1n 1n 24n 50n)
-Rck CKS CK 1k
-XCck CK 0 cparasitic c=3f
+* clocks as tupix_clk gives them, each through 1 kOhm with 1 ns edges: CKB low (deciding) for 22 ns,
+* then 3 ns of gap, TR high (tracking) for 22 ns, 3 ns of gap; 20 MHz
+Vck CKS 0 PULSE({vdd} 0 1n 1n 1n 21n 50n)
+Rck CKS CKB 1k
+XCck CKB 0 cparasitic c=3f
+Vtr TRS 0 PULSE(0 {vdd} 26n 1n 1n 21n 50n)
+Rtr TRS TR 1k
+Vtrb TRBS 0 PULSE({vdd} 0 26n 1n 1n 21n 50n)
+Rtrb TRBS TRB 1k
 
-XDUT VDDC 0 INP INN CK BS BSB tupix_cmp
+XDUT VDDC 0 INP INN CKB TR TRB BS BSB tupix_cmp
 
 * loads: one gate each (as in tupix_clk) and wire
 XLP1 BSL BS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
@@ -52,7 +58,7 @@ XCw2 BSB 0 cparasitic c=5f
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(inns) v(refs) v(ck) v(bs) i(vdc)
+save v(inp) v(inn) v(inns) v(refs) v(ckb) v(bs) i(vdc)
 let half = vddc/2
 let ck0 = 1.5e-9
 let tck = 50e-9
@@ -66,12 +72,13 @@ if (tdn < 0) | (tup < 0)
   echo "cmp_offset: BS did not flip on a ramp"
   quit 1
 end
-* decision edges that flipped BS, and the ones just before them
+* decision edges that flipped BS, and the ones just before them; INN as sampled (TR falling, 3 ns
+* before the decision)
 let kdn = floor((tdn - ck0)/tck)
 let kup = floor((tup - ck0)/tck)
-let t1 = kdn*tck + ck0 - 2n
+let t1 = kdn*tck + ck0 - 3n
 let t0 = t1 - tck
-let t3 = kup*tck + ck0 - 2n
+let t3 = kup*tck + ck0 - 3n
 let t2 = t3 - tck
 meas tran va0 find v(inn) at=t0 > /dev/null
 meas tran va1 find v(inn) at=t1 > /dev/null
@@ -89,13 +96,16 @@ print offset_mv hyst_mv
 let vlo = vth - 5m
 let vhi = vth + 5m
 alter @vinn[pulse] = [ $&vlo $&vhi 0.75u 1n 1n 999n 2u ]
-alter @vck[pulse] = [ 0 $&vddc 1n 1n 1n 499n 1u ]
+* (CKB low from 0 to 500 ns of each microsecond: the decision starts with its fall at 1 us)
+alter @vck[pulse] = [ 0 $&vddc 500n 1n 1n 499n 1u ]
+alter @vtr[pulse] = [ 0 $&vddc 510n 1n 1n 479n 1u ]
+alter @vtrb[pulse] = [ 0 $&vddc 990n 1n 1n 519n 1u ]
 tran 0.1n 5u 0 1n
 let dfa = -1
 let dri = -1
 let qc = 0
-meas tran dfa trig v(ck) val=half rise=1 td=2.9u targ v(bs) val=half fall=1 td=2.9u > /dev/null
-meas tran dri trig v(ck) val=half rise=1 td=3.9u targ v(bs) val=half rise=1 td=3.9u > /dev/null
+meas tran dfa trig v(ckb) val=half fall=1 td=2.9u targ v(bs) val=half fall=1 td=2.9u > /dev/null
+meas tran dri trig v(ckb) val=half fall=1 td=3.9u targ v(bs) val=half rise=1 td=3.9u > /dev/null
 meas tran qc integ i(vdc) from=2.9u to=4.9u > /dev/null
 if (dfa < 0) | (dri < 0)
   echo "cmp_offset: BS did not flip at 5 mV overdrive"

@@ -24,14 +24,15 @@ Vhi HI0 0 {vdd}
 Rhi HI0 HI 1k
 Rlo LO 0 1k
 
-* copy a: first half phi1 (TA1, BA1, TU1, BU1 on; X1 = VBEA; RO closed, Cm on VSS, Cr on VREF1)
+* copy a: first half phi1 (T1, B1 on: both capacitors sample, X1 = VBEA; RO closed, Cm on VSS, Cr on
+* VREF1)
 Xcorea VDD 0 VBP LO HI VBEAa VBEBa tupix_core
 Xsca VDD 0 VBEAa VBEBa SUMa VINTa VREF1
-+ HI LO HI LO LO HI HI LO HI LO LO HI LO HI LO LO HI HI LO HI LO HI LO HI HI LO LO tupix_sc
++ HI HI LO LO LO HI LO LO HI LO HI LO HI HI LO HI LO HI LO HI LO LO tupix_sc
 * copy b: second half phi1 (the same phase levels, SWAP = 1: QA at 8I, X1 = VSS)
 Xcoreb VDD 0 VBP HI LO VBEAb VBEBb tupix_core
 Xscb VDD 0 VBEAb VBEBb SUMb VINTb VREF1
-+ HI LO HI LO LO HI HI LO HI LO LO HI HI LO LO LO HI HI LO HI LO HI LO HI HI LO LO tupix_sc
++ HI HI LO LO LO HI LO LO HI HI LO LO HI HI LO HI LO HI LO HI LO LO tupix_sc
 
 .control
 set num_threads=1

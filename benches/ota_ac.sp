@@ -30,13 +30,14 @@ Vhi HI0 0 {vdd}
 Rhi HI0 HI 1k
 Rlo LO 0 1k
 
-* loop a: phi2, alpha*Cu transfers (BSE = 0): TA2 and BA2 on; Cu idle (TU1, BU1 on); mirror caps idle; comparator tracking (CK low)
+* loop a: phi2, alpha*Cu transfers (BSE = 0): TA2 and BA2 on; Cu idle (floating, its phi2 lines off);
+* mirror caps idle; comparator tracking (CKB high, TR high)
 Vma VDD VDDa dc 0
 Xcorea VDD 0 VBP LO HI VBEAa VBEBa tupix_core
 Xsca VDD 0 VBEAa VBEBa SUMa OUTa VREF1
-+ LO HI LO HI HI LO HI LO HI LO LO HI LO HI LO LO HI HI LO HI LO HI LO HI HI LO LO tupix_sc
++ LO LO HI HI HI LO LO LO HI LO HI LO HI HI LO HI LO HI LO HI LO LO tupix_sc
 Xoa VDDa 0 0 INNa OUTa VBP VBN VBPC VBNC tupix_ota
-Xcmpa VDD 0 VREF1 OUTa LO BSa BSBa tupix_cmp
+Xcmpa VDD 0 VREF1 OUTa HI HI LO BSa BSBa tupix_cmp
 XCwa OUTa 0 cparasitic c=10f
 Crepa SUMa 0 60f
 Vsha OUTa Da dc 0.5
@@ -44,13 +45,14 @@ Lba Da Ma 1e12
 Lsa SUMa Ma 1e12
 Cba Ma 0 1
 Vta INNa Ma dc 0 ac 1
-* loop u: phi2, Cu transfers (BSE = 1, first half): TU2 and BU2 (to VSS through X2) on; alpha*Cu idle (TA1, BA1 on); comparator tracking
+* loop u: phi2, Cu transfers (BSE = 1, first half): TU2 and BU2 (to VSS through X2) on; alpha*Cu idle
+* (floating); comparator tracking
 Vmu VDD VDDu dc 0
 Xcoreu VDD 0 VBP LO HI VBEAu VBEBu tupix_core
 Xscu VDD 0 VBEAu VBEBu SUMu OUTu VREF1
-+ HI LO HI LO LO HI LO HI LO HI HI LO LO HI LO LO HI HI LO HI LO HI LO HI HI LO LO tupix_sc
++ LO LO HI LO LO HI HI HI LO LO HI LO HI HI LO HI LO HI LO HI LO LO tupix_sc
 Xou VDDu 0 0 INNu OUTu VBP VBN VBPC VBNC tupix_ota
-Xcmpu VDD 0 VREF1 OUTu LO BSu BSBu tupix_cmp
+Xcmpu VDD 0 VREF1 OUTu HI HI LO BSu BSBu tupix_cmp
 XCwu OUTu 0 cparasitic c=10f
 Crepu SUMu 0 60f
 Vshu OUTu Du dc 0.5
@@ -58,13 +60,14 @@ Lbu Du Mu 1e12
 Lsu SUMu Mu 1e12
 Cbu Mu 0 1
 Vtu INNu Mu dc 0 ac 1
-* loop h: phi1 hold (no reset): SUM sees only Cint and the off switches; comparator deciding (CK high, its sampling gate open)
+* loop h: phi1 hold (no reset): SUM sees only Cint and the off switches; comparator deciding (CKB low,
+* its sampling gates open)
 Vmh VDD VDDh dc 0
 Xcoreh VDD 0 VBP LO HI VBEAh VBEBh tupix_core
 Xsch VDD 0 VBEAh VBEBh SUMh OUTh VREF1
-+ HI LO HI LO LO HI HI LO HI LO LO HI LO HI LO LO HI HI LO HI LO HI LO HI HI LO LO tupix_sc
++ HI HI LO LO LO HI LO LO HI LO HI LO HI HI LO HI LO HI LO HI LO LO tupix_sc
 Xoh VDDh 0 0 INNh OUTh VBP VBN VBPC VBNC tupix_ota
-Xcmph VDD 0 VREF1 OUTh HI BSh BSBh tupix_cmp
+Xcmph VDD 0 VREF1 OUTh LO LO HI BSh BSBh tupix_cmp
 XCwh OUTh 0 cparasitic c=10f
 Creph SUMh 0 60f
 Vshh OUTh Dh dc 0.5
