@@ -5,18 +5,21 @@ CORNER  ?= tt
 VDD     ?=
 TEMP    ?=
 RANGE   ?= fast
+SEED    ?=
 BENCHES ?=
+# TEMP from the environment names a temporary folder on many machines, not a temperature: only a TEMP
+# given on make's command line (make convert TEMP=27) is taken
+ifneq ($(filter environment%,$(origin TEMP)),)
+TEMP :=
+endif
 
-ifneq ($(VDD),)
-VDD_ARG := --vdd $(VDD)
-endif
-ifneq ($(TEMP),)
-TEMP_ARG := --temp $(TEMP)
-endif
-# resistors, caps and HBT at another corner than the MOS (a crossing): PASSIVES=wcs|bcs|typ
-ifneq ($(PASSIVES),)
-PASSIVES_ARG := --passives $(PASSIVES)
-endif
+# every argument goes to the Python entry point as given, which checks it before any simulation
+# (tupix/corners.py: one line on stderr and exit status 2 for a bad one). CORNER is tt, ss, ff,
+# slow_cold or fast_hot (ss names slow_cold: ss at 1.08 V, -40 degC; ff names fast_hot: ff at 1.32 V,
+# 125 degC; tt is 1.2 V, 27 degC); VDD (1.08-1.32 V) and TEMP (-40..125 degC) override the corner's,
+# ALLOW_OUTSIDE=1 runs a point outside those with a warning; SEED (1, 2, ...) takes one mismatch draw.
+POINT_ARGS := --corner '$(CORNER)' --vdd '$(VDD)' --temp '$(TEMP)' --allow-outside '$(ALLOW_OUTSIDE)' \
+	--seed '$(SEED)'
 
 .PHONY: setup size bench convert readout logic model pytest test clean core core-plot flow datasheet
 
@@ -30,16 +33,20 @@ setup: $(PY)
 
 # operating-point table of every block: VDS - VDSAT margins and gm/ID per device
 size: $(PY)
-	$(PY) -m tupix.size --corner $(CORNER) $(VDD_ARG) $(TEMP_ARG)
+	$(PY) -m tupix.size $(POINT_ARGS)
 
-# the block benches at one point, e.g. make bench CORNER=ss VDD=1.08 TEMP=-40
-# (a crossing: make bench CORNER=ss PASSIVES=bcs VDD=1.2 TEMP=27)
+# the block benches at one point, e.g. make bench CORNER=ss VDD=1.08 TEMP=-40; resistors, caps and HBT
+# at another corner than the MOS (a crossing): PASSIVES=wcs|bcs|typ, e.g.
+# make bench CORNER=ss PASSIVES=bcs VDD=1.2 TEMP=27 BENCHES="ota_ac cmp_offset" (int_step takes no
+# PASSIVES or SEED)
 bench: $(PY)
-	$(PY) -m tupix.bench --corner $(CORNER) $(VDD_ARG) $(TEMP_ARG) $(PASSIVES_ARG) $(BENCHES)
+	$(PY) -m tupix.bench $(POINT_ARGS) --passives '$(PASSIVES)' $(BENCHES)
 
-# one whole conversion on transistors, e.g. make convert RANGE=fast TEMP=125
+# one whole conversion on transistors, e.g. make convert RANGE=fast TEMP=125; the figures as
+# `name = value`, then a summary; a progress line every 30 s. NO_MODEL=1 leaves out the fast range's
+# model run on the same conversion (count_diff)
 convert: $(PY)
-	$(PY) -m tupix.conv --range $(RANGE) --corner $(CORNER) $(VDD_ARG) $(TEMP_ARG)
+	$(PY) -m tupix.conv --range '$(RANGE)' $(POINT_ARGS) --no-model '$(NO_MODEL)'
 
 # fit of the readout formula at typical; writes model/readout.inc (generated, committed)
 readout: $(PY)
@@ -56,14 +63,13 @@ logic: $(PY)
 # (and to curve.csv in its run folder build/model/<corner>[_seed<N>]/).
 # IDEAL=1 runs it as an ideal converter with the halves' mu difference swept over one count, both
 # ranges, at -40, 27 and 125 degC, and prints each quantization band in counts
-ifneq ($(SEED),)
-SEED_ARG := --seed $(SEED)
-endif
+# (it sweeps temperature and supply itself: a VDD or TEMP is refused)
 model: $(PY)
 ifeq ($(IDEAL),1)
 	$(PY) -m tupix.logic --ideal
 else
-	$(PY) -m tupix.model --corner $(CORNER) $(SEED_ARG) --curve build/model/curve_$(CORNER)$(SEED).csv
+	$(PY) -m tupix.model --corner '$(CORNER)' --seed '$(SEED)' --vdd '$(VDD)' --temp '$(TEMP)' \
+		--curve 'build/model/curve_$(CORNER)$(SEED).csv'
 endif
 
 # the drawn core: kit PMOS PCells (KLayout), layout/core.py (gdstk) -> build/core/tupix_core.gds; the

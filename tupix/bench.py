@@ -23,7 +23,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def run_bench(name: str, process: str, vdd: float, temp: float, out: Path,
-              passives: str | None = None) -> dict:
+              passives: str | None = None, seed: int | None = None) -> dict:
     deck = ROOT / "benches" / f"{name}.sp"
     if not deck.is_file():
         raise FileNotFoundError(deck)
@@ -33,7 +33,7 @@ def run_bench(name: str, process: str, vdd: float, temp: float, out: Path,
     body = deck.read_text().replace("$ROOT", str(ROOT))
     title, _, rest = body.partition("\n")
     cells = "\n".join((ROOT / "spice" / f"{c}.spice").read_text() for c in CELLS)
-    header = corners.header(process, vdd, temp, passives=passives)
+    header = corners.header(process, vdd, temp, seed=seed or 1, passives=passives, mismatch=seed is not None)
     (run / "run.sp").write_text(f"{title}\n{header}\n{cells}\n{rest}")
     with open(run / "run.log", "w") as f:
         proc = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "run.sp"], cwd=run,
@@ -51,42 +51,54 @@ def run_bench(name: str, process: str, vdd: float, temp: float, out: Path,
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default="tt", help="process: tt, ss or ff")
-    ap.add_argument("--vdd", type=float, default=None)
-    ap.add_argument("--temp", type=float, default=None)
-    ap.add_argument("--passives", choices=("typ", "wcs", "bcs"), default=None,
-                    help="resistors, caps and HBT at this corner instead of the MOS side's (a crossing)")
+    prog = "tupix.bench"
+    ap = argparse.ArgumentParser(prog=prog, description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt",
+                    help="tt, ss, ff, slow_cold or fast_hot (ss names slow_cold, ff fast_hot)")
+    ap.add_argument("--vdd", default=None, help="V, overrides the corner's")
+    ap.add_argument("--temp", default=None, help="degC, overrides the corner's")
+    ap.add_argument("--passives", default=None,
+                    help="typ, wcs or bcs: resistors, caps and HBT at this corner instead of the MOS "
+                         "side's (a crossing)")
+    ap.add_argument("--seed", default=None, help="one mismatch draw of the kit (a positive integer)")
+    ap.add_argument("--allow-outside", default=None,
+                    help="1: run a VDD or TEMP outside the specification, with a warning")
     ap.add_argument("benches", nargs="*", default=BENCHES)
     args = ap.parse_args(argv)
-    process = args.corner
-    if process in corners.NAMED:
-        process, vdd0, t0 = corners.NAMED[process]
-    else:
-        vdd0, t0 = {"tt": (1.2, 27.0), "ss": (1.08, -40.0), "ff": (1.32, 125.0)}[process]
-    vdd = args.vdd if args.vdd is not None else vdd0
-    temp = args.temp if args.temp is not None else t0
-    side = "" if args.passives is None else f"_{args.passives}"
-    out = ROOT / "build" / "bench" / f"{process}{side}_{vdd}_{temp}"
+    try:
+        pt = corners.point(args.corner, args.vdd, args.temp, corners.check_allow(args.allow_outside))
+        passives = corners.check_passives(args.passives)
+        seed = corners.check_seed(args.seed)
+        unknown = [b for b in args.benches if b not in BENCHES]
+        if unknown:
+            raise corners.ArgError(f"BENCHES: {' '.join(unknown)} not a bench ({' '.join(BENCHES)})")
+        if "int_step" in args.benches and (passives is not None or seed is not None):
+            raise corners.ArgError("the int_step command bench takes no PASSIVES or SEED; name the "
+                                   "other benches, e.g. BENCHES=\"ota_ac cmp_offset\"")
+    except corners.ArgError as exc:
+        return corners.refuse(prog, exc)
+    process, vdd, temp = pt.process, pt.vdd, pt.temp
+    side = "" if passives is None else f"_{passives}"
+    tag = "" if seed is None else f"_seed{seed}"
+    out = ROOT / "build" / "bench" / f"{process}{side}_{vdd}_{temp}{tag}"
+    print(f"# block benches at {pt.describe()}" + ("" if passives is None else f", passives and HBT {passives}")
+          + ("" if seed is None else f", mismatch draw of seed {seed}"), flush=True)
     failed = 0
     for b in args.benches:
-        if b == "int_step" and args.passives is not None:
-            print("int_step: FAILED: --passives is not passed to the int_step command bench")
-            failed += 1
-            continue
         if b == "int_step":   # a command bench: its own module
             from . import intstep
             print(f"int_step ({process}, {vdd} V, {temp} C):", flush=True)
             failed += intstep.main(["--corner", process, "--vdd", str(vdd), "--temp", str(temp)]) != 0
             continue
         try:
-            figs = run_bench(b, process, vdd, temp, out, args.passives)
+            figs = run_bench(b, process, vdd, temp, out, passives, seed)
         except (RuntimeError, FileNotFoundError) as exc:
             print(f"{b}: FAILED: {exc}")
             failed += 1
             continue
-        where = process if args.passives is None else f"{process} MOS, {args.passives} passives"
-        print(f"{b} ({where}, {vdd} V, {temp} C): " + ", ".join(f"{k} = {v:g}" for k, v in figs.items()))
+        where = process if passives is None else f"{process} MOS, {passives} passives"
+        print(f"{b} ({where}, {vdd} V, {temp} C): " + ", ".join(f"{k} = {v:g}" for k, v in figs.items()),
+              flush=True)
     return 1 if failed else 0
 
 

@@ -590,12 +590,12 @@ def cpu_children() -> float:
 
 
 def setup(args):
+    """The run folder, header, netlist and supply: signoff's when it runs the bench (no corner given,
+    SIGNOFF_* set), else an own run at args.name (a locked corner's name, checked by check_args)."""
     env = os.environ
     if args.corner is None and "SIGNOFF_HEADER" in env:
         return Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"])
-    name = {"ss": "slow_cold", "ff": "fast_hot"}.get(args.corner or "tt", args.corner or "tt")
-    if name not in corners.NAMED:
-        raise RuntimeError(f"unknown corner {name!r} ({', '.join(corners.NAMED)}, ss, ff)")
+    name = args.name
     process, vdd, temp = corners.NAMED[name]
     base = ROOT / "build" / "model" / (name + (f"_seed{args.seed}" if args.seed is not None else ""))
     base.mkdir(parents=True, exist_ok=True)
@@ -605,16 +605,48 @@ def setup(args):
     return base, str(base / "header.spice"), str(base / "cells.spice"), vdd
 
 
+def check_args(args) -> None:
+    """The checks of an own run, before any simulation (tupix/corners.py): the corner's name (ss and
+    ff name slow_cold and fast_hot, as everywhere) and the seed. The model sweeps -40..125 degC at
+    1.08, 1.20 and 1.32 V itself, so it takes no VDD or TEMP."""
+    args.seed = corners.check_seed(args.seed)
+    args.name = None
+    if args.corner is None and "SIGNOFF_HEADER" in os.environ:
+        return
+    args.name = corners.check_corner(args.corner or "tt")
+    for name, value in (("VDD", args.vdd), ("TEMP", args.temp)):
+        if value not in (None, ""):
+            raise corners.ArgError(f"{name} {value!r}: make model takes no {name}; the model converts "
+                                   f"at every temperature from -40 to 125 degC and at 1.08, 1.20 and "
+                                   f"1.32 V itself (CORNER picks the process and the block runs' point)")
+
+
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default=None, help="own run at a named corner (tt, slow_cold, fast_hot)")
-    ap.add_argument("--seed", type=int, default=None, help="own run: one mismatch draw (fixed seed)")
+    prog = "tupix.model"
+    ap = argparse.ArgumentParser(prog=prog, description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default=None,
+                    help="own run at a named corner: tt, ss, ff, slow_cold or fast_hot (ss names "
+                         "slow_cold, ff fast_hot)")
+    ap.add_argument("--seed", default=None,
+                    help="own run: one mismatch draw (a positive integer, fixed seed)")
+    ap.add_argument("--vdd", default=None, help="refused: the model sweeps the supply itself")
+    ap.add_argument("--temp", default=None, help="refused: the model sweeps the temperature itself")
     ap.add_argument("--options", default=OPTIONS, help="ngspice options of the block runs")
     ap.add_argument("--curve", default=None,
                     help="also write the error curve's data (CSV, as the run folder's curve.csv) here")
     args = ap.parse_args(argv)
     try:
+        check_args(args)
+    except corners.ArgError as exc:
+        return corners.refuse(prog, exc)
+    try:
         run, header, netlist, vdd = setup(args)
+        if args.name is not None:
+            process, _, _ = corners.NAMED[args.name]
+            draw = f", mismatch draw of seed {args.seed}" if args.seed is not None else ", no mismatch"
+            print(f"# model at corner {args.name} (MOS {process}, passives and HBT {corners.SIDE[process]}"
+                  f"{draw}): block runs at {vdd:g} V, conversions from -40 to 125 degC at 1.08, 1.2 and "
+                  f"1.32 V; run folder {run}", flush=True)
         readout = load_inc()
         fe, par = block_runs(run, vdd, header, netlist, args.options)
         keys, rows = table_rows(fe, par)

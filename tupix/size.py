@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 from . import corners
-from .conv import CELLS
+from .conv import CELLS, subckts
 
 ROOT = Path(__file__).resolve().parent.parent
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -43,32 +43,6 @@ tran 2n 3.75u 0 10n
 """
 
 
-def subckts(text: str) -> dict:
-    """name -> list of (instance, model) of the X lines in each .subckt."""
-    out = {}
-    cur = None
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
-        s = line.split("*")[0].strip() if not line.strip().startswith("*") else ""
-        if not s:
-            continue
-        low = s.lower()
-        if low.startswith(".subckt"):
-            cur = low.split()[1]
-            out[cur] = []
-        elif low.startswith(".ends"):
-            cur = None
-        elif cur and low[0] == "x":
-            toks = [t for t in low.split() if "=" not in t]
-            out[cur].append((toks[0], toks[-1]))
-    return out
-
-
 def devices(defs: dict, cell: str, path: str) -> list:
     found = []
     for inst, model in defs.get(cell, []):
@@ -80,22 +54,28 @@ def devices(defs: dict, cell: str, path: str) -> list:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--vdd", type=float, default=None)
-    ap.add_argument("--temp", type=float, default=None)
+    prog = "tupix.size"
+    ap = argparse.ArgumentParser(prog=prog, description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt",
+                    help="tt, ss, ff, slow_cold or fast_hot (ss names slow_cold, ff fast_hot)")
+    ap.add_argument("--vdd", default=None, help="V, overrides the corner's")
+    ap.add_argument("--temp", default=None, help="degC, overrides the corner's")
+    ap.add_argument("--seed", default=None, help="one mismatch draw of the kit (a positive integer)")
+    ap.add_argument("--allow-outside", default=None,
+                    help="1: run a VDD or TEMP outside the specification, with a warning")
     args = ap.parse_args(argv)
-    process = args.corner
-    if process in corners.NAMED:
-        process, vdd0, t0 = corners.NAMED[process]
-    else:
-        vdd0, t0 = {"tt": (1.2, 27.0), "ss": (1.08, -40.0), "ff": (1.32, 125.0)}[process]
-    vdd = args.vdd if args.vdd is not None else vdd0
-    temp = args.temp if args.temp is not None else t0
-    run = ROOT / "build" / "size" / f"{process}_{vdd}_{temp}"
+    try:
+        pt = corners.point(args.corner, args.vdd, args.temp, corners.check_allow(args.allow_outside))
+        seed = corners.check_seed(args.seed)
+    except corners.ArgError as exc:
+        return corners.refuse(prog, exc)
+    process, vdd, temp = pt.process, pt.vdd, pt.temp
+    tag = f"_seed{seed}" if seed is not None else ""
+    run = ROOT / "build" / "size" / f"{process}_{vdd}_{temp}{tag}"
     run.mkdir(parents=True, exist_ok=True)
     corners.spiceinit(run)
-    (run / "header.spice").write_text(corners.header(process, vdd, temp))
+    (run / "header.spice").write_text(corners.header(process, vdd, temp, seed=seed or 1,
+                                                     mismatch=seed is not None))
     cells = "\n".join((ROOT / "spice" / f"{c}.spice").read_text() for c in CELLS)
     (run / "cells.spice").write_text(cells)
     defs = subckts(cells + "\n" + (ROOT / "spice" / "tupix_afe.spice").read_text())
@@ -118,7 +98,8 @@ def main(argv=None) -> int:
     if p.returncode != 0 or not vals:
         print(f"error: ngspice failed; see {run / 'size.log'}", file=sys.stderr)
         return 1
-    print(f"# operating points at process {process}, {vdd} V, {temp} C (integrator in reset, phi2)")
+    draw = f", mismatch draw of seed {seed}" if seed is not None else ""
+    print(f"# operating points at {pt.describe()}{draw} (integrator in reset, phi2)")
     print(f"{'device':44s} {'type':4s} {'ID/uA':>9s} {'|VDS|':>7s} {'VDSAT':>7s} {'margin':>7s} "
           f"{'|VGS|-VT':>8s} {'gm/ID':>6s}")
     missing = 0
