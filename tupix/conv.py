@@ -39,12 +39,14 @@ CELLS = ["tupix_bias", "tupix_core", "tupix_sc", "tupix_ota", "tupix_cmp", "tupi
 T_RSTN = 9.7e-6
 T_RESET = 12.5e-6
 T_CONV = 14.5e-6
-# Step control of the whole-circuit transient: trap at reltol 1e-3 with xmu = 0.45 (a little damping of
+# Step control of the whole-circuit transient: trap at reltol 5e-4 with xmu = 0.45 (a little damping of
 # the trapezoidal rule's step-to-step ringing on stiff nodes, such as the controller's lines behind
-# 1 kohm) and a 100 ns largest step, under ngspice's trtol of 1 with XSPICE present: VINT at the end of
-# each of 19 cycles within 41 uV (0.059 % of a step) of the gear, reltol 1e-4, 20 ns run, at 1,633
-# Newton iterations a microsecond against 3,989 (doc/failures.rst, "Cost of a whole conversion")
-OPTIONS = "method=trap reltol=1e-3 xmu=0.45"
+# 1 kohm) and a 100 ns largest step, under ngspice's trtol of 1 with XSPICE present. On the netlist with
+# the delay-line clock block, 20 cycles after the start-up (doc/failures.rst, "Cost of a whole
+# conversion"): VINT at each cycle's end within 0.053 % of a step of gear 1e-4 / 20 ns at tt, 0.087 % at
+# slow_cold and 0.048 % of gear 2e-5 / 10 ns at fast_hot (where gear 1e-4 itself is 0.12 % off); reltol
+# 1e-3 with xmu 0.45, the earlier setting, drifted 0.26 % at tt
+OPTIONS = "method=trap reltol=5e-4 xmu=0.45"
 MAXSTEP = 100e-9
 XTRTOL = 1
 # The rerun when the trapezoidal run stops with 'timestep too small' (at -40 degC it does so often, 2-11 ns
