@@ -43,8 +43,8 @@ bench: $(PY)
 	$(PY) -m tupix.bench $(POINT_ARGS) --passives '$(PASSIVES)' $(BENCHES)
 
 # one whole conversion on transistors, e.g. make convert RANGE=fast TEMP=125; the figures as
-# `name = value`, then a summary; a progress line every 30 s. NO_MODEL=1 leaves out the fast range's
-# model run on the same conversion (count_diff)
+# `name = value`, then a summary; a progress line every 30 s. NO_MODEL=1 leaves out the
+# model's run on the same conversion (count_diff, count_diff_precise)
 convert: $(PY)
 	$(PY) -m tupix.conv --range '$(RANGE)' $(POINT_ARGS) --no-model '$(NO_MODEL)'
 
@@ -118,10 +118,21 @@ datasheet: $(PY)
 pytest: $(PY)
 	$(PY) -m pytest -q tests
 
-# the test command: pytest, then the sign-off on every configuration in signoff/
+# the test command: the drawn core, then the sign-off on every configuration in signoff/ and pytest.
+# signoff/tupix.toml holds the whole conversions (conv_precise alone is most of an hour of CPU), so it
+# starts first, in the background, as soon as the core is built; pytest and the other configurations
+# run meanwhile, and its report follows theirs. Each configuration's last line is its verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: core pytest
-	@set -e; for c in $(CONFIGS); do signoff run $$c; done
+LONGEST := signoff/tupix.toml
+test: core $(PY)
+	@mkdir -p build/test; status=0; \
+	echo "signoff run $(LONGEST): started in the background (its report follows the rest; log build/test/signoff_tupix.log)"; \
+	signoff run $(LONGEST) > build/test/signoff_tupix.log 2>&1 & pid=$$!; \
+	$(PY) -m pytest -q tests || status=1; \
+	for c in $(filter-out $(LONGEST),$(CONFIGS)); do signoff run $$c || status=1; done; \
+	wait $$pid || status=1; \
+	echo "signoff run $(LONGEST):"; cat build/test/signoff_tupix.log; \
+	exit $$status
 
 clean:
 	rm -rf build

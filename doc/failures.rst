@@ -444,3 +444,65 @@ runs of model_precise at tt and no runs at slow_cold and fast_hot, the generator
 only the first ("N of M runs gave no value: at ...").
 *Fix:* the generator counts the runs without a value (nominal corners, or missing samples of a mismatch
 row) and requires that number to be signoff's N; any other gap still stops it.
+
+Cost of a whole conversion: the clock block and the comparator's clock shaping (design review D1)
+---------------------------------------------------------------------------------------------------
+*Seen (own runs, tt, 27 degC, schematic core, the 20 cycles after the start-up counted as the difference
+of a 20-cycle and a 0- or 1-cycle run, trap reltol 1e-3 with xmu 0.45):* the landed netlist took 252
+accepted and 100 rejected time points, 1,681 Newton iterations and 1.94 s of CPU a cycle for 316 MOS:
+531,000 iterations x MOS a cycle, against a budget of about 200,000. tupix_clk held 184 MOS (delay
+chains of long-L inverters, flopped controls, gating per line) and tupix_cmp 49, about 20 of them its
+own clock shaping (a CK delay, NAND and NOR for tail and reset, two L = 4 um inverters for the inputs'
+reconnection).
+*Attempt 1 (landed):* tupix_clk made of one delay line: CLK and three delayed copies (e about 2 ns, d
+about 10 ns, d + e), each delay one slow inverter and one squaring inverter, and four gates give both
+phases early and late (phi1e = CLK & AD, phi1 = AE & ADE, and the complements for phi2), so that a top
+plate leads its bottom plate by e at both phase ends and both phase starts (R8, D2) and the gap is d - e
+at both edges. The phi1 lines are shared by both sampling capacitors and Cr (an idle capacitor floats
+through phi2 with its phi1 charge), the reset's two phi1 lines are one, BSE is a multiplexer of the
+comparator's BS and BSB. The comparator takes its clocks from the block (deciding while the late phi1
+is on, tracking its inputs in the late phi2, the gap d - e between): no clock shaping of its own. 114
+MOS in tupix_clk, 27 in tupix_cmp, 224 in all. Same step control: 234 points, 93 rejected, 1,491
+iterations and 1.15 s of CPU a cycle, 334,000 iterations x MOS; but VINT then drifted from the gear
+reference by 9 uV a cycle (0.26 % of a step after 19 cycles, below).
+*Attempt 2:* Newton's tolerances on that netlist (vntol 1e-5, abstol 1e-10, both): 1-3 % fewer
+iterations, VINT 0.28-0.34 % of a step off. Dropped.
+*Attempt 3:* ngspice's trtol back at its default 7 (``set xtrtol=7``; with any XSPICE instance ngspice
+sets it to 1). A diagnostic run without the controller (its lines from PWL sources, never a product
+run) showed that the event-driven instances cost nothing of their own: 55,611 iterations for the 34 us
+run with trtol 1 against 56,138 with the controller, and 31,288 with trtol 7. But trtol 7 needs a
+tighter reltol to keep VINT: trap 5e-4 with xmu 0.45 biased each step by -134 uV and turned a decision,
+trap 2e-4 drifted 0.78 % of a step, trap 1e-4 held 0.044 % at 1,574 iterations a microsecond of the
+whole run, 5 % fewer than the chosen setting. Dropped.
+*Where it stands (the chosen step control, next note):* 308 accepted and 130 rejected points, 1,740
+iterations and 1.45 s of CPU a cycle (with 7 other runs on the machine), 224 MOS: 390,000 iterations x
+MOS, 27 % below the landed netlist and about twice the budget. A timed 100-cycle run at tt on the
+extracted core (the CI's netlist kind): 302.9 points, 127.7 rejected and 1,723.5 iterations a
+microsecond of the whole 114.5 us run, 386,000 iterations x MOS, 177.5 s of CPU. The next levers: the
+events after each CLK edge (five a edge, each about 15-20 points: the phase gates, the comparator's
+decision, its sampling gates' kick on VINT 3 ns after the CLK rise) and the MOS that only the reset and
+mirror cycles use (36 of the clock block's 114).
+
+Step control on the delay-line clock block
+------------------------------------------
+*Seen:* with the new netlist the benches' step control (trap, reltol 1e-3, xmu 0.45) drifted: VINT at
+the end of the 19th cycle 179 uV (0.26 % of a 68.9 mV step) from gear 1e-4 / 20 ns, a bias of 10.8 uV a
+step (tt, 27 degC). reltol 1.5e-3 and 2e-3 drifted further (0.42 %, 1.14 %); xmu 0.4 at 1e-3 held
+0.063 % at tt but turned a decision at slow_cold, -40 degC and drifted 0.22 % at fast_hot.
+*Found:* at fast_hot, 125 degC the reference itself is off: gear 1e-4 / 20 ns lies 0.12 % of a step
+from gear 2e-5 / 10 ns, while trap 5e-5 / 10 ns lies 0.026 % from it (the two tight runs agree; gear's
+damping biases the looser one).
+*Fix:* trap at reltol 5e-4 with xmu 0.45: 0.053 % of a step at tt and 0.087 % at slow_cold (against gear
+1e-4 / 20 ns), 0.048 % at fast_hot (against gear 2e-5 / 10 ns), at 1,740 iterations a cycle against
+1,491 for the drifting setting. Own runs, 20 cycles after the start-up, `python -m tupix.stepcheck`.
+
+Comparator bench: a pulse source left unchanged by alter
+--------------------------------------------------------
+*Seen:* cmp_offset's second run (the decision delay at 1 MHz) found no flip of BS at slow_cold: CKB still
+pulsed at 20 MHz.
+*Cause:* ``alter @vck[pulse] = [ $&vddc 0 ... ]`` left the source as it was, without a message, when the
+vector's first value came from a variable (``$&vddc``); the same line with a literal first value, or with
+the variable in second place, took effect.
+*Fix:* the clocks of the second run start low, so that the variable never comes first (CKB low for the
+first 500 ns of each microsecond, its decision at the fall at 1 us); the bench prints the delay from
+CKB's fall.

@@ -310,7 +310,7 @@ def main(argv=None) -> int:
     ap.add_argument("--raw", action="store_true",
                     help="also write conv.raw (VINT, BSE, HALF, MIR, VREF1) for a look at the waveforms")
     ap.add_argument("--no-model", nargs="?", const="1", default=None,
-                    help="fast range: skip the model's run on the same conversion (count_diff); "
+                    help="skip the model's run on the same conversion (count_diff, count_diff_precise); "
                          "alone or 1 skips it, 0 or empty runs it")
     ap.add_argument("--stop-cycles", default=None,
                     help="rate run: stop after this many conversion cycles (prints counts, no code)")
@@ -338,12 +338,12 @@ def main(argv=None) -> int:
                                        f"cycles from 1 to {n_cycles(rng)}")
             stop = int(args.stop_cycles)
         no_model = corners.check_flag("NO_MODEL", "--no-model", args.no_model)
-        with_model = rng == "fast" and not no_model and stop is None
+        with_model = not no_model and stop is None
         if with_model:
             from .model import VDDS
             if not any(abs(vdd - v) < 1e-9 for v in VDDS):
                 raise corners.ArgError(
-                    f"VDD {vdd:g} V: the model's run on the same conversion (count_diff, fast range) "
+                    f"VDD {vdd:g} V: the model's run on the same conversion (count_diff, count_diff_precise) "
                     f"takes {', '.join(f'{v:g}' for v in VDDS)} V only; give one of them, or NO_MODEL=1 "
                     f"(--no-model)")
     except corners.ArgError as exc:
@@ -504,7 +504,7 @@ def main(argv=None) -> int:
                 n1_second=int(fields["n1_second"]), power_uw=power_uw, iavg=abs(vals["iavg"]))
     rc = 0
     if with_model:
-        rc, model_figs = model_agreement(run, vdd, temp, header_inc, netlist_inc, code)
+        rc, model_figs = model_agreement(run, vdd, temp, header_inc, netlist_inc, code, rng)
         summ.update(model_figs)
     summary(summ)
     return rc
@@ -548,9 +548,10 @@ def summary(s: dict, stopped: int | None = None) -> None:
         lines.append(f"  supply power: {s['power_uw']:.1f} uW ({s['iavg'] * 1e6:.2f} uA average supply "
                      f"current from the first reset cycle to done, at {s['vdd']:g} V)")
         if "model_code" in s:
+            row = ("row model_agreement: at most 2 counts" if rng == "fast"
+                   else "count_diff_precise, information")
             lines.append(f"  the model on the same conversion: code {s['model_code']}, "
-                         f"{s['count_diff_signed']:+d} counts from the transistors' (row model_agreement: "
-                         f"at most 2 counts)")
+                         f"{s['count_diff_signed']:+d} counts from the transistors' ({row})")
     st = s["st"]
     lines.append(f"  ngspice: {st['points'] / cyc:.1f} accepted and {st['rejected'] / cyc:.1f} rejected "
                  f"time points, {st['iterations'] / cyc:.1f} Newton iterations a microsecond (one clock "
@@ -565,9 +566,11 @@ def summary(s: dict, stopped: int | None = None) -> None:
 
 
 def model_agreement(run: Path, vdd: float, temp: float, header_inc: str, netlist_inc: str,
-                    code: int) -> tuple:
-    """The model on the same conversion (row model_agreement): its parameters from this corner's
-    block runs, made here (tupix/model.py), the fast range at this temperature and supply."""
+                    code: int, rng: str = "fast") -> tuple:
+    """The model on the same conversion: its parameters from this corner's block runs, made here
+    (tupix/model.py), the same range at this temperature and supply. Fast range: count_diff, the row
+    model_agreement (counts of N1, the code being 8*N1); precise range: count_diff_precise, information
+    (the model's precise-range fidelity, which the fast range's counts of 2.7 degC cannot see)."""
     from . import model
     mrun = run / "model"
     mrun.mkdir(parents=True, exist_ok=True)
@@ -577,17 +580,20 @@ def model_agreement(run: Path, vdd: float, temp: float, header_inc: str, netlist
             raise RuntimeError(f"the model's front-end sweep holds {model.VDDS} V, not {vdd} V")
         vdd_m = min(model.VDDS, key=lambda v: abs(v - vdd))
         fe, par = model.block_runs(mrun, vdd_m, header_inc, netlist_inc)
-        keys, rows = model.table_rows(fe, par, temps=[temp], vdds=[vdd_m], ranges=(0,))
+        keys, rows = model.table_rows(fe, par, temps=[temp], vdds=[vdd_m],
+                                      ranges=(0,) if rng == "fast" else (1,))
         m_code = model.run_model(mrun, rows)[0]
     except (RuntimeError, ValueError, OSError) as exc:
         print(f"error: the model's run: {exc}", file=sys.stderr)
         return 1, {}
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    diff = m_code // 8 - code // 8
+    step = 8 if rng == "fast" else 1
+    diff = m_code // step - code // step
     model_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    name = "count_diff" if rng == "fast" else "count_diff_precise"
     print(f"model_code = {m_code}")
-    print(f"count_diff_signed = {diff}")
-    print(f"count_diff = {abs(diff)}")
+    print(f"{name}_signed = {diff}")
+    print(f"{name} = {abs(diff)}")
     print(f"model_cpu_s = {model_cpu:.1f}")
     return 0, {"model_code": m_code, "count_diff_signed": diff, "model_cpu_s": model_cpu}
 

@@ -142,7 +142,7 @@ corner's, and the output says which point ran; outside those ranges a run is ref
 ALLOW_OUTSIDE=1 runs it with a warning line. make model sweeps temperature and supply itself and takes
 neither. SEED=N (a positive integer) takes one mismatch draw of the kit (convert, bench, size, model).
 RANGE is fast or precise; PASSIVES (make bench, a crossing) typ, wcs or bcs, with BENCHES naming the
-benches (int_step takes no PASSIVES or SEED); NO_MODEL=1 leaves the fast range's model run out of make
+benches (int_step takes no PASSIVES or SEED); NO_MODEL=1 leaves the model's run on the same conversion out of make
 convert (it needs VDD 1.08, 1.2 or 1.32). Every argument is checked before any simulation: a bad one
 gives one line on stderr (then make's own `Error 2` line) and exit status 2.
 
