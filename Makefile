@@ -119,9 +119,9 @@ pytest: $(PY)
 	$(PY) -m pytest -q tests
 
 # the test command: the drawn core, then the sign-off on every configuration in signoff/ and pytest.
-# signoff/tupix.toml holds the whole conversions (conv_precise alone is most of an hour of CPU), so it
-# starts first, in the background, as soon as the core is built; pytest and the other configurations
-# run meanwhile, and its report follows theirs. Each configuration's last line is its verdict.
+# signoff/tupix.toml holds the whole conversions and the model's 93 runs, most of the CPU, so it starts
+# first, in the background, as soon as the core is built; pytest and the other configurations run
+# meanwhile, and its report follows theirs. Each configuration's last line is its verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LONGEST := signoff/tupix.toml
 test: core $(PY)

@@ -224,3 +224,107 @@ extracted, signoff/core.toml and signoff/tupix.toml).
      - Budgeted as their product: 2,260-2,640 iterations a cycle at the chosen step control, against
        about 900 in the plan. Not met.
      - conv_fast prints points_per_cycle, iterations_per_cycle and cpu_s; README.
+
+Review of the second and third landings (D1-D8) and of the plan's changes (G1-G5)
+---------------------------------------------------------------------------------
+
+Fourth landing. "own run" is a run outside CI on this landing's netlist (the extracted core where it
+says so); "CI" is ``.ci/run`` on a clean clone. D2-D4, D8 and G3-G5 come with the fifth landing, which
+builds on this netlist; this landing adds only what is said in their rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by (run and figure)
+   * - D1
+     - A conversion's CPU is Newton iterations x MOS evaluated: 534,000 a cycle, tupix_clk 184 MOS.
+     - serious
+     - tupix_clk from one delay line (two switching instants a delay, no chains), phi1 lines shared by
+       both capacitors and Cr, the reset's phi1 lines merged, BSE a multiplexer of BS and BSB: 114
+       MOS. The comparator clocked by the block's late phases, no clock shaping of its own: 27 MOS. 224
+       MOS in all. The conversion benches print mos, rejected_per_cycle and iterations_x_mos.
+       Budget of about 200,000 not met (signoff/pending, cycle_cost; doc/failures.rst with three
+       attempts).
+     - Own runs, tt, 27 degC, 20 cycles after the start-up: 531,000 before (1,681 iterations, 252
+       points, 100 rejected, 316 MOS), 390,000 after at the step control that holds VINT (1,740, 308,
+       130, 224). Timed 100-cycle run on the extracted core: 386,000, 177.5 s of CPU. conv_fast at
+       nine points: 372,000-... (CI).
+   * - D2
+     - The virtual ground at VSS loses charge in the hot corners.
+     - serious
+     - This landing adds the order at each phase start: a top plate reaches SUM before its bottom plate
+       moves (e = 2 ns); the dip's removal comes with the fifth landing.
+     - clk_early_start (1.98 / 2.02 / 2.32 ns at tt / slow_cold / fast_hot, signoff sim, schematic);
+       fifth landing.
+   * - D3
+     - The OTA leaves saturation inside the model's range.
+     - moderate
+     - Fifth landing.
+     - Fifth landing.
+   * - D4
+     - The model's integrator runs at the corner's own supply only.
+     - serious
+     - Fifth landing.
+     - Fifth landing.
+   * - D5
+     - The model's phases are ideal; no transistor comparison in the precise range.
+     - moderate
+     - conv_precise runs the model on the same conversion and prints count_diff_precise; the model's
+       replay follows tupix_clk (G1).
+     - conv_precise is not in CI (its trapezoidal run stopped, signoff/pending precise_tt); own run:
+       see the README.
+   * - D6
+     - The README's second command destroyed the first one's result.
+     - serious
+     - The README-command test runs in a copy of the tree in pytest's temporary folder; nothing in
+       make test writes into build/convert/.
+     - tests/test_readme_convert.py: a finished result placed where the user's run is kept comes out
+       byte for byte.
+   * - D7
+     - The main job read badly and bad input was not checked.
+     - moderate
+     - make convert prints progress every 30 s and a summary (temperature, error against the row,
+       power in both ranges, times, folder, netlist); one checker of RANGE, CORNER, VDD, TEMP, SEED
+       for convert, bench, size and model, exit 2 before any simulation; one meaning of each corner
+       name everywhere.
+     - tests/test_args.py (each bad input, through make as typed too).
+   * - D8
+     - Documents drift from the runs.
+     - moderate
+     - Fifth landing; this landing's figures name their runs.
+     - README.
+   * - G1
+     - The model judging the precise rows does not run the clock block it depends on.
+     - serious
+     - model_precise replays the new block's logic with edge times and order from a run of tupix_clk
+       itself at the corner, in the same bench run.
+     - tests/test_clk_replay.py (the replay against a transistor run of tupix_clk for every cycle kind);
+       model_agreement.
+   * - G2
+     - A 2048-cycle run cannot carry a solver stop.
+     - serious
+     - step_retries printed. The stops' cause narrowed, not found at device level (doc/failures.rst):
+       they fall 16-17 ns after a CLK rise, in the comparator's decision, on the old and the new
+       netlist. conv_precise stays out of CI.
+     - Nine conv_fast points with step_retries = 0 (own runs and CI); the precise run at tt, 27 degC
+       stopped at 375.5 us (own run).
+   * - G3
+     - The integrator's acceptance measured the halves' agreement, not what the row feels.
+     - serious
+     - Fifth landing.
+     - Fifth landing.
+   * - G4
+     - The phase-margin row never sees the mirror cycle's Cm.
+     - serious
+     - Fifth landing.
+     - Fifth landing.
+   * - G5
+     - The plan's precise error budget did not add up.
+     - serious
+     - Fifth landing (the plan's per-corner budget stands).
+     - Fifth landing.

@@ -506,3 +506,21 @@ the variable in second place, took effect.
 *Fix:* the clocks of the second run start low, so that the variable never comes first (CKB low for the
 first 500 ns of each microsecond, its decision at the fall at 1 us); the bench prints the delay from
 CKB's fall.
+
+Whole conversion: the trapezoidal stops fall in the comparator's decision (design review G2)
+----------------------------------------------------------------------------------------------
+*Seen:* on the delay-line clock block nine fast conversions (three corners at -40, 27 and 125 degC, the
+extracted core, trap 5e-4 with xmu 0.45) ran whole without a stop, but the precise conversion at tt,
+27 degC stopped 375.517 us in ('timestep too small', a step of 1.25e-19 s, naming the first QA unit's
+VBIC instance, x45) and reran from the start under gear. The landed netlist's stop at ss, 1.08 V, 125
+degC (schematic core) came at 234.516 us, naming the QA unit too.
+*Found (own runs):* both stops, and a third one made by moving the controller's bridge delays from 0.2
+to 1 ns (124.516 us), fall 16-17 ns after a CLK rise: in the comparator's decision, with the SR latch
+flipping, 3-4 ns after the late phi1 has put the bottom plates on their phi1 inputs. At that instant
+in the tt run VBEA is recovering from a dip of 120 mV (0.619 to 0.499 V): after a first-half Cu
+transfer the Cu capacitor's bottom plate is at VSS, and phi1 puts it on VBEA, whose current source (QA
+and its PMOS) refills 55 fF over tens of ns; QA's current falls about a hundredfold and returns. The
+run is deterministic: repeated from the same files it stopped at the same instant. With more damping of
+the trapezoidal rule (xmu 0.3 in place of 0.45) the same files ran past the instant to 380 us; gear
+never stopped. The device-level reason why Newton fails at every step there is not known: the VBIC
+instance is the first to fail, the solver's state at the stop is not saved by ngspice.
