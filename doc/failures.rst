@@ -512,7 +512,8 @@ Whole conversion: the trapezoidal stops fall in the comparator's decision (desig
 *Seen:* on the delay-line clock block nine fast conversions (three corners at -40, 27 and 125 degC, the
 extracted core, trap 5e-4 with xmu 0.45) ran whole without a stop, but the precise conversion at tt,
 27 degC stopped 375.517 us in ('timestep too small', a step of 1.25e-19 s, naming the first QA unit's
-VBIC instance, x45) and reran from the start under gear. The landed netlist's stop at ss, 1.08 V, 125
+VBIC instance, x45) and reran from the start under gear, and the one at tt, -40 degC stopped 1,823.5 us
+in, at a CLK rise itself (its breakpoint), naming the same instance. The landed netlist's stop at ss, 1.08 V, 125
 degC (schematic core) came at 234.516 us, naming the QA unit too.
 *Found (own runs):* both stops, and a third one made by moving the controller's bridge delays from 0.2
 to 1 ns (124.516 us), fall 16-17 ns after a CLK rise: in the comparator's decision, with the SR latch

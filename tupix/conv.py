@@ -47,12 +47,6 @@ T_CONV = 14.5e-6
 # slow_cold and 0.048 % of gear 2e-5 / 10 ns at fast_hot (where gear 1e-4 itself is 0.12 % off); reltol
 # 1e-3 with xmu 0.45, the earlier setting, drifted 0.26 % at tt
 OPTIONS = "method=trap reltol=5e-4 xmu=0.45"
-# The precise range (2048 cycles, run at tt only) with more damping, xmu 0.3: at xmu 0.45 its run at tt,
-# 27 degC stopped 375.5 us in (doc/failures.rst, "the trapezoidal stops fall in the comparator's
-# decision") and a 2048-cycle run cannot carry a rerun; at tt xmu 0.3 holds VINT within 0.057 % of a
-# step of gear 2e-5 / 10 ns (0.055 % at xmu 0.45). It is not the fast range's setting: at fast_hot its
-# damping biases each step by 16 uV (0.50 % of a step after 19 cycles)
-PRECISE_OPTIONS = "method=trap reltol=5e-4 xmu=0.3"
 MAXSTEP = 100e-9
 XTRTOL = 1
 # The rerun when the trapezoidal run stops with 'timestep too small' (at -40 degC it does so often, 2-11 ns
@@ -309,8 +303,7 @@ def main(argv=None) -> int:
                     help="1: run a VDD or TEMP outside the specification, with a warning")
     ap.add_argument("--dir", default=None)
     ap.add_argument("--maxstep", type=float, default=MAXSTEP)
-    ap.add_argument("--options", default=None,
-                    help=f"ngspice options (fast range: {OPTIONS}; precise range: {PRECISE_OPTIONS})")
+    ap.add_argument("--options", default=OPTIONS)
     ap.add_argument("--xtrtol", type=int, default=XTRTOL)
     ap.add_argument("--seed", default=None,
                     help="own run: one mismatch draw of the kit (a positive integer, fixed seed)")
@@ -418,8 +411,7 @@ def main(argv=None) -> int:
     log = run / "conv.log"
     t0 = time.process_time()
     retries = 0
-    options = args.options or (OPTIONS if rng == "fast" else PRECISE_OPTIONS)
-    tries = ((options, args.maxstep), (RETRY_OPTIONS, RETRY_MAXSTEP))
+    tries = ((args.options, args.maxstep), (RETRY_OPTIONS, RETRY_MAXSTEP))
     for k, (options, maxstep) in enumerate(tries):
         (run / "conv.sp").write_text(deck(rng, vdd, header_inc, netlist_inc, tstop, maxstep,
                                           options, full=stop is None, raw=args.raw,

@@ -20,8 +20,8 @@ has one offset trim at 27 degC. Supply 1.08-1.32 V (sg13_lv devices), 1 MHz cloc
  tupix_bias ------> tupix_core (1:8 mirror, QA/QB) ---> tupix_sc (Cu, 10 Cu, Cint = 8 Cu, <--> tupix_ota
    | VREF1, VBN, VBPC, VBNC                 ^ SWAP       Cm = Cr = 16 Cu)  ^ phases        | VINT
    +---------------------------------------------------------------> tupix_cmp <---------+
-                                            |                        ^ CK   | BS
- CLK -----------------------------------> tupix_clk (phases, gating, BSE = BS xor HALF) ----> BSE, CKC
+                                            |          late phi1, phi2 ^    | BS, BSB
+ CLK -----------------------------------> tupix_clk (one delay line: phases, gating, BSE) --> BSE, CKC
                                             ^ INT_RST HALF MIR                                |
                                      tupix_ctrl (rtl/tupix_ctrl.sv, clocked by CKC, counts BSE) <--+
 ```
