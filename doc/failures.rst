@@ -444,3 +444,41 @@ runs of model_precise at tt and no runs at slow_cold and fast_hot, the generator
 only the first ("N of M runs gave no value: at ...").
 *Fix:* the generator counts the runs without a value (nominal corners, or missing samples of a mismatch
 row) and requires that number to be signoff's N; any other gap still stops it.
+
+Model bench: VBE off by tens of millivolts at -40 degC in the .dc sweeps
+-------------------------------------------------------------------------
+*Seen:* the first model_precise run on the redesigned clock block and comparator read VBEA at -40 degC as
+0.691 V in the second of the six front-end sweeps (0.7235 V in the first and in the old bench), and gave
+err_c = 84.7 degC at tt.
+*Cause:* the sweeps start in phi1, where the comparator now holds its inputs (TR = P2 low): its 0.2 pF
+sampling caps have no DC path, and each sweep's first point, solved from the last sweep's 125 degC state,
+converged to a wrong operating point (the same with ideal line sources; with TR high, or without the
+comparator, every sweep reads 0.7235-0.7239 V).
+*Fix:* the comparator's TR and TRB in tupix/model.py take P2 and CKC through a source that holds TR high
+at t = 0 (the .dc, the .op and each transient's operating point) and lets go within 1 ns.
+
+Model bench: XSPICE flip-flops keep their state from one transient to the next
+-------------------------------------------------------------------------------
+*Seen:* in the model's clock run (three transients of tupix_clk in one ngspice session) TA2 started high
+at 27 and 125 degC, where the logic has it low, and the run stopped.
+*Cause:* the d_dff that stands for tupix_ctrl's RST took its ic only in the first transient; the second
+started from the state that the first left.
+*Fix:* ``reset`` before each transient (two transients at one temperature then give the same timing to
+the last digit).
+
+Mirror level at 125 degC: +42.5 mV after the clock redesign
+-----------------------------------------------------------
+*Seen:* model_precise at tt (schematic cells, own run) after tupix_clk and tupix_cmp were redesigned: the
+mirror cycle leaves VINT 42.5 mV above its ideal 2*VREF1 - VINT at 125 degC (8.5 mV with the old cells);
+at -40 and 27 degC it improved (-15.9 and -12.3 mV against -21.6 and -19.2). In the mirror cycle's phi1,
+as TMV connects Cm (880 fF, at VSS) to VINT, VINT falls from 0.51 to 0.10 V within 2 ns and SUM to -0.36
+V (-0.30 V with the old cells), which opens the VSS-tied switches on SUM at 125 degC; VINT comes back 64
+mV low (30 mV with the old cells).
+*Cause:* the comparator now holds its inputs from the end of the late phi2 (TR = P2), about 10 ns before
+TMV rises, so its sampling cap is off VINT when Cm arrives; in the old bench the old comparator still
+tracked VINT until its CK rose, 1.8 ns after TMV. Not the replay's timing: the same deck with the old
+ideal phase times, or with stiff lines, gives 42.2-43.5 mV, and 200 fF added on VINT gives 13.7 mV.
+*Fix:* not yet: the cells stand as they are. The error is a level that the model
+measures (v_m), so err_c holds (0.35 degC at tt); the 125 degC schedule now takes VINT 176 mV from VREF1
+(142 mV before), beyond the OTA's 150 mV. Candidates: Cm's phi1 switch slower than the OTA's recovery, or
+Cm precharged towards VREF1 before it meets VINT.

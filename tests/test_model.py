@@ -10,34 +10,67 @@ from test_conv import _first_order_count
 
 
 def test_phase_logic_follows_the_clock_blocks_gates():
-    # a reset cycle's phi1: SUM to VSS (RS) and Cint's plate to VREF1 (RC1), the OTA's output off (RO)
+    # a reset cycle's early phi1: SUM to VSS and Cint's plate to VREF1 (RS), the OTA's output off (RO)
     o = model.outputs(p1e=1, p1=1, p2e=0, p2=0, r=1, m=0, h=0, bse=0)
-    assert o["RS"] and o["RC1"] and not o["RO"] and o["ROB"]
+    assert o["RS"] and not o["RSB"] and not o["RO"] and o["ROB"] and o["T1"] and o["B1"] and not o["B1B"]
     # in a reset cycle neither capacitor transfers: their phi2 switches stay open
     o = model.outputs(p1e=0, p1=0, p2e=1, p2=1, r=1, m=0, h=0, bse=1)
-    assert not o["TA2"] and not o["TU2"] and not o["BA2"] and not o["BU2"] and o["RO"]
-    # a U cycle (BSE = 1) moves Cu in phi2, alpha*Cu keeps its phi1 connection
+    assert not o["TA2"] and not o["TU2"] and not o["BA2"] and not o["BU2"] and o["RO"] and not o["RS"]
+    # a U cycle (BSE = 1) moves Cu in phi2; alpha*Cu floats (phi1 lines shared, off in phi2)
     o = model.outputs(p1e=0, p1=0, p2e=1, p2=1, r=0, m=0, h=0, bse=1)
-    assert o["TU2"] and o["BU2"] and not o["BU2B"] and not o["TA2"] and o["TA1"] and o["BA1"]
+    assert o["TU2"] and o["BU2"] and not o["BU2B"] and not o["TA2"] and not o["BA2"] and o["BA2B"]
+    assert not o["T1"] and not o["B1"] and o["P2"] and not o["CKC"]
+    # an A cycle (BSE = 0) moves alpha*Cu
+    o = model.outputs(p1e=0, p1=0, p2e=1, p2=1, r=0, m=0, h=1, bse=0)
+    assert o["TA2"] and o["BA2"] and not o["TU2"] and not o["BU2"] and o["SWAP"]
     # the mirror cycle: Cm's top plate to VINT in phi1, Cm and Cr to SUM in phi2
     o = model.outputs(p1e=1, p1=1, p2e=0, p2=0, r=0, m=1, h=1, bse=0)
-    assert o["TMV"] and not o["TM0"] and o["BR1"] and o["SWAP"] and not o["SWAPB"]
+    assert o["TMV"] and not o["TMVB"] and not o["TM0"] and o["BR1"] and o["SWAP"] and not o["SWAPB"]
     o = model.outputs(p1e=0, p1=0, p2e=1, p2=1, r=0, m=1, h=1, bse=0)
-    assert o["TM2"] and o["BR2"] and not o["BR1"] and not o["TA2"] and not o["TU2"]
+    assert o["TM2"] and o["BR2"] and not o["BR1"] and o["BR1B"] and not o["TA2"] and not o["TU2"]
+    # the gap: the early and the late phases low, the controls settled
+    o = model.outputs(p1e=0, p1=0, p2e=0, p2=0, r=0, m=1, h=1, bse=0)
+    assert not any(o[n] for n in ("T1", "B1", "TA2", "BA2", "TU2", "BU2", "TM2", "BR2", "TMV", "BR1", "P2"))
+    assert o["CKC"] and o["B1B"] and o["RO"]
+
+
+# delays a cause's lines take after their CLK edge (s), for the sources' shape only
+_DELAY = {"p2e-": 1.5e-9, "p2-": 3.3e-9, "ctl": 5.5e-9, "p1e+": 11.7e-9, "p1+": 13.6e-9, "bse": 40e-9,
+          "p1e-": 1.6e-9, "p1-": 3.5e-9, "p2e+": 13.9e-9, "p2+": 16.1e-9}
+
+
+def _timing(sched):
+    keys = {(n, d, c) for n, lst in model.line_edges(model.events(model.model_edges(sched))).items()
+            for _, c, d in lst}
+    return {"delay": {k: _DELAY[k[2]] for k in keys},
+            "edge": {(n, d): 0.2e-9 for n in model.PHASE_NETS for d in "+-"},
+            "r": {(n, d): 10e3 for n in model.PHASE_NETS for d in "+-"}}
 
 
 def test_phase_sources_are_ordered_in_time_for_every_schedule():
     for temp, sched in model.SCHEDULES.items():
         assert len(sched) == model.N_SCHED and sched[0] == "R" and sched.count("M") == 1
-        src = model.pwl_sources(1.2, sched)
-        assert set(src) == set(model.PHASE_NETS) | {"CK"}
+        src = model.pwl_sources(1.2, model.model_edges(sched), _timing(sched))
+        assert set(src) == set(model.PHASE_NETS)
         for net, text in src.items():
             t = np.array([float(x) for x in text.split()[0::2]])
             assert t[0] == 0.0 and np.all(np.diff(t) > 0), (temp, net)
-        # CK rises once in each scheduled cycle (the comparator decides every cycle)
-        ck = [float(x) for x in src["CK"].split()[1::2]]
-        rises = sum(1 for a, b in zip(ck, ck[1:]) if a == 0 and b > 0)
-        assert rises == model.N_SCHED
+        # TR (the late phi2) ends once in each reset cycle of the comparator's window and in each
+        # scheduled cycle: the comparator holds and decides every cycle
+        tr = [float(x) for x in src["P2"].split()[1::2]]
+        falls = sum(1 for a, b in zip(tr, tr[1:]) if a > 0 and b == 0)
+        assert falls == model.N_DECISIONS + model.N_SCHED
+        # the comparator's window lies between cycle 0 and cycle 1
+        edges = model.model_edges(sched)
+        assert [e for e in edges if e[1] == "rise"][model.N_DECISIONS][0] == model.t_cycle(1)
+
+
+def test_phase_sources_refuse_an_edge_the_clock_run_lacks():
+    sched = model.SCHEDULES[27.0]
+    timing = _timing(sched)
+    del timing["delay"][("TM2", "+", "p2e+")]
+    with pytest.raises(RuntimeError):
+        model.pwl_sources(1.2, model.model_edges(sched), timing)
 
 
 def test_fit_recovers_steps_and_leak():

@@ -1,10 +1,11 @@
 """int_step: the integrator's step charges, per half, on transistors (command bench).
 
 The switched-capacitor network, the OTA, the comparator (as VINT's load and kickback) and the clock
-generator run with the bias block, the bit used forced by the bench (tupix_clk's BS input; BSE = BS xor
-HALF) and the reset and HALF driven as the controller drives them (changing just after CLK falls). The
-HBT nodes are Thevenin sources at the front end's own operating point (tupix_core at the bench
-temperature) with the diode's resistance Vt/I in series: 26 kohm on the side at I, 3.3 kohm at 8I.
+block run with the bias block, wired as in tupix_afe with its wire loads, the bit used forced by the
+bench (tupix_clk's BS and BSB inputs; BSE = BS xor HALF) and RST, MIR and HALF driven as the
+controller drives them (flip-flops on CKC's rise, tupix.model.controller). The HBT nodes are
+Thevenin sources at the front end's own operating point (tupix_core at the bench temperature) with
+the diode's resistance Vt/I in series: 26 kohm on the side at I, 3.3 kohm at 8I.
 
 Each half h (s = +1 for h = 0, -1 for h = 1) runs three settings of the sources:
     S1 the front end's VBEA, VBEB;  S2 dVBE = 0 (both at the VBE side's level);  S3 S1 + 20 mV on both.
@@ -28,12 +29,11 @@ import numpy as np
 
 from . import corners
 from .conv import CELLS
-from .model import ngspice
+from .model import PHASE_NETS, afe_wires, controller, ngspice
 from .raw import read_raw, vector
 
 ROOT = Path(__file__).resolve().parent.parent
-T_RST_FALL = 4.5025e-6    # as the controller drives it: 2.5 ns after the CLK rise at 4.5 us (CKC)
-T_C0 = 4.5e-6             # first conversion cycle
+T_C0 = 4.5e-6             # first conversion cycle: RST falls as CKC rises after the CLK rise here
 N_CYC = 10
 DELTA = 0.02
 # internal nets of tupix_sc probed for the top-plate residual
@@ -44,6 +44,9 @@ def deck(vdd: float, header_inc: str, netlist_inc: str, half: int, va: float, vb
          ra: float, rb: float) -> str:
     vh = f"{vdd}"
     t_end = T_C0 + N_CYC * 1e-6 + 0.2e-6
+    # the controller's cycles: reset until T_C0, then conversion cycles, in one half
+    rises = [0.5e-6 + k * 1e-6 for k in range(int(round((t_end - 0.5e-6) / 1e-6)) + 1)]
+    ctl = controller(vdd, [(t, "rise", ("R" if t < T_C0 - 1e-9 else "A", half)) for t in rises])
     # forced BS: BSE_j = j % 2 for conversion cycle j; BS = BSE xor HALF; changes 20 ns after CLK rises
     pts = ["0", "0" if half == 0 else vh]
     for j in range(N_CYC):
@@ -54,6 +57,10 @@ def deck(vdd: float, header_inc: str, netlist_inc: str, half: int, va: float, vb
         pts += [f"{t:.9e}", pts[-1], f"{t + 2e-9:.9e}", lvl]
     pwl = " ".join(pts)
     save_top = " ".join(f"v({n})" for n in TOP_NETS)
+    # the forced BS and BSB carry tupix_afe's loads of those nets, and so do the comparator's outputs
+    # (left bare, the half-1 run stopped on a too small time step at tt)
+    wires = afe_wires(["VBP", "VBN", "VBPC", "VBNC", "VBEA", "VBEB", "VREF1", "SUM", "VINT", "BS", "BSB", "BSE"]
+                      + PHASE_NETS) + "\n" + afe_wires(["BS", "BSB"], on={"BS": "BSCMP", "BSB": "BSCMPB"})
     return f"""* Tupix int_step, half {half}
 .include {header_inc}
 .include {netlist_inc}
@@ -61,14 +68,14 @@ def deck(vdd: float, header_inc: str, netlist_inc: str, half: int, va: float, vb
 Vdd VDD 0 {vh}
 Vclk clk_src 0 pulse(0 {vh} 0.5u 2n 2n 498n 1u)
 Rclk clk_src CLK 1k
-* reset and HALF as the controller drives them (in the gap after the CLK rise), through 1 kohm
-Vrst rst_src 0 pwl(0 {vh} {T_RST_FALL} {vh} {T_RST_FALL + 1e-9} 0)
-Rrst rst_src INT_RST 1k
-Vhalf half_src 0 {vh if half else 0}
-Rhalf half_src HALF 1k
-Vmir MIR 0 0
+* RST (reset until {T_C0 * 1e6:g} us), MIR (low) and HALF ({half}) as the controller drives them: in the
+* gap after the CLK rise, as CKC rises, through 1 kohm
+{ctl}
+* BS forced, BSB its complement (the comparator's SR latch gives both)
 Vbs bs_src 0 pwl({pwl})
 Rbs bs_src BS 1k
+Ebsb bsb_src 0 VDD bs_src 1
+Rbsb bsb_src BSB 1k
 * HBT nodes: Thevenin equivalents of the diode-connected QA and QB at this point
 Vqa qa_src 0 {va}
 Rqa qa_src VBEA {ra}
@@ -76,16 +83,23 @@ Vqb qb_src 0 {vb}
 Rqb qb_src VBEB {rb}
 Xbias VDD 0 VBP VBN VBPC VBNC VREF1 VREF2 tupix_bias
 Xsc VDD 0 VBEA VBEB SUM VINT VREF1
-+ TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BU1 BU1B BU2 BU2B SWAP SWAPB RS RC1 RC1B RO ROB
-+ TM0 TMV TMVB TM2 TR1 BR1 BR1B BR2 tupix_sc
++ T1 B1 B1B TA2 BA2 BA2B TU2 BU2 BU2B SWAP SWAPB RS RSB RO ROB
++ TM0 TMV TMVB TM2 BR1 BR1B BR2 tupix_sc
 Xota VDD 0 0 SUM VINT VBP VBN VBPC VBNC tupix_ota
-Xcmp VDD 0 VREF1 VINT CK BSCMP BSCMPB tupix_cmp
-Xclk VDD 0 CLK BS HALF MIR INT_RST CK CKC BSE SWAP SWAPB
-+ TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BU1 BU1B BU2 BU2B RS RC1 RC1B RO ROB
-+ TM0 TMV TMVB TM2 TR1 BR1 BR1B BR2 tupix_clk
+* the comparator decides while B1B is low and tracks in the late phi2 (P2, CKC its complement); its
+* BS drives only its wire here (BS is forced)
+Xcmp VDD 0 VREF1 VINT B1B P2 CKC BSCMP BSCMPB tupix_cmp
+Xclk VDD 0 CLK BS BSB HALF MIR RST CKC BSE SWAP SWAPB
++ T1 B1 B1B TA2 BA2 BA2B TU2 BU2 BU2B RS RSB RO ROB
++ TM0 TMV TMVB TM2 BR1 BR1B BR2 P2 tupix_clk
+* tupix_afe's estimated wire loads
+{wires}
 .control
 set num_threads=1
-save v(VINT) v(VREF1) v(BSE) v(TA1) v(TU1) {save_top}
+* the controller's bridges set ngspice's trtol to 1; back to its default 7, the bench's step control
+* before the bridges
+set xtrtol=7
+save v(VINT) v(VREF1) v(BSE) v(T1) {save_top}
 tran 2n {t_end:.6e} 0 10n
 write step.raw
 .endc

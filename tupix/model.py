@@ -6,21 +6,21 @@ Icarus) converts at every temperature and supply, and the readout gives the erro
 trim (precise range) and without trim (fast range).
 
 The run's circuit is tupix_bias, tupix_core (the signed-off netlist: the extracted core in CI),
-tupix_sc, tupix_ota and tupix_cmp wired as in tupix_afe with its estimated wire loads, the switch
-phases from ideal sources that follow tupix_clk's logic and timing (below), and two current sources
-that can push 1 uA into VBEA and VBEB. In it:
+tupix_sc, tupix_ota and tupix_cmp wired as in tupix_afe with its estimated wire loads, the clock
+block's lines replayed from a transistor run of tupix_clk (the clock replay, below), and two current
+sources that can push 1 uA into VBEA and VBEB. In it:
 
   front end   .dc over temperature, -40..125 degC in 5 degC steps, at 1.08, 1.20 and 1.32 V, for
               both HBT states (SWAP low and high): VBE_h and dVBE_h of each half; .op at 27 degC and
               the corner's supply with the 1 uA pushed in.
   integrator  a transient at -40, 27 and 125 degC of twelve cycles: reset, five cycles of the
               first half, the mirror cycle, five of the second (SCHEDULES: U is a Cu cycle, BSE =
-              1, and A an alpha*Cu cycle, BSE = 0, in an order that keeps VINT within about 130 mV
-              of VREF1 at that temperature, 145 mV at most); and one at 27 degC with the 1 uA pushed in, to the
-              end of the first half (six cycles): 42 cycles in all. VINT at the end of each cycle
-              gives the steps. The cycle after a reset or mirror cycle carries their switches'
-              residue (0.7 and 3.3 mV in a U step at tt) and is left out of the fit; per run a
-              least-squares fit of
+              1, and A an alpha*Cu cycle, BSE = 0, in an order that kept VINT within 145 mV of
+              VREF1 before the clock block's redesign, see SCHEDULES); and one at 27 degC with the
+              1 uA pushed in, to the end of the first half (six cycles): 42 cycles in all. VINT at
+              the end of each cycle gives the steps. The cycle after a reset or mirror cycle
+              carries their switches' residue and is left out of the fit; per run a least-squares
+              fit of
                   step = c(h, bse) - lambda(bse) * (v - VREF1),   lambda(1) = lambda(0) * g_u / g_a
               (v: VINT before the step; the leak follows the capacitance that moves) gives the
               constant step of each half and kind and the leakage, and then the reset level and the
@@ -30,30 +30,68 @@ that can push 1 uA into VBEA and VBEB. In it:
                   q0_h = c(h, 0) + s_h * g_a * dVBE_h     q1_h = c(h, 1) - s_h * g_u * VBE_h
               (s_h = +1, -1), and q, lambda, VREF1, the reset and mirror levels are interpolated
               over temperature through the three points (design review C2).
-  comparator  in the 27 degC transient, from 1.0 to 3.4 us, with the integrator held in its reset's
-              phi2: twelve decisions, 200 ns apart, with INN at VREF1 - 6 mV rising 1 mV a decision
-              (INN is VINT outside this window): v_os = the mean of INN - VREF1 at the decision that
-              turns BS low and at the one before it (design review C3). The StrongARM latch resets
-              every cycle, so one ramp direction is taken.
+  comparator  in the 27 degC transient, between the first reset cycle (cycle 0, CLK high from
+              0 to 0.5 us) and cycle 1, twelve more reset cycles of 200 ns (CLK high 100 ns) from
+              1.0 to 3.4 us, with INN at VREF1 - 6 mV at the first, rising 1 mV a decision (INN is
+              VINT outside this window; the other transients hold cycle 0's phi2 until cycle 1). The comparator holds its inputs as TR (the late
+              phi2, P2) falls and decides while CKB (B1B) is low: v_os = the mean of INN - VREF1 at
+              the TR fall of the decision that turns BS low and of the one before it (design review
+              C3). The StrongARM latch resets every cycle, so one ramp direction is taken.
 
-The model converts every temperature from -40 to 125 degC in 5 degC steps and 27 degC, at the
-three supplies, in both ranges. Printed: err_c (precise range, largest |T - temperature| after one
-offset trim at 27 degC and 1.20 V), fast_err_c (fast range, no trim, the same largest error),
-the parameters at 27 degC, `cycles` (integrator cycles simulated on transistors) and cpu_s (the
-CPU seconds of ngspice and Icarus).
+The clock replay. Before the block runs, a short ngspice run of tupix_clk itself (its netlist from
+the bench's netlist when it holds the cell, otherwise spice/tupix_clk.spice) at the corner's supply,
+at each transient temperature (-40, 27, 125 degC), on its lines' loads as in tupix_afe: tupix_sc,
+tupix_cmp (CKB = B1B, TR = P2, TRB = CKC), tupix_core (SWAP, SWAPB) with tupix_bias, and tupix_afe's
+wire loads; SUM is held at VSS and VINT 10 mV below VREF1 by sources (the OTA's nodes: they only set
+the switches' channel levels). CLK is conv's (1 MHz, 2 ns edges through 1 kohm); RST, MIR and HALF
+come as tupix_ctrl gives them (flip-flops on CKC's rise behind conv's bridges, through 1 kohm); BS
+and BSB from sources that change in phi1, as the comparator's decision does (BSE acts only in phi2);
+the bridges' trtol of 1 is set back to ngspice's 7 (xtrtol), which moved no delay or edge by more
+than 20 ps at tt for 60 % of the CPU. CLK_SCHEDULE's seven cycles (R A U M U A R) hold every kind:
+reset, alpha*Cu and Cu in both halves, the mirror cycle, and the reset after the second half. Every
+line's crossings of VDD/2 must be the edges that outputs() gives over that schedule, one for one,
+and the lines that one cause moves must all cross before those that a later cause moves (CAUSES'
+order), or the run stops. Each edge's delay from the CLK edge that caused it (the source's edge
+start) is kept per line, direction and cause (the phase or control whose change moved the line:
+CAUSES), its 10-90 % time per line and direction, and the charge that the line's load took over it
+(a 0 V source in series) gives the load's C. The replay's source of a line is a step (SRC_EDGE) at
+the measured 50 % time less ln2/ln9 of the 10-90 % time, behind a series resistance R = t_10-90 /
+(ln9 * C): the driver's output resistance estimated from the measured edge and the line's load, so
+that the RC edge on the same load crosses 50 % and spans 10-90 % as the transistor block did; one R
+while the line is high (the driver's PMOS) and one while it is low (its NMOS). The gates inside
+tupix_clk that a line also drives are in its measured edge but not in C, so R is the resistance that
+the line's load sees, above the driver's own on-resistance where those gates weigh. Per line, edge
+direction and temperature; the transient at each temperature takes that temperature's set, the
+pushed one the 27 degC set without the comparator's window (S0..S3). The 27 degC transient also
+writes the replayed lines, whose crossings are set against the clock run's. The comparator's TR and
+TRB are P2 and CKC with a source in series that holds TR high (tracking) at t = 0 and lets go within
+1 ns: with TR low at the operating point its sampling caps float, and the .dc sweeps came out tens
+of millivolts off in VBE at -40 degC.
 
-The phases' timing (tupix_clk at the typical corner; clk_gap holds its rows at every corner):
-CLK rises at the cycle's start t; the early phi2 falls at t + 0.5 ns, the late one at t + 2 ns; RST,
-MIR and HALF change at t + 4 ns; both phi1 rise at t + 9 ns (a 7 ns gap), CK at t + 10.8 ns; BSE
-changes at t + 35 ns (the comparator's decision, during phi1, where no switch sees it); CLK falls at
-t + 500 ns: the early phi1 falls at t + 500.5 ns, the late one and CK at t + 502 ns; both phi2 rise
-at t + 509 ns. Edges 0.1 ns (the clock block's drivers give 0.07-0.1 ns). The step charges depend
-on the edges and their order, not on the gap's length; model_agreement (conv_fast with the real
-clock block) checks the idealisation.
+The model converts every temperature from -40 to 125 degC in 5 degC steps and 27 degC, at the three
+supplies, in both ranges. Printed: err_c (precise range, largest |T - temperature| after one offset
+trim at 27 degC and 1.20 V), fast_err_c (fast range, no trim, the same largest error), the
+parameters at 27 degC, `cycles` (integrator cycles simulated on transistors) and cpu_s (the CPU
+seconds of ngspice and Icarus, the clock run's included). Then, as information, the clock block's
+timing from the clock run at 27 degC (the corner's supply; clk_gap holds its rows at every corner,
+measured there on the block's inner nodes, here on its output lines under their loads), delays from
+the CLK edge's start: clk_gap_ns (the smallest gap, a late phase falling to the other early phase
+rising, at either CLK edge) and clk_gap_min_ns (the same over the three temperatures); clk_early_ns
+and clk_early_start_ns (the smallest lead of a top-plate line over its bottom-plate line, at the
+phase's end and at its start); clk_hold_ns (TR falling to CKB falling: the comparator's inputs held
+before its tail turns on); clk_phi1e_ns (T1 rising after CLK rises), clk_phi2e_ns (TA2 rising after
+CLK falls), clk_ctl_ns (the latest line edge that RST, MIR or HALF cause after CLK rises) and
+clk_ctl_window_ns (from it to T1 rising); clk_edge_min_ns and clk_edge_max_ns (the lines' 10-90 %
+times), clk_rdrv_min_kohm and clk_rdrv_max_kohm (the replay's driver resistances, all temperatures),
+clk_spread_ns (the largest spread of one delay over its repeats in the clock run, all temperatures),
+clk_cycles (clock-run cycles simulated); and replay_err_ns and replay_edge_err_ns (the largest
+difference of a replayed line's 50 % time and 10-90 % time in the 27 degC transient from the clock
+run's).
 """
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -73,18 +111,22 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL_SV = ROOT / "model" / "tupix_model.sv"
 CTRL_SV = ROOT / "rtl" / "tupix_ctrl.sv"
 BENCH_SV = ROOT / "benches" / "model_conv.sv"
+CLK_SPICE = ROOT / "spice" / "tupix_clk.spice"
+AFE_SPICE = ROOT / "spice" / "tupix_afe.spice"
 
 VDDS = (1.08, 1.2, 1.32)
 T_PARAM = (-40.0, 27.0, 125.0)          # integrator transients (design review C2)
 T_GRID = sorted(set([float(t) for t in range(-40, 126, 5)] + [27.0]))
 I_PUSH = 1e-6                           # pushed into VBEA and VBEB for g_u and g_a
 
-# Cycle 0 of each transient is a reset whose phi2 is held through the comparator's window; cycles
-# 1..12 follow from T1, one schedule a temperature: R, five cycles of the first half, the mirror
-# cycle M, five of the second. The order keeps VINT within about 145 mV of
-# VREF1 (the OTA's designed range is 150 mV) with the steps of that temperature (U: +90, +78, +60
-# mV and A: -53, -69, -93 mV at -40, 27, 125 degC, signs turned in the second half), and gives each
-# half two A cycles in a row (for the leak) and a U after an A.
+# Cycle 0 of each transient is a reset (phi1 from t = 0), followed in the 27 degC one by the
+# comparator's window of reset cycles; cycles 1..12 follow from T1, one schedule a temperature: R,
+# five cycles of the first half, the mirror cycle M, five of the second. The order kept VINT within
+# about 145 mV of VREF1 (the OTA's designed range is 150 mV) with the steps of that temperature (U:
+# +90, +78, +60 mV and A: -53, -69, -93 mV at -40, 27, 125 degC, signs turned in the second half)
+# and the cells before the clock block's redesign (the mirror level at 125 degC now takes the
+# second half beyond it: doc/failures.rst), and gives each half two A cycles in a row (for the
+# leak) and a U after an A.
 SCHEDULES = {
     -40.0: "R AUAAU M AUAAU",
     27.0: "R AUAAU M UUAAU",
@@ -94,20 +136,51 @@ SCHEDULES = {t: list(v.replace(" ", "")) for t, v in SCHEDULES.items()}
 N_SCHED = 12
 PUSH_T = 27.0                           # the pushed run takes the 27 degC schedule
 PUSH_CYCLES = 6                         # and stops after the first half
-T1 = 3.5e-6
+T1 = 3.5e-6                             # CLK rises for cycle 1 (t_cycle)
 CMP_T0, CMP_T1 = 1.0e-6, 3.4e-6     # comparator window: INN = VREF1 + a ramp of 1 mV a decision
-CMP_PERIOD = 200e-9
+CMP_PERIOD = 200e-9                 # its reset cycles, CLK high for the first half of each
 CMP_SPAN = 6e-3
-EDGE = 0.1e-9
+N_DECISIONS = 12
+EDGE = 0.1e-9                       # edges of the window's INN switch-over
 MAXSTEP = 50e-9
 OPTIONS = "method=gear reltol=1e-4"
 # the front end's .dc steps; VBE between them is read by straight lines (VBE's curvature, about
 # -(eta - 1)(k/q)/T = -0.9 uV/K^2, leaves under 3 uV in a 5 degC step: 0.005 degC)
 DC_STEP = 5.0
 
-PHASE_NETS = ["TA1", "TA2", "BA1", "BA1B", "BA2", "BA2B", "TU1", "TU2", "BU1", "BU1B", "BU2", "BU2B",
-              "SWAP", "SWAPB", "RS", "RC1", "RC1B", "RO", "ROB", "TM0", "TMV", "TMVB", "TM2", "TR1",
-              "BR1", "BR1B", "BR2"]
+# tupix_clk's output lines that the blocks take (tupix_afe), in the order of its ports; BSE goes
+# to the controller only
+PHASE_NETS = ["T1", "B1", "B1B", "TA2", "BA2", "BA2B", "TU2", "BU2", "BU2B", "SWAP", "SWAPB", "RS", "RSB",
+              "RO", "ROB", "TM0", "TMV", "TMVB", "TM2", "BR1", "BR1B", "BR2", "P2", "CKC"]
+CLK_PORTS = ["VDD", "VSS", "CLK", "BS", "BSB", "HALF", "MIR", "RST", "CKC", "BSE", "SWAP", "SWAPB", "T1",
+             "B1", "B1B", "TA2", "BA2", "BA2B", "TU2", "BU2", "BU2B", "RS", "RSB", "RO", "ROB", "TM0", "TMV",
+             "TMVB", "TM2", "BR1", "BR1B", "BR2", "P2"]
+SC_PORTS = ["VDD", "VSS", "VBEA", "VBEB", "SUM", "VINT", "VREF1", "T1", "B1", "B1B", "TA2", "BA2", "BA2B",
+            "TU2", "BU2", "BU2B", "SWAP", "SWAPB", "RS", "RSB", "RO", "ROB", "TM0", "TMV", "TMVB", "TM2",
+            "BR1", "BR1B", "BR2"]
+CMP_PORTS = ["VDD", "VSS", "INP", "INN", "CKB", "TR", "TRB", "BS", "BSB"]
+# what changes after a CLK edge, in tupix_clk's order: after the rise the early and the late phi2
+# end, CKC (= !P2) clocks the controller, whose RST, MIR and HALF arrive in the gap ("ctl"), then
+# the early and the late phi1 start, and the comparator's decision moves BSE; after the fall the
+# early and the late phi1 end, then the early and the late phi2 start
+RISE_CAUSES = ("p2e-", "p2-", "ctl", "p1e+", "p1+", "bse")
+FALL_CAUSES = ("p1e-", "p1-", "p2e+", "p2+")
+CAUSES = RISE_CAUSES + FALL_CAUSES
+# the transients start in cycle 0's phi1 (CLK high, a reset); the clock run in phi2 (CLK low)
+MODEL_START = dict(p1e=1, p1=1, p2e=0, p2=0, r=1, m=0, h=0, bse=0)
+CLK_START = dict(p1e=0, p1=0, p2e=1, p2=1, r=1, m=0, h=0, bse=0)
+# the clock run: CLK rises at CLK_T0 + k us for the kinds of CLK_SCHEDULE (HALF from M to the next
+# R, as tupix_ctrl sets it); BS moves CLK_BS_AT after the rise
+CLK_SCHEDULE = "RAUMUAR"
+CLK_T0 = 0.5e-6
+CLK_BS_AT = 50e-9
+CLK_MAXSTEP = 20e-9
+# the replay's sources: steps of SRC_EDGE, LEAD of the 10-90 % time before the 50 % time (an RC edge)
+SRC_EDGE = 20e-12
+LN9 = math.log(9.0)
+LEAD = math.log(2.0) / LN9
+# the charge of an edge is taken from Q_BEFORE before its 50 % time to Q_AFTER after it
+Q_BEFORE, Q_AFTER = 3e-9, 8e-9
 
 
 def t_cycle(k: int) -> float:
@@ -117,114 +190,453 @@ def t_cycle(k: int) -> float:
 def outputs(p1e, p1, p2e, p2, r, m, h, bse) -> dict:
     """tupix_clk's output logic (spice/tupix_clk.spice, its gate comments)."""
     ena = not (bse or r or m)
-    enu = not ((not bse) or r or m)
+    enu = bool(bse) and not (r or m)
     o = {
-        "TA1": p1e or not ena, "TA2": p2e and ena, "BA1": p1 or not ena, "BA2": p2 and ena,
-        "TU1": p1e or not enu, "TU2": p2e and enu, "BU1": p1 or not enu, "BU2": p2 and enu,
-        "SWAP": h, "RS": r and p1e, "RC1": r and p1, "RO": p2 or not r,
-        "TM0": not m, "TMV": p1 and m, "BR1": p1 or not m, "TR1": p1e or not m,
-        "TM2": p2e and m, "BR2": p2 and m,
+        "T1": p1e, "B1": p1,
+        "TA2": p2e and ena, "BA2": p2 and ena, "TU2": p2e and enu, "BU2": p2 and enu,
+        "SWAP": h, "RS": r and p1e, "RO": p2 or not r,
+        "TM0": not m, "TMV": p1 and m, "TM2": p2e and m, "BR1": p1 or not m, "BR2": p2 and m,
+        "P2": p2,
     }
-    for n in ("BA1", "BA2", "BU1", "BU2", "RC1", "RO", "TMV", "BR1", "SWAP"):
+    o = {k: bool(v) for k, v in o.items()}
+    for n in ("B1", "BA2", "BU2", "SWAP", "RS", "RO", "TMV", "BR1"):
         o[n + "B"] = not o[n]
+    o["CKC"] = not o["P2"]
     return o
 
 
-def events(schedule):
-    """(time, state) pairs: the state of the inputs of tupix_clk's logic and of CK from that time on."""
-    ev = []
-    st = dict(p1e=1, p1=1, p2e=0, p2=0, r=1, m=0, h=0, bse=0, ck=0)   # at t = 0: phi1 of reset cycle 0
-    ev.append((0.0, dict(st)))
-
-    def at(t, **kw):
-        st.update(kw)
-        ev.append((t, dict(st)))
-
-    # cycle 0: phi1 ends, phi2 held (the loop closed through Cint) until cycle 1
-    at(0.5005e-6, p1e=0)
-    at(0.502e-6, p1=0)
-    at(0.509e-6, p2e=1, p2=1)
+def model_edges(schedule, window: bool = True):
+    """CLK edges of a model transient, (time, 'rise', (kind, HALF)) or (time, 'fall', None): cycle 0
+    (a reset in phi1 from t = 0) falls at 0.5 us, the comparator's window of reset cycles (else
+    cycle 0's phi2 lasts to cycle 1), then cycles 1..12 of the schedule (HALF from the mirror cycle
+    on)."""
+    edges = [(0.5e-6, "fall", None)]
+    for j in range(N_DECISIONS if window else 0):
+        t = CMP_T0 + j * CMP_PERIOD
+        edges += [(t, "rise", ("R", 0)), (t + CMP_PERIOD / 2, "fall", None)]
     half = 0
     for k, kind in enumerate(schedule, start=1):
-        t = t_cycle(k)
-        if kind == "M":
-            half = 1
-        at(t + 0.5e-9, p2e=0)
-        at(t + 2e-9, p2=0)
-        at(t + 4e-9, r=int(kind == "R"), m=int(kind == "M"), h=half)
-        at(t + 9e-9, p1e=1, p1=1)
-        at(t + 10.8e-9, ck=1)
-        at(t + 35e-9, bse=int(kind == "U"))
-        at(t + 500.5e-9, p1e=0)
-        at(t + 502e-9, p1=0, ck=0)
-        at(t + 509e-9, p2e=1, p2=1)
+        half = 1 if kind == "M" else (0 if kind == "R" else half)
+        edges += [(t_cycle(k), "rise", (kind, half)), (t_cycle(k) + 0.5e-6, "fall", None)]
+    return edges
+
+
+def clk_edges(schedule=CLK_SCHEDULE):
+    """CLK edges of the clock run (HALF from the mirror cycle to the next reset)."""
+    edges, half = [], 0
+    for k, kind in enumerate(schedule):
+        half = 1 if kind == "M" else (0 if kind == "R" else half)
+        t = CLK_T0 + k * 1e-6
+        edges += [(t, "rise", (kind, half)), (t + 0.5e-6, "fall", None)]
+    return edges
+
+
+def events(edges, start=MODEL_START):
+    """(CLK edge time, cause, state): the state of the inputs of tupix_clk's logic after each cause,
+    in the order in which they follow their CLK edge (RISE_CAUSES, FALL_CAUSES)."""
+    st = dict(start)
+    ev = [(0.0, "start", dict(st))]
+
+    def at(t, cause, **kw):
+        st.update(kw)
+        ev.append((t, cause, dict(st)))
+
+    for t, edge, kind in edges:
+        if edge == "rise":
+            kd, h = kind
+            at(t, "p2e-", p2e=0)
+            at(t, "p2-", p2=0)
+            at(t, "ctl", r=int(kd == "R"), m=int(kd == "M"), h=h)
+            at(t, "p1e+", p1e=1)
+            at(t, "p1+", p1=1)
+            at(t, "bse", bse=int(kd == "U"))
+        else:
+            at(t, "p1e-", p1e=0)
+            at(t, "p1-", p1=0)
+            at(t, "p2e+", p2e=1)
+            at(t, "p2+", p2=1)
     return ev
 
 
-def pwl_sources(vdd: float, schedule) -> dict:
-    """PWL text of every phase net and of CK, 0.1 ns edges."""
-    ev = events(schedule)
-    names = PHASE_NETS + ["CK"]
-    val = {}
-    pts = {n: [] for n in names}
-    for t, s in ev:
-        o = outputs(s["p1e"], s["p1"], s["p2e"], s["p2"], s["r"], s["m"], s["h"], s["bse"])
-        o["CK"] = bool(s["ck"])
-        for n in names:
-            v = vdd if o[n] else 0.0
-            if n not in val:
-                pts[n].append((0.0, v))
-            elif val[n] != v:
-                pts[n].append((t, val[n]))
-                pts[n].append((t + EDGE, v))
-            val[n] = v
-    return {n: " ".join(f"{t:.6e} {v:.4g}" for t, v in p) for n, p in pts.items()}
+def line_edges(ev) -> dict:
+    """Every line's edges after the start: line -> [(CLK edge time, cause, '+' or '-')]."""
+    out = {n: [] for n in PHASE_NETS}
+    prev = outputs(**ev[0][2])
+    for t, cause, st in ev[1:]:
+        o = outputs(**st)
+        for n in PHASE_NETS:
+            if o[n] != prev[n]:
+                out[n].append((t, cause, "+" if o[n] else "-"))
+        prev = o
+    return out
 
 
-def cmp_pwl(vdd: float):
-    """The comparator window: CK pulses and INN's ramp (relative to VINT)."""
-    ck, k = ["0 0"], 0
-    t = CMP_T0
-    while t + CMP_PERIOD <= CMP_T1:
-        ck += [f"{t:.6e} 0", f"{t + EDGE:.6e} {vdd}", f"{t + CMP_PERIOD / 2:.6e} {vdd}",
-               f"{t + CMP_PERIOD / 2 + EDGE:.6e} 0"]
-        t += CMP_PERIOD
+def pwl_sources(vdd: float, edges, timing, start=MODEL_START) -> dict:
+    """PWL text of every line's replay source: a step of SRC_EDGE at the edge's measured 50 % time
+    less LEAD of its 10-90 % time (timing: one temperature's clock_timing)."""
+    o0 = outputs(**start)
+    src = {}
+    for n, lst in line_edges(events(edges, start)).items():
+        lv = vdd if o0[n] else 0.0
+        pts = [(0.0, lv)]
+        for t, cause, d in lst:
+            if (n, d, cause) not in timing["delay"]:
+                raise RuntimeError(f"the clock run holds no {'rising' if d == '+' else 'falling'} edge of {n} "
+                                   f"after {cause}, which the replay needs")
+            ts = t + timing["delay"][(n, d, cause)] - LEAD * timing["edge"][(n, d)]
+            if ts <= pts[-1][0] + SRC_EDGE:
+                raise RuntimeError(f"the replay's {n}: an edge at {ts:.4e} s overlaps the one before")
+            new = vdd if d == "+" else 0.0
+            pts += [(ts, lv), (ts + SRC_EDGE, new)]
+            lv = new
+        src[n] = " ".join(f"{t:.9e} {v:.4g}" for t, v in pts)
+    return src
+
+
+def afe_wires(nets, on: dict | None = None) -> str:
+    """tupix_afe's estimated wire loads of these nets (spice/tupix_afe.spice), to ground; `on` puts a
+    net's load on another node of the deck (net -> node)."""
+    text = AFE_SPICE.read_text()
+    out = []
+    for n in nets:
+        m = re.search(rf"(?im)^(XCw\w+)\s+{re.escape(n)}\s+VSS\s+cparasitic\s+c=(\S+)\s*$", text)
+        if not m:
+            raise RuntimeError(f"tupix_afe holds no wire load on {n}")
+        node = (on or {}).get(n, n)
+        name = m.group(1) if node == n else f"{m.group(1)}_{node}"
+        out.append(f"{name} {node} 0 cparasitic c={m.group(2)}")
+    return "\n".join(out)
+
+
+def subckt_ports(text: str, name: str):
+    """The port list of .subckt NAME in a netlist's text (continuation lines joined), or None."""
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"(?im)^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text)
+    if not m:
+        return None
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+def check_ports(text: str, name: str, ports) -> None:
+    got = subckt_ports(text, name)
+    if got is None:
+        raise RuntimeError(f"no .subckt {name} in the netlist")
+    if [p.upper() for p in got] != ports:
+        raise RuntimeError(f"{name}'s ports are {' '.join(got)}, the model's deck wires {' '.join(ports)}")
+
+
+def clk_cell(netlist: str) -> str:
+    """The include of tupix_clk: none when the bench's netlist holds it, else its schematic."""
+    text = Path(netlist).read_text(errors="replace")
+    if subckt_ports(text, "tupix_clk") is not None:
+        check_ports(text, "tupix_clk", CLK_PORTS)
+        return "* tupix_clk from the bench's netlist"
+    check_ports(CLK_SPICE.read_text(), "tupix_clk", CLK_PORTS)
+    return (f"* tupix_clk is not in the bench's netlist: its schematic\n.include {CLK_SPICE}")
+
+
+def controller(vdd: float, edges) -> str:
+    """RST, MIR and HALF as tupix_ctrl drives them for these CLK edges: flip-flops clocked by CKC's
+    rise through conv's bridges, their next levels set in the phi2 before, out through 1 kohm."""
+    levels = {"RST": [], "MIR": [], "HALF": []}
+    for t, edge, kind in edges:
+        if edge == "rise":
+            kd, h = kind
+            for n, on in (("RST", kd == "R"), ("MIR", kd == "M"), ("HALF", bool(h))):
+                levels[n].append((t - 0.25e-6, vdd if on else 0.0))
+    lines = [f".model ctl_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=0.2n fall_delay=0.2n)",
+             f".model ctl_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=1n t_fall=1n)"]
+    for n, pts in levels.items():
+        lv = pts[0][1]
+        pwl = [f"0 {lv:g}"]
+        for t, v in pts[1:]:
+            if v != lv:
+                pwl += [f"{t:.9e} {lv:g}", f"{t + 1e-9:.9e} {v:g}"]
+                lv = v
+        lines += [f".model ctl_ff_{n} d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic={int(pts[0][1] > 0)})",
+                  f"V{n}N {n}_NEXT 0 pwl({' '.join(pwl)})",
+                  f"A{n}N [{n}_NEXT] [d_{n}_next] ctl_in",
+                  f"A{n}F d_{n}_next d_ckc null null d_{n} d_{n}_b ctl_ff_{n}",
+                  f"A{n}O [d_{n}] [{n}_DRV] ctl_out",
+                  f"R{n} {n}_DRV {n} 1k"]
+    lines.append("ACKC [CKC] [d_ckc] ctl_in")
+    return "\n".join(lines)
+
+
+def clk_deck(vdd: float, header: str, netlist: str, temps=T_PARAM, options: str = OPTIONS,
+             schedule: str = CLK_SCHEDULE) -> str:
+    """tupix_clk on its lines' loads over the schedule, one transient a temperature (clk<i>.raw)."""
+    edges = clk_edges(schedule)
+    tstop = edges[-1][0] + 0.4e-6
+    bs, lv = ["0 0"], 0
+    for t, edge, kind in edges:
+        if edge == "rise":
+            kd, h = kind
+            v = int(kd == "U") ^ h
+            if v != lv:
+                ta = t + CLK_BS_AT
+                bs += [f"{ta:.9e} {lv * vdd:g}", f"{ta + 1e-9:.9e} {v * vdd:g}"]
+                lv = v
+    ports = " ".join("0" if p == "VSS" else (f"{p}_D" if p in PHASE_NETS else p) for p in CLK_PORTS)
+    meters = "\n".join(f"Vm_{n} {n}_D {n} 0" for n in PHASE_NETS)
+    sc = " ".join("0" if p == "VSS" else p for p in SC_PORTS)
+    save = " ".join([f"v({n})" for n in PHASE_NETS] + [f"i(vm_{n})" for n in PHASE_NETS]
+                    + ["v(xclk.p2eb)", "v(clk)"])
+    # reset before each transient: the flip-flops of the bridges' side keep their state from the last
+    # one otherwise (their ic holds only for the first)
+    runs = "\n".join(f"reset\noption temp={t:g}\ntran 0.1n {tstop:.6e} 0 {CLK_MAXSTEP:.3e}\nwrite clk{i}.raw\n"
+                     "rusage all\ndestroy all" for i, t in enumerate(temps))
+    return f"""* Tupix model_precise: tupix_clk on its lines' loads, the clock replay's timing ({' '.join(f'{t:g}' for t in temps)} degC)
+.include {header}
+.include {netlist}
+{clk_cell(netlist)}
+.options {options}
+Vdd VDD 0 {vdd}
+* CLK as in conv: 1 MHz, 2 ns edges through 1 kohm
+Vclk CLKS 0 pulse(0 {vdd} {CLK_T0:.6e} 2n 2n 498n 1u)
+Rclk CLKS CLK 1k
+* RST, MIR and HALF as tupix_ctrl gives them: {schedule}, HALF from M to the next R
+{controller(vdd, edges)}
+* BS = BSE xor HALF, moved {CLK_BS_AT * 1e9:g} ns after CLK rises (in phi1, as the comparator's decision;
+* BSE acts only in phi2); BSB its complement, as the comparator's SR latch gives both
+Vbs BSS 0 pwl({' '.join(bs)})
+Rbs BSS BS 1k
+Ebsb BSBS 0 VDD BSS 1
+Rbsb BSBS BSB 1k
+Xclk {ports} tupix_clk
+* 0 V in series with every line: the charge that its load takes over an edge
+{meters}
+* the lines' loads: the cells that tupix_afe hangs on them and its wire loads; SUM (the OTA's
+* virtual ground) held at VSS and VINT 10 mV below VREF1, so the switches see their channel levels
+Xbias VDD 0 VBP VBN VBPC VBNC VREF1 VREF2 tupix_bias
+Xcore VDD 0 VBP SWAP SWAPB VBEA VBEB tupix_core
+Xsc {sc} tupix_sc
+Xcmp VDD 0 VREF1 VINT B1B P2 CKC BSC BSCB tupix_cmp
+Vsum SUM 0 0
+Evint VINT VINTO VREF1 0 1
+Vvint VINTO 0 -0.01
+{afe_wires(PHASE_NETS + ['BSE', 'VBP', 'VBN', 'VBPC', 'VBNC', 'VBEA', 'VBEB', 'VREF1'])}
+.control
+set num_threads=1
+* the bridges set ngspice's trtol to 1; back to its default 7 (the delays and edges within 20 ps of
+* trtol 1 at tt, at 60 % of the CPU)
+set xtrtol=7
+save {save}
+{runs}
+quit 0
+.endc
+.end
+"""
+
+
+def crossings(t, v, level):
+    """(time, '+' or '-') of every crossing of the level, by straight lines between the points."""
+    s = v > level
+    out = []
+    for i in np.nonzero(s[1:] != s[:-1])[0]:
+        tc = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+        out.append((float(tc), "+" if s[i + 1] else "-"))
+    return out
+
+
+def _level_time(t, v, i, level, step):
+    """From point i, walking by step (-1 or +1), where v first passes the level (None if never)."""
+    j = i
+    while 0 <= j + step < len(v):
+        a, b = v[j], v[j + step]
+        if (a - level) * (b - level) <= 0 and a != b:
+            return float(t[j] + (level - a) * (t[j + step] - t[j]) / (b - a))
+        j += step
+    return None
+
+
+def measure_lines(plot, vdd: float, edges, start, charge: bool = True):
+    """Every line's edges in a run, matched one for one to those that outputs() gives over these
+    CLK edges: (line, direction, cause, CLK edge time, 50 % time, 10-90 % time or None, load C or
+    None). A line whose crossings differ from the logic's stops the run."""
+    t = vector(plot, "time")
+    pred = line_edges(events(edges, start))
+    o0 = outputs(**start)
+    rows = []
+    for n in PHASE_NETS:
+        v = vector(plot, f"v({n})")
+        if (v[0] > vdd / 2) != o0[n]:
+            raise RuntimeError(f"{n} starts {'high' if v[0] > vdd / 2 else 'low'}, the replay's logic has it "
+                               f"{'high' if o0[n] else 'low'}")
+        cr = crossings(t, v, vdd / 2)
+        got, want = [d for _, d in cr], [d for _, _, d in pred[n]]
+        if got != want:
+            k = next((i for i, (a, b) in enumerate(zip(got, want)) if a != b), min(len(got), len(want)))
+            where = f"{cr[k][0] * 1e6:.4f} us" if k < len(cr) else "the run's end"
+            raise RuntimeError(f"{n}: {len(got)} edges in the run, {len(want)} in the replay's logic; they "
+                               f"part at edge {k + 1} ({where})")
+        if charge:
+            cq = np.concatenate([[0.0], np.cumsum(0.5 * (vector(plot, f'i(vm_{n})')[1:]
+                                                         + vector(plot, f'i(vm_{n})')[:-1]) * np.diff(t))])
+        for k, ((tc, d), (tclk, cause, _)) in enumerate(zip(cr, pred[n])):
+            if not 0.0 < tc - tclk < 100e-9:
+                raise RuntimeError(f"{n}: an edge at {tc * 1e6:.5f} us, {(tc - tclk) * 1e9:.2f} ns after the "
+                                   f"CLK edge that the logic gives it ({cause})")
+            lo_t = cr[k - 1][0] if k else float(t[0])
+            hi_t = cr[k + 1][0] if k + 1 < len(cr) else float(t[-1])
+            i = int(np.searchsorted(t, tc))
+            lo, hi = (0.1 * vdd, 0.9 * vdd) if d == "+" else (0.9 * vdd, 0.1 * vdd)
+            a, b = _level_time(t, v, i, lo, -1), _level_time(t, v, i - 1, hi, +1)
+            e = b - a if a is not None and b is not None and a > lo_t and b < hi_t else None
+            c = None
+            if charge:
+                ta = max(tc - Q_BEFORE, 0.5 * (lo_t + tc))
+                tb = min(tc + Q_AFTER, 0.5 * (tc + hi_t))
+                dv = float(np.interp(tb, t, v) - np.interp(ta, t, v))
+                if abs(dv) > 0.9 * vdd:
+                    c = float(np.interp(tb, t, cq) - np.interp(ta, t, cq)) / dv
+            rows.append((n, d, cause, tclk, tc, e, c))
+    # the causes follow their CLK edge in tupix_clk's order: every line that one moves crosses before
+    # every line that a later one moves (an early phase's lines before the late's, the controls in
+    # the gap)
+    last = {}
+    for n, d, cause, tclk, tc, e, c in rows:
+        key = (tclk, cause)
+        lo, hi = last.get(key, (tc, tc))
+        last[key] = (min(lo, tc), max(hi, tc))
+    for (tclk, cause), (lo, hi) in last.items():
+        for (tclk2, cause2), (lo2, hi2) in last.items():
+            if tclk2 == tclk and CAUSES.index(cause2) > CAUSES.index(cause) and lo2 <= hi:
+                raise RuntimeError(f"after the CLK edge at {tclk * 1e6:.4f} us a line that {cause2} moves crosses "
+                                   f"at {(lo2 - tclk) * 1e9:.3f} ns, before one that {cause} moves "
+                                   f"({(hi - tclk) * 1e9:.3f} ns)")
+    return rows
+
+
+def clock_timing(plot, vdd: float, edges=None, start=CLK_START) -> dict:
+    """One temperature's replay timing from the clock run: delay[(line, dir, cause)] (mean over its
+    repeats), edge[(line, dir)] (mean 10-90 % time), c[(line, dir)] (mean load), r[(line, dir)] =
+    edge / (ln9 * c), and spread (the largest max - min of one delay over its repeats)."""
+    rows = measure_lines(plot, vdd, clk_edges() if edges is None else edges, start)
+    delay, edge, cap = {}, {}, {}
+    for n, d, cause, tclk, tc, e, c in rows:
+        delay.setdefault((n, d, cause), []).append(tc - tclk)
+        if e is not None:
+            edge.setdefault((n, d), []).append(e)
+        if c is not None:
+            cap.setdefault((n, d), []).append(c)
+    for n in PHASE_NETS:
+        for d in "+-":
+            if (n, d) not in edge or (n, d) not in cap:
+                raise RuntimeError(f"the clock run gives no full {'rising' if d == '+' else 'falling'} edge of {n}")
+    out = {"delay": {k: float(np.mean(v)) for k, v in delay.items()},
+           "edge": {k: float(np.mean(v)) for k, v in edge.items()},
+           "c": {k: float(np.mean(v)) for k, v in cap.items()},
+           "spread": max(max(v) - min(v) for v in delay.values())}
+    out["r"] = {k: out["edge"][k] / (LN9 * out["c"][k]) for k in out["edge"]}
+    if min(out["c"].values()) <= 0:
+        raise RuntimeError("a line's load took no charge over its edge")
+    return out
+
+
+def clock_info(timing: dict) -> dict:
+    """The information lines of the clock run (see the module's docstring)."""
+    def gap(tm):
+        d = timing[tm]["delay"]
+        rise = d[("T1", "+", "p1e+")] - d[("P2", "-", "p2-")]
+        fall = min(d[(n, "+", "p2e+")] for n in ("TA2", "TU2", "TM2")) - d[("B1", "-", "p1-")]
+        return min(rise, fall)
+    d = timing[27.0]["delay"]
+    pairs = (("TA2", "BA2"), ("TU2", "BU2"), ("TM2", "BR2"))
+    early = min([d[("B1", "-", "p1-")] - d[("T1", "-", "p1e-")]]
+                + [d[(b, "-", "p2-")] - d[(a, "-", "p2e-")] for a, b in pairs])
+    early_start = min([d[("B1", "+", "p1+")] - d[("T1", "+", "p1e+")]]
+                      + [d[(b, "+", "p2+")] - d[(a, "+", "p2e+")] for a, b in pairs])
+    ctl = max(v for (n, _, cause), v in d.items() if cause == "ctl")
+    every = [tm for tm in timing.values()]
+    return {
+        "clk_gap_ns": gap(27.0) * 1e9,
+        "clk_gap_min_ns": min(gap(tm) for tm in timing) * 1e9,
+        "clk_early_ns": early * 1e9,
+        "clk_early_start_ns": early_start * 1e9,
+        "clk_hold_ns": (d[("B1B", "-", "p1+")] - d[("P2", "-", "p2-")]) * 1e9,
+        "clk_phi1e_ns": d[("T1", "+", "p1e+")] * 1e9,
+        "clk_phi2e_ns": d[("TA2", "+", "p2e+")] * 1e9,
+        "clk_ctl_ns": ctl * 1e9,
+        "clk_ctl_window_ns": (d[("T1", "+", "p1e+")] - ctl) * 1e9,
+        "clk_edge_min_ns": min(timing[27.0]["edge"].values()) * 1e9,
+        "clk_edge_max_ns": max(timing[27.0]["edge"].values()) * 1e9,
+        "clk_rdrv_min_kohm": min(min(tm["r"].values()) for tm in every) * 1e-3,
+        "clk_rdrv_max_kohm": max(max(tm["r"].values()) for tm in every) * 1e-3,
+        "clk_spread_ns": max(tm["spread"] for tm in every) * 1e9,
+        "clk_cycles": float(len(CLK_SCHEDULE) * len(timing)),
+    }
+
+
+def clock_runs(run: Path, vdd: float, header: str, netlist: str, options: str = OPTIONS):
+    """The clock run at the transient temperatures: the replay's timing of each, and its information."""
+    (run / "model_clk.sp").write_text(clk_deck(vdd, header, netlist, T_PARAM, options))
+    ngspice(run, "model_clk.sp")
+    timing = {temp: clock_timing(read_raw(run / f"clk{i}.raw")[0], vdd) for i, temp in enumerate(T_PARAM)}
+    return timing, clock_info(timing)
+
+
+def replay_check(plot, vdd: float, schedule, timing) -> tuple:
+    """The replayed lines of a transient against the clock run: the largest difference of a 50 %
+    time and of a 10-90 % time (s)."""
+    err, err_e = 0.0, 0.0
+    for n, d, cause, tclk, tc, e, _ in measure_lines(plot, vdd, model_edges(schedule), MODEL_START, charge=False):
+        err = max(err, abs(tc - tclk - timing["delay"][(n, d, cause)]))
+        if e is not None:
+            err_e = max(err_e, abs(e - timing["edge"][(n, d)]))
+    return err, err_e
+
+
+def deck(vdd: float, header: str, netlist: str, timing: dict, options: str = OPTIONS) -> str:
+    # one replay a transient: each temperature's with its timing, the comparator's window in the
+    # 27 degC one only; the pushed run's (the last) the 27 degC one without the window
+    sets = [(timing[t], SCHEDULES[t], t == 27.0) for t in T_PARAM] + [(timing[PUSH_T], SCHEDULES[PUSH_T], False)]
+    srcs = [pwl_sources(vdd, model_edges(sc, window=w), tm) for tm, sc, w in sets]
     ramp = f"0 {-CMP_SPAN} {CMP_T0:.6e} {-CMP_SPAN} {CMP_T1:.6e} {CMP_SPAN}"
-    return " ".join(ck), ramp
-
-
-def deck(vdd: float, header: str, netlist: str, options: str = OPTIONS) -> str:
-    srcs = [pwl_sources(vdd, SCHEDULES[t]) for t in T_PARAM]
-    ck_test, ramp = cmp_pwl(vdd)
     lines = []
-    for n in PHASE_NETS + ["CK"]:
+    for n in PHASE_NETS:
         for i, src in enumerate(srcs):
             lines.append(f"V{n}_{i} {n}_{i} 0 pwl({src[n]})")
         sel = " + ".join(f"v({n}_{i}) * v(S{i})" for i in range(len(srcs)))
-        out = {"SWAP": "SWAPP", "SWAPB": "SWAPBP", "CK": "CKP"}.get(n, n)
-        lines.append(f"Bsel{n} {out} 0 v = {sel}")
+        # the driver's conductance in mS, 1/R with R = t_10-90 / (ln9 * C) from the clock run's edge
+        # and the line's load (estimated, not from the driver's size): its PMOS's while the source is
+        # high, its NMOS's while low (a product, not a quotient: source stepping takes the selects to
+        # zero on the way to an operating point)
+        g = " + ".join(f"v(S{i}) * ({1e3 / tm['r'][(n, '-')]:.6g} + "
+                       f"{1e3 / tm['r'][(n, '+')] - 1e3 / tm['r'][(n, '-')]:.6g} * v({n}_S) / {vdd:g})"
+                       for i, tm in enumerate(tm for tm, _, _ in sets))
+        out = {"SWAP": "SWAPL", "SWAPB": "SWAPBL"}.get(n, n)
+        lines += [f"B{n}_S {n}_S 0 v = {sel}",
+                  f"B{n}_G {n}_G 0 v = {g}",
+                  f"B{n}_D 0 {out} i = (v({n}_S) - v({out})) * 1e-3 * v({n}_G)"]
     phase_lines = "\n".join(lines)
     selects = "\n".join(f"Vs{i} S{i} 0 dc {int(i == 0)}" for i in range(len(srcs)))
     tstop = t_cycle(N_SCHED + 1)
     temps = " ".join(f"{t:g}" for t in T_PARAM)
+    sc = " ".join("0" if p == "VSS" else p for p in SC_PORTS)
+    check_ports(Path(netlist).read_text(errors="replace"), "tupix_sc", SC_PORTS)
+    check_ports(Path(netlist).read_text(errors="replace"), "tupix_cmp", CMP_PORTS)
+    kept = "v(vint) v(vref1) v(cmpn) v(p2) v(bs) v(vbea) v(vbeb)"
+    line_vecs = " ".join(f"v({n})" for n in PHASE_NETS)
     # VINT at the cycles' ends and the comparator's window are read from the raw files
     runs = []
     def select(i):
-        return "\n".join(f"alter vs{j} dc={int(j == i)}" for j in range(len(T_PARAM)))
+        return "\n".join(f"alter vs{j} dc={int(j == i)}" for j in range(len(sets)))
     for i, t in enumerate(T_PARAM):
         cen = 1 if t == 27.0 else 0
         runs.append(f"""option temp={t:g}
 {select(i)}
 alter vcen dc={cen}
 tran 0.2n {tstop:.6e} 0 {MAXSTEP:.3e}
-write tran{i}.raw""")
+write tran{i}.raw {kept}""" + (f"\nwrite lines.raw {line_vecs}" if t == 27.0 else "") + "\ndestroy all")
     runs.append(f"""option temp=27
-{select(T_PARAM.index(PUSH_T))}
+{select(len(sets) - 1)}
 alter vcen dc=0
 alter iia dc={I_PUSH:g}
 alter iib dc={I_PUSH:g}
 tran 0.2n {t_cycle(PUSH_CYCLES + 1):.6e} 0 {MAXSTEP:.3e}
-write tran_push.raw""")
+write tran_push.raw {kept}
+destroy all""")
     ops = []
     for h in (0, 1):
         ops.append(f"""option temp=27
@@ -258,51 +670,44 @@ Xcore VDD 0 VBP SWAP SWAPB VBEA VBEB tupix_core
 * 0 or 1 uA pushed into the HBT nodes (the .op and one transient at 27 degC)
 Iia 0 VBEA dc 0
 Iib 0 VBEB dc 0
-Xsc VDD 0 VBEA VBEB SUM VINT VREF1
-+ TA1 TA2 BA1 BA1B BA2 BA2B TU1 TU2 BU1 BU1B BU2 BU2B SWAP SWAPB RS RC1 RC1B RO ROB
-+ TM0 TMV TMVB TM2 TR1 BR1 BR1B BR2 tupix_sc
+Xsc {sc} tupix_sc
 Xota VDD 0 0 SUM VINT VBP VBN VBPC VBNC tupix_ota
-* the comparator's INN: VINT, but VREF1 plus the ramp in its window (in series, so that VINT carries
-* the comparator's load); CEN = 1 in the 27 degC transient only
+* the comparator on the clock block's lines as in tupix_afe (CKB = B1B, TR = P2, TRB = CKC); its
+* INN: VINT, but VREF1 plus the ramp in its window (in series, so that VINT carries the
+* comparator's load); CEN = 1 in the 27 degC transient only
 Vramp CRAMP 0 pwl({ramp})
 Vcen CEN 0 dc 0
 Bcin CMPN VINT v = v(CWIN) * v(CEN) * (v(VREF1) + v(CRAMP) - v(VINT))
 Vcwin CWIN 0 pwl(0 0 {CMP_T0 - 0.2e-6:.6e} 0 {CMP_T0 - 0.2e-6 + EDGE:.6e} 1 {CMP_T1:.6e} 1 {CMP_T1 + EDGE:.6e} 0)
-Xcmp VDD 0 VREF1 CMPN CK BS BSB tupix_cmp
-* the comparator's BS carries the clock block's input inverter (wire loads as in tupix_afe; the
-* diffusion of its transmission gate on BS is left out)
+Xcmp VDD 0 VREF1 CMPN B1B TRC TRBC BS BSB tupix_cmp
+* its TR and TRB: P2 and CKC, but tracking at t = 0, as if a phi2 had just ended, and holding from
+* 1 ns on: with TR low its sampling caps float, and the .dc sweeps lost tens of millivolts of VBE
+* at -40 degC to that ill-posed operating point
+Vtrdc TRC P2 pwl(0 {vdd} 1n 0)
+Vtrbdc TRBC CKC pwl(0 {-vdd} 1n 0)
+* BS and BSB: each carries one inverter's gate, the clock block's BSE inverter that its transmission
+* gates pass them to (their diffusion, and the NAND3 input on BSE, are left out: a bistable latch
+* through those gates kept the .dc from converging)
 XLP1 BSL BS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XLN1 BSL BS 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-* switch phases and CK: ideal sources after tupix_clk's logic, one set a temperature's schedule,
-* chosen by S0..S2; SWAP/SWAPB in series with a DC source that sets the HBT state for the .dc and .op
+XLP2 BSBL BSB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XLN2 BSBL BSB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* the clock block's lines: the replay (the module's docstring), one set a transient chosen by
+* S0..S3, each source behind its driver's resistance; SWAP/SWAPB in series with a DC source that
+* sets the HBT state for the .dc and .op
 {selects}
 {phase_lines}
-Vswdc SWAP SWAPP dc 0
-Vswbdc SWAPB SWAPBP dc 0
-Vck2 CKT 0 pwl({ck_test})
-Bck CK 0 v = v(CKP) + v(CKT) * v(CEN)
+Vswdc SWAP SWAPL dc 0
+Vswbdc SWAPB SWAPBL dc 0
 * tupix_afe's estimated wire loads of the nets that this run has
-XCwVBP VBP 0 cparasitic c=15f
-XCwVBN VBN 0 cparasitic c=15f
-XCwVBPC VBPC 0 cparasitic c=10f
-XCwVBNC VBNC 0 cparasitic c=10f
-XCwVBEA VBEA 0 cparasitic c=8f
-XCwVBEB VBEB 0 cparasitic c=8f
-XCwSWAP SWAP 0 cparasitic c=12f
-XCwSWAPB SWAPB 0 cparasitic c=12f
-XCwVR1 VREF1 0 cparasitic c=5f
-XCwSUM SUM 0 cparasitic c=3f
-XCwVINT VINT 0 cparasitic c=4f
-XCwCK CK 0 cparasitic c=3f
-XCwBS BS 0 cparasitic c=3f
-XCwBSB BSB 0 cparasitic c=2f
+{afe_wires(['VBP', 'VBN', 'VBPC', 'VBNC', 'VBEA', 'VBEB', 'SWAP', 'SWAPB', 'VREF1', 'SUM', 'VINT', 'BS', 'BSB'] + [n for n in PHASE_NETS if n not in ('SWAP', 'SWAPB')])}
 .control
 set num_threads=1
 set numdgt=10
 {chr(10).join(dcs)}
 alter vdd dc={vdd}
 {chr(10).join(ops)}
-save v(vint) v(vref1) v(cmpn) v(ck) v(bs) v(vbea) v(vbeb)
+save {kept} {line_vecs}
 {chr(10).join(runs)}
 quit 0
 .endc
@@ -419,17 +824,17 @@ def steps(raw: Path, schedule, ratio: float, lam_a: float | None = None, last: i
 
 
 def comparator(plot):
-    """v_os from the window of the 27 degC transient."""
+    """v_os from the window of the 27 degC transient: INN - VREF1 as TR (P2) falls, BS before the
+    next decision."""
     t = vector(plot, "time")
     inn, vref, bs = vector(plot, "v(cmpn)"), vector(plot, "v(vref1)"), vector(plot, "v(bs)")
-    ck = vector(plot, "v(ck)")
-    vdd = float(np.max(ck))
-    x, b = [], []
-    td = CMP_T0
-    while td + CMP_PERIOD <= CMP_T1 + 1e-12:
-        x.append(at(t, inn, td) - at(t, vref, td))
-        b.append(at(t, bs, td + CMP_PERIOD / 2 - 5e-9) > vdd / 2)
-        td += CMP_PERIOD
+    tr = vector(plot, "v(p2)")
+    vdd = float(np.max(tr))
+    held = [tc for tc, d in crossings(t, tr, vdd / 2) if d == "-" and CMP_T0 <= tc <= CMP_T1]
+    if len(held) != N_DECISIONS:
+        raise RuntimeError(f"comparator window: TR fell {len(held)} times, not {N_DECISIONS}")
+    x = [at(t, inn, th) - at(t, vref, th) for th in held]
+    b = [at(t, bs, th + CMP_PERIOD - 10e-9) > vdd / 2 for th in held]
     if not b[0]:
         raise RuntimeError(f"comparator window: BS already low at INN - VREF1 = {x[0] * 1e3:.2f} mV")
     for i in range(1, len(b)):
@@ -570,8 +975,11 @@ def ngspice(run: Path, name: str) -> str:
 
 
 def block_runs(run: Path, vdd: float, header: str, netlist: str, options: str = OPTIONS):
+    """The clock run, then the block runs on its replay: (front end, parameters); the parameters
+    hold the clock run's information lines under 'clk'."""
     corners.spiceinit(run)
-    (run / "model_blocks.sp").write_text(deck(vdd, header, netlist, options))
+    timing, info = clock_runs(run, vdd, header, netlist, options)
+    (run / "model_blocks.sp").write_text(deck(vdd, header, netlist, timing, options))
     ngspice(run, "model_blocks.sp")
     ops = {}
     for h in (0, 1):
@@ -581,7 +989,11 @@ def block_runs(run: Path, vdd: float, header: str, netlist: str, options: str = 
     need = [f"op_push_h{h}_{n}" for h in (0, 1) for n in "ab"]
     if any(k not in ops for k in need):
         raise RuntimeError("the pushed .op values were not printed")
-    return parameters(run, vdd, ops)
+    fe, par = parameters(run, vdd, ops)
+    err, err_e = replay_check(read_raw(run / "lines.raw")[0], vdd, SCHEDULES[27.0], timing[27.0])
+    info["replay_err_ns"], info["replay_edge_err_ns"] = err * 1e9, err_e * 1e9
+    par["clk"] = info
+    return fe, par
 
 
 def cpu_children() -> float:
@@ -650,6 +1062,8 @@ def main(argv=None) -> int:
         "cpu_s": cpu_children(),
     }
     for k, v in figures.items():
+        print(f"{k} = {v:.6g}")
+    for k, v in par["clk"].items():
         print(f"{k} = {v:.6g}")
     return 0
 
