@@ -53,8 +53,10 @@ XLN2 BSBL BSB 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd
 XCw1 BS 0 cparasitic c=5f
 XCw2 BSB 0 cparasitic c=5f
 
-* start the latch from a defined state (BS = 1, INN starts below INP)
-.ic v(BS)=1.2 v(BSB)=0
+* start the latch from a defined state (BS = 1, INN starts below INP); the input gates sit on their
+* sampling caps behind open gates at t = 0 (TR low), so their operating point is held at the pins'
+* levels, then released
+.ic v(BS)=1.2 v(BSB)=0 v(xdut.GP)=0.5 v(xdut.GN)=0.488
 
 .control
 set num_threads=1

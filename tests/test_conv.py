@@ -130,7 +130,7 @@ def test_the_summary_reads_as_words_not_figures(capsys):
     assert lines[0] == "Summary"
     assert not [line for line in lines if FIGURE_LINE.match(line) or "=" in line]
     for want in ("temperature read: 28.29 degC", "bench temperature: 27 degC",
-                 "error: +1.29 degC, within the fast range's row: +-6 degC", "code: 960",
+                 "read minus bench temperature: +1.29 degC, within the fast range's row: +-6 degC", "code: 960",
                  "conversion time: 257 us (256 cycles of the 1 MHz clock", "supply power: 32.2 uW",
                  "CPU time: 1330.0 s", "wall time: ", "run folder: build/convert/fast_tt_1.2_27.0",
                  "core netlist: schematic cells from spice/", "point: corner tt"):
@@ -139,7 +139,7 @@ def test_the_summary_reads_as_words_not_figures(capsys):
     out = capsys.readouterr().out
     assert "conversion time: 2049 us (2048 cycles" in out
     assert "+-2.0 degC" in out and "after the one offset trim at 27 degC" in out and "user's step" in out
-    assert "error: +1.29 degC untrimmed" in out and "this run is at the trim point" in out
+    assert "read minus bench temperature: +1.29 degC untrimmed" in out and "this run is at the trim point" in out
     conv.summary(_summary_of("fast", stopped=5), stopped=5)
     out = capsys.readouterr().out
     assert "stopped after 5 of the 256" in out and "temperature read:" not in out
@@ -216,3 +216,16 @@ def test_controller_timeline_matches_the_bench(tmp_path, rng):
     assert int(fields["code"]) == (n1 if rng == "precise" else 8 * n1)
     # the progress file: one line a conversion cycle, the last one the whole conversion's
     assert conv.cycles_done(tmp_path) == n_cycles(rng)
+
+
+def test_summary_has_no_line_that_signoff_reads_as_a_failure(capsys):
+    """signoff takes a printed line that begins with 'error:' for the command's report of a failure
+    (the CI run of commit 0f2b0d3 judged all nine conv_fast runs as giving no value for it): the
+    summary, in both ranges and at the trim point, has none, and no `name = number` line either."""
+    for rng, temp in (("fast", 27.0), ("precise", 27.0), ("precise", 125.0)):
+        s = _summary_of(rng, temp)
+        conv.summary(s)
+        out = capsys.readouterr().out
+        for line in out.splitlines():
+            assert not re.match(r"^\s*error\b", line, re.I), line
+            assert not FIGURE_LINE.match(line), line

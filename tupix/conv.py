@@ -512,7 +512,8 @@ def main(argv=None) -> int:
 
 def summary(s: dict, stopped: int | None = None) -> None:
     """The run in words for the reader, after the figures: lines `label: value unit`, none of the
-    form `name = number`, so that signoff reads none of them as a figure."""
+    form `name = number`, so that signoff reads none of them as a figure, and none that begins with
+    `error:`, which signoff takes for the command's own report of a failure."""
     rng = s["rng"]
     n = n_cycles(rng)
     cyc = s["cycles_sim"]
@@ -534,10 +535,11 @@ def summary(s: dict, stopped: int | None = None) -> None:
         err = s["t_c"] - s["temp"]
         if rng == "fast":
             verdict = "within" if abs(err) <= 6.0 else "OUTSIDE"
-            lines.append(f"  error: {err:+.2f} degC, {verdict} the fast range's row: +-6 degC of the bench "
+            lines.append(f"  read minus bench temperature: {err:+.2f} degC, {verdict} the fast range's row: "
+                         f"+-6 degC of the bench "
                          f"temperature, untrimmed, typical constants")
         else:
-            lines.append(f"  error: {err:+.2f} degC untrimmed (typical constants, no trim)")
+            lines.append(f"  read minus bench temperature: {err:+.2f} degC untrimmed (typical constants, no trim)")
             lines.append("  the precise range's row (+-2.0 degC from -40 to 125 degC, 1.08 to 1.32 V) holds "
                          "after the one offset trim at 27 degC and 1.20 V, which is the user's step; "
                          "this run applies no trim")
