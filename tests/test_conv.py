@@ -229,3 +229,12 @@ def test_summary_has_no_line_that_signoff_reads_as_a_failure(capsys):
         for line in out.splitlines():
             assert not re.match(r"^\s*error\b", line, re.I), line
             assert not FIGURE_LINE.match(line), line
+
+
+def test_rerun_line_quotes_no_simulator_failure():
+    """The rerun's progress line names the stop without ngspice's words, which signoff takes for a
+    failed run, and without 'error'."""
+    said = conv.rerun_said("method gear reltol 1e-4")
+    assert "gear" in said and "stopped" in said
+    for bad in ("timestep too small", "error", "abort"):
+        assert bad not in said.lower()
