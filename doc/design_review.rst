@@ -179,7 +179,7 @@ extracted, signoff/core.toml and signoff/tupix.toml).
      - serious
      - Every tool the conversion starts gets the run folder's own temporary folder (TMPDIR, TEMP, TMP).
      - tests/test_readme_convert.py runs ``make convert RANGE=fast TEMP=27`` as typed until the
-       transient starts.
+       transient starts, since the fourth landing in a copy of the tree of its own (D6).
    * - F1
      - A reset half a step off between the halves gives a two-count band once chopping makes the halves
        differ.
@@ -253,7 +253,8 @@ builds on this netlist; this landing adds only what is said in their rows.
      - Own runs, tt, 27 degC, 20 cycles after the start-up: 531,000 before (1,681 iterations, 252
        points, 100 rejected, 316 MOS), 390,000 after at the step control that holds VINT (1,740, 308,
        130, 224). Timed 100-cycle run on the extracted core: 386,000, 177.5 s of CPU. conv_fast at
-       nine points: 372,000-... (CI).
+       nine points (CI run of commit a712ebb): 372,000-406,000 in the eight trapezoidal runs, 405-441 s
+       of CPU each.
    * - D2
      - The virtual ground at VSS loses charge in the hot corners.
      - serious
@@ -276,8 +277,9 @@ builds on this netlist; this landing adds only what is said in their rows.
      - moderate
      - conv_precise runs the model on the same conversion and prints count_diff_precise; the model's
        replay follows tupix_clk (G1).
-     - conv_precise is not in CI (its trapezoidal run stopped, signoff/pending precise_tt); own run:
-       see the README.
+     - conv_precise is not in CI (its trapezoidal runs stop, signoff/pending precise_tt). Own runs on
+       the one whole precise run at tt, 27 degC (cells of commit f93f1af): the model's precise code
+       956 against the transistors' 956, count_diff_precise 0 (tupix.conv's model_agreement).
    * - D6
      - The README's second command destroyed the first one's result.
      - serious

@@ -563,3 +563,15 @@ ideal phase times, or with stiff lines, gives 42.2-43.5 mV, and 200 fF added on 
 measures (v_m), so err_c holds (0.35 degC at tt); the 125 degC schedule now takes VINT 176 mV from VREF1
 (142 mV before), beyond the OTA's 150 mV. Candidates: Cm's phi1 switch slower than the OTA's recovery, or
 Cm precharged towards VREF1 before it meets VINT.
+
+Conversion bench: printed words that signoff reads as a failed run
+-------------------------------------------------------------------
+*Seen:* the CI run of commit 0f2b0d3 took no value from any of the nine conv_fast runs, and the CI run of
+commit 3ff59a8 none from fast_hot at -40 degC, the run that reran under gear; the runs had printed every
+figure.
+*Cause:* signoff reads a command's output for its own report of a failure: the summary's line
+``error: -1.39 degC, within the fast range's row`` began with ``error:``, and the rerun's progress line
+quoted ngspice's ``'Timestep too small'``.
+*Fix:* the summary says ``read minus bench temperature:``, and the progress line says that the
+trapezoidal run stopped with its step at ngspice's floor; tests hold that no summary line begins with
+``error`` or reads as a figure, and that the rerun's line quotes no simulator failure.

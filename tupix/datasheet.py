@@ -945,9 +945,11 @@ class Datasheet:
             f"conv.sp of the run's conv_fast folders). In a cycle:",
             "",
             "- CLK high, phi1: both capacitors' bottom plates on the sampled HBT node, top plates on VSS; "
-            "the comparator decides at the rising edge of phi1 (BS = 1 when VINT < VREF1) and holds BS for "
-            "the rest of the cycle.",
-            "- the non-overlap gap: the early phase opens the top plates before the bottom plates.",
+            "the comparator decides as the late phi1 begins, on VINT and VREF1 as it held them at the end "
+            "of the previous phi2 (BS = 1 when VINT < VREF1), and holds BS for the rest of the cycle.",
+            "- the non-overlap gaps: at a phase's end the early phase opens the top plates before the late "
+            "one opens the bottom plates, and at a phase's start the top plates close before the bottom "
+            "plates move.",
             "- CLK low, phi2: the capacitor that the bit selects moves its charge into Cint (BSE = 0: "
             "alpha*Cu with dVBE, VINT falls; BSE = 1: Cu with VBE, VINT rises).",
             "- CKC rises as the late phi2 ends: tupix_ctrl counts BSE and sets the next cycle's controls, "

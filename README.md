@@ -32,57 +32,52 @@ Tags: **schematic** (transistors with junction areas and estimated wire loads), 
 core, `make core`: layout, the kit's DRC, LVS, extraction with selft = 0 added), **model** (the
 real-number model, model/tupix_model.sv with the real controller, its parameters from block runs of the
 same corner and sample: the extracted core and the schematic bias, SC network, OTA and comparator, the
-switch phases from ideal sources after the clock block's logic; tupix/model.py). "CI" is `.ci/run` on a
-clean clone of commit 9ab0d99 with an empty HOME (`signoff run` on signoff/core.toml and
+switch phases replayed from a transistor run of tupix_clk in the same bench run; tupix/model.py). "CI" is
+`.ci/run` on a clean clone of commit a712ebb with an empty HOME (`signoff run` on signoff/core.toml and
 signoff/tupix.toml; the conversions there use the extracted core); "signoff sim" is
 `signoff sim signoff/tupix.toml BENCH --corner C`; "own run" is `python -m tupix.conv` (or
 `tupix.model`) outside CI.
 
 | figure | value | limit | corner | tag | run |
 |---|---|---|---|---|---|
-| fast_error (conv_fast.err_c) | tt: 1.39 (-40, rerun under gear), 1.29 (27), 0.77 (125) degC; slow_cold: 1.39 (-40, rerun under gear), 1.29 (27), 2.07 (125); fast_hot: 3.90 (-40), 1.44 (27, rerun under gear), 3.60 (125) | <= 6 degC | all | extracted core, rest schematic | CI |
-| precise_error (model_precise.err_c, one offset trim at 27 degC, 1.20 V) | tt 0.48 (115 degC, 1.08 V); slow_cold 1.47 (125 degC, 1.20 V); fast_hot 1.51 (120 degC, 1.08 V) degC; trim offsets +0.15 / -1.20 / +1.17 degC | <= 2 degC | all | model | CI |
-| precise_error_mismatch (30 samples a corner) | at most 1.36 (tt, 0 of 30 outside), 2.16 (slow_cold, 1 outside), 2.52 degC (fast_hot, 9 outside, all at 115-125 degC, 1.08 V): missed, signoff/pending with the analysis | <= 2 degC | all | model | CI |
-| precise_error_stretch | 0.48 / 1.47 / 1.51 degC | <= 1 degC (stretch) | all | model | CI |
-| fast_error_mismatch_model (fast range on the model, 30 samples a corner, no trim) | at most 4.06 (tt), 5.55 (slow_cold), 5.77 degC (fast_hot) | <= 6 degC | all | model | CI |
-| model_agreement (conv_fast.count_diff: the model on the same conversion) | 0 counts at eight points, 1 at fast_hot, -40 degC (model 760, transistors 768) | <= 2 counts | all | model against extracted core | CI |
-| model parameters at 27 degC (model_precise, nominal) | tt: alpha_eff 10.044, Cu/Cint 0.1245, leak 469 / 47 ppm a cycle (alpha*Cu / Cu), comparator offset +0.5 mV (1 mV steps), mirror level -8.0 mV from VREF1; over the 90 samples alpha_eff 9.97-10.16, comparator offset -5.5 to +4.5 mV | (model inputs) | all | model | CI |
-| model_precise cost | 42 integrator cycles a run; 73-101 s of CPU a run, 123.5 CPU-minutes for the 93 runs | (plan F3: about 40 cycles) | all | model | CI |
-| fast_error_tt_stretch | 0.77 to 1.39 degC | <= 3 degC (stretch) | tt | extracted core | CI |
-| fast_error, five mismatch draws (conv_fast at 27 degC) | N1 = 119, 120, 120, 119, 120 (seeds 1-5): 1.29, 1.44, 1.44, 1.29, 1.44 degC through the readout's centre (one count = 2.7 degC) | <= 6 degC | tt | schematic | own runs (`python -m tupix.conv --range fast --corner tt --seed S`, trap 3e-4, made before the readout's centre changed), their codes read through the present mu_of |
-| mirror_err_mv (VINT after the mirror cycle against 2*VREF1 - VINT) | -22.1 to +24.9 mV over the nine points; mismatch draws -7.9 to -36.3 mV | (about +-20 mV, plan) | all | extracted core | CI; own runs |
-| conv_fast cost a microsecond | trap runs (six): 239-271 accepted points, 1,662-2,096 Newton iterations, 1,226-1,546 s of CPU a run; gear reruns (three): 859-867 points, 4,163-4,242 iterations, 3,203-4,189 s (with the stopped first try); 323 CPU-minutes for the nine, and 66-101 s each for the model's run on the same conversion | (plan: about 900 iterations) | all | extracted core | CI |
-| step control (20 cycles against gear 1e-4 / 20 ns) | trap 1e-3, xmu 0.45: VINT within 41 uV (0.059 % of a step) at 1,633 iterations; gear 1e-4 / 50 ns (the rerun): 3.6 uV at 3,948 | 0.1 % of a step | tt | schematic | own runs, `python -m tupix.stepcheck` (doc/failures.rst) |
-| timed 100-cycle run | 421 points, 2,376 iterations, 5.7 s of CPU a microsecond (trap 3e-4, the earlier setting) | | tt | extracted core | own run, `--stop-cycles 100` |
-| precise_tt, power (conv_precise) | not run in CI (about 2.8 hours in one run, signoff/pending); own run at tt, 27 degC: N1 = 956 (479 first half, 477 second), 27.15 degC through the readout's centre (0.15 degC off; it printed 0.33 through the earlier (N1 + 1/2)/N), 32.2 uW; VINT 0.5145 V before the mirror cycle and 0.4636 V after it (mirror error -17.0 mV); 425 points, 2,416 iterations a microsecond, 13,233 s of CPU | <= 2 degC, <= 100 uW | tt | extracted core | own run with the CI's header and netlist of commit d9da66b at tt, 27 degC, trap 3e-4 (`python -m tupix.conv --range precise`, 2048 cycles, one ngspice run) |
+| fast_error (conv_fast.err_c) | tt: 1.39 (-40), 1.44 (27), 0.77 (125) degC; slow_cold: 1.39, 1.29, 2.07; fast_hot: 1.25 (-40, rerun under gear), 1.44, 3.60 | <= 6 degC | all | extracted core, rest schematic | CI |
+| model_agreement (conv_fast.count_diff: the model on the same conversion) | 0 counts at eight points, 1 at tt, 27 degC (model 952, transistors 960) | <= 2 counts | all | model against extracted core | CI |
+| fast_error_tt_stretch | 0.77 to 1.44 degC | <= 3 degC (stretch) | tt | extracted core | CI |
+| conv_fast cost a microsecond (the whole run of 270.3 us) | trap runs (eight): 283.8-309.1 accepted and 119.4-128.1 rejected points, 1,662-1,815 Newton iterations, 224 MOS, 372,000-406,000 iterations x MOS, 405-441 s of CPU a run; fast_hot at -40 degC stopped at 121.5 us (a CLK rise) and reran under gear: 719.1 points, 3,374 iterations, 993 s with the stopped try; 99-108 s each for the model's run on the same conversion | (plan: about 200,000 iterations x MOS; signoff/pending cycle_cost) | all | extracted core | CI |
+| mirror_err_mv (VINT after the mirror cycle against 2*VREF1 - VINT) | -19.0 to +75.0 mV over the nine points; +67 and +75 mV at 125 degC (fast_hot, tt): the comparator no longer loads VINT when Cm meets it (doc/failures.rst) | (about +-20 mV, plan) | all | extracted core | CI |
+| precise_error (model_precise.err_c, one offset trim at 27 degC, 1.20 V) | tt 0.35, slow_cold 1.47, fast_hot 0.66 degC | <= 2 degC | all | model | CI |
+| precise_error_mismatch (30 samples a corner) | at most 1.04 (tt, 0 of 30 outside), 2.16 (slow_cold, 1 outside: sample 2), 1.74 degC (fast_hot, 0 outside; 2.52 with 9 outside on the landed netlist): missed at slow_cold, signoff/pending | <= 2 degC | all | model | CI |
+| precise_error_stretch | 0.35 / 1.47 / 0.66 degC | <= 1 degC (stretch) | all | model | CI |
+| fast_error_mismatch_model (fast range on the model, 30 samples a corner, no trim) | at most 4.05 (tt), 5.55 (slow_cold), 4.45 degC (fast_hot) | <= 6 degC | all | model | CI |
+| model parameters at 27 degC (model_precise, nominal) | tt: alpha_eff 10.0025, leak 524 / 52 ppm a cycle (alpha*Cu / Cu), comparator offset -0.48 mV, mirror level -4.6 mV, reset level -1.3 mV; over the 90 samples alpha_eff 9.964-10.077, comparator offset -4.5 to +3.5 mV | (model inputs) | all | model | CI |
+| model's clock replay (model_precise, tt) | clk_gap 8.42 ns, early 1.93 ns at the phase end and 1.95 ns at its start (on the lines under their loads), the replayed lines within 15 ps of the transistor run of tupix_clk | | tt | model against schematic tupix_clk | CI |
+| model_precise cost | a clock run of tupix_clk (7 cycles at three temperatures) and 42 integrator cycles a run; 104-124 s of CPU a run, 176 CPU-minutes for the 93 runs | (plan F3: about 40 cycles) | all | model | CI |
+| cost of a cycle before and after (20 cycles after the start-up) | landed netlist: 252 accepted and 100 rejected points, 1,681 iterations, 316 MOS, 531,000 iterations x MOS (trap 1e-3, xmu 0.45); delay-line clock block: 308 and 130, 1,740 iterations, 224 MOS, 390,000 (trap 5e-4, xmu 0.45, the setting that holds VINT) | about 200,000 (plan; missed: signoff/pending cycle_cost) | tt | schematic | own runs on the cells of commits faf23f3 and f93f1af (doc/failures.rst) |
+| timed 100-cycle run | 302.9 accepted and 127.7 rejected points, 1,723.5 iterations a microsecond of the 114.5 us run, 224 MOS (386,000), 177.5 s of CPU, step_retries 0 | | tt | extracted core | own run, `--stop-cycles 100`, cells of commit f93f1af, trap 5e-4, xmu 0.45 |
+| step control (20 cycles against gear) | trap 5e-4, xmu 0.45: VINT within 0.053 % of a step at tt, 0.087 % at slow_cold (gear 1e-4 / 20 ns), 0.048 % at fast_hot (gear 2e-5 / 10 ns; gear 1e-4 is itself 0.12 % off there); trap 1e-3, xmu 0.45 drifted 0.26 % at tt | 0.1 % of a step | all | schematic | own runs, `python -m tupix.stepcheck`, cells of commit f93f1af |
+| precise_tt, power (conv_precise) | not in CI: the trapezoidal precise runs stop (tt, 27 degC at 375.5 us; -40 degC at 1,823.5 us; with xmu 0.3, 125 degC at 68.5 us: signoff/pending); the one whole run, tt, 27 degC, xmu 0.3: N1 = 956 (479 + 477), 27.15 degC read (0.15 degC off), 32.07 uW, mirror error +0.45 mV, 308.8 points, 124.5 rejected, 1,828 iterations a microsecond (409,500 iterations x MOS), 3,288 s of CPU; the model on the same conversion: 956, count_diff_precise 0 (111 s of CPU) | <= 2 degC, <= 100 uW | tt | extracted core | own runs, cells of commit f93f1af |
 | supply_shift (fe_supply.shift_c) | worst 0.187 degC (slow_cold) | <= 0.5 degC | all | extracted | CI (both configurations) |
-| drawn core (tupix_core) | 3327 um2, 70.5 fF of wiring; 0 DRC errors, LVS match (21 devices) | | | extracted | CI (signoff/core.toml) |
+| drawn core (tupix_core) | 3327 um2; 0 DRC errors, LVS match | | | extracted | CI (signoff/core.toml) |
 | ota_gain (ota_ac.gain_db) | 74.4 dB tt, 76.8 slow_cold, 71.6 fast_hot | >= 60 dB | all | schematic | CI |
 | ota_phase_margin (ota_ac.pm_deg) | 70.8 deg tt, 68.1 slow_cold, 67.1 fast_hot | >= 55 deg | all | schematic | CI |
 | bias_settle (bias_start.settle_us) | 0 us at every corner | <= 20 us | all | schematic | CI |
 | bias_dip (bias_dip.settle_us) | worst 0.98 us (dips to 0 V and to the highest level that stops the loop) | <= 20 us | all | schematic | CI |
 | fast_fe_mismatch (front end, 30 samples) | 1.50 degC (worst of 30) | <= 6 degC | tt | extracted core | CI |
-| clk_gap / clk_early / clk_ctl_window | 7.66-8.47 / 1.49-1.67 / 7.49-8.22 ns | 5-30 / >= 1 / >= 3 ns | all | schematic | CI |
-| cmp_offset (30 samples) / cmp_delay | -2.73 to +3.43 mV / 3.2-10.5 ns | +-5 mV / <= 30 ns | tt / all | schematic | CI |
-| logic_bench / logic_reset (logic_tb) | 0 failed checks / 0 unknown outputs after reset; the fault ctrl_half_low caught | 0 / 0 | | RTL with the model's core | CI |
+| clk_gap / clk_early / clk_early_start / clk_ctl_window | 8.07-10.17 / 2.02-2.11 / 1.98-2.32 / 8.07-10.17 ns | 5-30 / >= 1 / >= 1 / >= 3 ns | all | schematic | CI |
+| tupix_clk / tupix_cmp size and current | 114 MOS (184 before), 0.29-0.72 uA at 1 MHz; 27 MOS (49 before) | | all | schematic | CI (clk_gap, cmp_offset) |
+| cmp_offset (30 samples) / cmp_delay | -2.67 to +2.73 mV / 2.85-9.90 ns | +-5 mV / <= 30 ns | tt / all | schematic | CI |
+| logic_bench / logic_reset (logic_tb) | 0 failed checks / 0 unknown outputs after reset; the faults ctrl_half_low and ctrl_mir_unreset caught | 0 / 0 | | RTL with the model's core | CI |
 | logic_setup_slack / logic_hold_slack / logic_route_violations (logic_flow) | 1.95 ns / 0.125 ns / 0 (stock ORFS, ihp-sg13g2, slow and fast, 5 % derate) | >= 0 / >= 0 / 0 | | routed tupix_ctrl | CI |
-| ideal converter (make model IDEAL=1) | band 0.947-0.951 counts, -0.47 to +0.49 about the readout's centre, at -40/27/125 degC, both ranges; 1.90-1.97 counts with a reset between the halves | one count (plan F1) | | model core | own run |
-| int_step alpha_eff (half 0 / 1) | 10.051 / 9.997 | (the int_step bench; the model takes model_precise's own runs) | tt | schematic | python -m tupix.intstep --corner tt |
-| int_step q0, q1 (half 0 / 1) | -0.127, +0.306 / +0.009, -0.136 mV at VINT | (the int_step bench) | tt | schematic | python -m tupix.intstep --corner tt |
-| int_step ref_residual_uv, reset_err_mv | 0.006 uV, 0.85 mV | <= 20 uV (budget) | tt | schematic | python -m tupix.intstep --corner tt |
-| crossings (slow and cold, fast at 1.08 V and hot, passives against MOS) | every row holds; the OTA misses its 70 dB design target at ff, 1.08 V, 125 degC | | | schematic | doc/crossings.rst |
-
-The CI run of commit 9ab0d99 (clean clone, empty HOME): signoff/core.toml SIGNOFF PASS, pytest 160 passed,
-signoff/tupix.toml SIGNOFF OPEN (21 of 24 rows met; open, on `signoff/pending`: precise_error_mismatch,
-precise_tt, power); five faults caught (bias start-up leg, ctrl_half_low, ctrl_mir_unreset, alpha_cu_short
-in signoff/tupix.toml; core_wrong_side in signoff/core.toml); CI wall time 5472 s, CI CPU total 573.1 min
-(against 200: signoff/pending). conv_fast's figures equal, value for value, those of the CI runs of commits
-052471b and 936ad2e.
+| ideal converter (make model IDEAL=1) | band 0.947-0.951 counts, -0.47 to +0.49 about the readout's centre, at -40/27/125 degC, both ranges; 1.90-1.97 counts with a reset between the halves | one count (plan F1) | | model core | own run (the model core, unchanged by this landing) |
+| int_step (half 0 / 1) | alpha_eff 9.993 / 9.998, Cu/Cint 0.12495 / 0.12487, q0 -0.176 / -0.019 mV, q1 -0.203 / -0.202 mV, reset_err 1.21 mV, ref_residual 0.006 uV | <= 20 uV (budget, ref_residual) | tt | extracted core, rest schematic | signoff sim int_step --corner tt, commit 0f2b0d3 |
+| fast_error, five mismatch draws (conv_fast at 27 degC) | N1 = 119, 120, 120, 119, 120 (seeds 1-5): 1.29, 1.44, 1.44, 1.29, 1.44 degC | <= 6 degC | tt | schematic | own runs on the landed netlist before the clock block's redesign (trap 3e-4), not rerun |
+| crossings (slow and cold, fast at 1.08 V and hot, passives against MOS) | every row held; the OTA missed its 70 dB design target at ff, 1.08 V, 125 degC | | | schematic | doc/crossings.rst, made before the clock block's redesign, not rerun |
 
 Every row of the specification is judged by the CI run at every corner; what is not met or not built
 stands in `signoff/pending`, which CI prints. The cause of the first landing's stopping transients
-(design review R9), the cost of a conversion, the trapezoidal runs' stops at -40 degC with their rerun
-under gear, and the readout's centring are in doc/failures.rst; the review's rows with the runs that
+(design review R9), the cost of a conversion and the clock block's redesign for it, the step control,
+the trapezoidal runs' stops (in the comparator's decision or at a CLK rise) with their rerun under gear,
+and the readout's centring are in doc/failures.rst; the review's rows with the runs that
 cover them in doc/design_review.rst. doc/datasheet.rst is generated by `make datasheet` from a CI run.
 
 ## Set-up (two commands)
@@ -142,8 +137,9 @@ benches (int_step takes no PASSIVES or SEED); NO_MODEL=1 leaves the model's run 
 convert (it needs VDD 1.08, 1.2 or 1.32). Every argument is checked before any simulation: a bad one
 gives one line on stderr (then make's own `Error 2` line) and exit status 2.
 
-`.ci/run` is the CI entry: it sets up the venv and runs `make test` (which builds the drawn core first),
-then prints the CI's wall time and CPU total.
+`.ci/run` is the CI entry: it sets up the venv and runs `make test` (which builds the drawn core first,
+then starts `signoff run signoff/tupix.toml`, the longest, in the background beside pytest and
+`signoff run signoff/core.toml`, and prints its report last), then prints the CI's wall time and CPU total.
 
 ## Layout of the tree
 
