@@ -253,7 +253,7 @@ builds on this netlist; this landing adds only what is said in their rows.
      - Own runs, tt, 27 degC, 20 cycles after the start-up: 531,000 before (1,681 iterations, 252
        points, 100 rejected, 316 MOS), 390,000 after at the step control that holds VINT (1,740, 308,
        130, 224). Timed 100-cycle run on the extracted core: 386,000, 177.5 s of CPU. conv_fast at
-       nine points (CI run of commit a712ebb): 372,000-406,000 in the eight trapezoidal runs, 405-441 s
+       nine points (CI run of commit a712ebb): 372,000-406,000 in the eight trapezoidal runs, 371-397 s
        of CPU each.
    * - D2
      - The virtual ground at VSS loses charge in the hot corners.
@@ -311,10 +311,12 @@ builds on this netlist; this landing adds only what is said in their rows.
      - A 2048-cycle run cannot carry a solver stop.
      - serious
      - step_retries printed. The stops' cause narrowed, not found at device level (doc/failures.rst):
-       they fall 16-17 ns after a CLK rise, in the comparator's decision, on the old and the new
-       netlist. conv_precise stays out of CI.
-     - Nine conv_fast points with step_retries = 0 (own runs and CI); the precise run at tt, 27 degC
-       stopped at 375.5 us (own run).
+       they fall in the comparator's decision, 16-21 ns after a CLK rise, or at a CLK rise itself, on
+       the old and the new netlist. conv_precise stays out of CI. make test starts signoff/tupix.toml
+       first, beside pytest and signoff/core.toml.
+     - CI run of commit a712ebb: conv_fast step_retries 0 at eight points, 1 at fast_hot, -40 degC
+       (121.5 us, a CLK rise); CI wall time 2547 s with set-up and the core's run (80 minutes the
+       bar), CPU total 276.8 min. Own precise runs: three of four stopped (signoff/pending precise_tt).
    * - G3
      - The integrator's acceptance measured the halves' agreement, not what the row feels.
      - serious

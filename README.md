@@ -43,7 +43,7 @@ signoff/tupix.toml; the conversions there use the extracted core); "signoff sim"
 | fast_error (conv_fast.err_c) | tt: 1.39 (-40), 1.44 (27), 0.77 (125) degC; slow_cold: 1.39, 1.29, 2.07; fast_hot: 1.25 (-40, rerun under gear), 1.44, 3.60 | <= 6 degC | all | extracted core, rest schematic | CI |
 | model_agreement (conv_fast.count_diff: the model on the same conversion) | 0 counts at eight points, 1 at tt, 27 degC (model 952, transistors 960) | <= 2 counts | all | model against extracted core | CI |
 | fast_error_tt_stretch | 0.77 to 1.44 degC | <= 3 degC (stretch) | tt | extracted core | CI |
-| conv_fast cost a microsecond (the whole run of 270.3 us) | trap runs (eight): 283.8-309.1 accepted and 119.4-128.1 rejected points, 1,662-1,815 Newton iterations, 224 MOS, 372,000-406,000 iterations x MOS, 405-441 s of CPU a run; fast_hot at -40 degC stopped at 121.5 us (a CLK rise) and reran under gear: 719.1 points, 3,374 iterations, 993 s with the stopped try; 99-108 s each for the model's run on the same conversion | (plan: about 200,000 iterations x MOS; signoff/pending cycle_cost) | all | extracted core | CI |
+| conv_fast cost a microsecond (the whole run of 270.3 us) | trap runs (eight): 283.8-309.1 accepted and 119.4-128.1 rejected points, 1,662-1,815 Newton iterations, 224 MOS, 372,000-406,000 iterations x MOS, 371-397 s of CPU a run; fast_hot at -40 degC stopped at 121.5 us (a CLK rise) and reran under gear: 719.1 points, 3,374 iterations, 926 s with the stopped try; 97-103 s each for the model's run on the same conversion | (plan: about 200,000 iterations x MOS; signoff/pending cycle_cost) | all | extracted core | CI |
 | mirror_err_mv (VINT after the mirror cycle against 2*VREF1 - VINT) | -19.0 to +75.0 mV over the nine points; +67 and +75 mV at 125 degC (fast_hot, tt): the comparator no longer loads VINT when Cm meets it (doc/failures.rst) | (about +-20 mV, plan) | all | extracted core | CI |
 | precise_error (model_precise.err_c, one offset trim at 27 degC, 1.20 V) | tt 0.35, slow_cold 1.47, fast_hot 0.66 degC | <= 2 degC | all | model | CI |
 | precise_error_mismatch (30 samples a corner) | at most 1.04 (tt, 0 of 30 outside), 2.16 (slow_cold, 1 outside: sample 2), 1.74 degC (fast_hot, 0 outside; 2.52 with 9 outside on the landed netlist): missed at slow_cold, signoff/pending | <= 2 degC | all | model | CI |
@@ -51,7 +51,7 @@ signoff/tupix.toml; the conversions there use the extracted core); "signoff sim"
 | fast_error_mismatch_model (fast range on the model, 30 samples a corner, no trim) | at most 4.05 (tt), 5.55 (slow_cold), 4.45 degC (fast_hot) | <= 6 degC | all | model | CI |
 | model parameters at 27 degC (model_precise, nominal) | tt: alpha_eff 10.0025, leak 524 / 52 ppm a cycle (alpha*Cu / Cu), comparator offset -0.48 mV, mirror level -4.6 mV, reset level -1.3 mV; over the 90 samples alpha_eff 9.964-10.077, comparator offset -4.5 to +3.5 mV | (model inputs) | all | model | CI |
 | model's clock replay (model_precise, tt) | clk_gap 8.42 ns, early 1.93 ns at the phase end and 1.95 ns at its start (on the lines under their loads), the replayed lines within 15 ps of the transistor run of tupix_clk | | tt | model against schematic tupix_clk | CI |
-| model_precise cost | a clock run of tupix_clk (7 cycles at three temperatures) and 42 integrator cycles a run; 104-124 s of CPU a run, 176 CPU-minutes for the 93 runs | (plan F3: about 40 cycles) | all | model | CI |
+| model_precise cost | a clock run of tupix_clk (7 cycles at three temperatures) and 42 integrator cycles a run; 95-117 s of CPU a run, 162 CPU-minutes for the 93 runs | (plan F3: about 40 cycles) | all | model | CI |
 | cost of a cycle before and after (20 cycles after the start-up) | landed netlist: 252 accepted and 100 rejected points, 1,681 iterations, 316 MOS, 531,000 iterations x MOS (trap 1e-3, xmu 0.45); delay-line clock block: 308 and 130, 1,740 iterations, 224 MOS, 390,000 (trap 5e-4, xmu 0.45, the setting that holds VINT) | about 200,000 (plan; missed: signoff/pending cycle_cost) | tt | schematic | own runs on the cells of commits faf23f3 and f93f1af (doc/failures.rst) |
 | timed 100-cycle run | 302.9 accepted and 127.7 rejected points, 1,723.5 iterations a microsecond of the 114.5 us run, 224 MOS (386,000), 177.5 s of CPU, step_retries 0 | | tt | extracted core | own run, `--stop-cycles 100`, cells of commit f93f1af, trap 5e-4, xmu 0.45 |
 | step control (20 cycles against gear) | trap 5e-4, xmu 0.45: VINT within 0.053 % of a step at tt, 0.087 % at slow_cold (gear 1e-4 / 20 ns), 0.048 % at fast_hot (gear 2e-5 / 10 ns; gear 1e-4 is itself 0.12 % off there); trap 1e-3, xmu 0.45 drifted 0.26 % at tt | 0.1 % of a step | all | schematic | own runs, `python -m tupix.stepcheck`, cells of commit f93f1af |
@@ -72,6 +72,14 @@ signoff/tupix.toml; the conversions there use the extracted core); "signoff sim"
 | int_step (half 0 / 1) | alpha_eff 9.993 / 9.998, Cu/Cint 0.12495 / 0.12487, q0 -0.176 / -0.019 mV, q1 -0.203 / -0.202 mV, reset_err 1.21 mV, ref_residual 0.006 uV | <= 20 uV (budget, ref_residual) | tt | extracted core, rest schematic | signoff sim int_step --corner tt, commit 0f2b0d3 |
 | fast_error, five mismatch draws (conv_fast at 27 degC) | N1 = 119, 120, 120, 119, 120 (seeds 1-5): 1.29, 1.44, 1.44, 1.29, 1.44 degC | <= 6 degC | tt | schematic | own runs on the landed netlist before the clock block's redesign (trap 3e-4), not rerun |
 | crossings (slow and cold, fast at 1.08 V and hot, passives against MOS) | every row held; the OTA missed its 70 dB design target at ff, 1.08 V, 125 degC | | | schematic | doc/crossings.rst, made before the clock block's redesign, not rerun |
+
+The CI run of commit a712ebb (clean clone, empty HOME): signoff/core.toml SIGNOFF PASS, pytest 276 passed,
+signoff/tupix.toml SIGNOFF OPEN (22 of 25 rows met; open, on `signoff/pending`: precise_error_mismatch at
+slow_cold, precise_tt, power); four faults caught in signoff/tupix.toml (bias_startup_open, ctrl_half_low,
+ctrl_mir_unreset, alpha_cu_short) and core_wrong_side in signoff/core.toml; CI wall time 2547 s (the
+80-minute bar met), CI CPU total 276.8 min. The CI runs of commits 0f2b0d3 and 3ff59a8 before it failed on
+words that the conversion bench printed (doc/failures.rst); their model and block figures equal this
+run's.
 
 Every row of the specification is judged by the CI run at every corner; what is not met or not built
 stands in `signoff/pending`, which CI prints. The cause of the first landing's stopping transients
