@@ -7,13 +7,15 @@ Vdd VDDK 0 {vdd}
 * CLK: 1 MHz through 1 kohm with 2 ns edges
 Vclk CLKS 0 PULSE(0 {vdd} 0.5u 2n 2n 498n 1u)
 Rclk CLKS CLK 1k
-* RST, HALF and MIR change 2.5 ns after CLK rises, as tupix_ctrl drives them from CKC: cycles 0-1
+* RST, HALF and MIR change 5.5 ns after CLK rises, as tupix_ctrl drives them from CKC (CKC rises
+* 3.0-4.0 ns after CLK, the controller's bridges and 1 ns edges follow; model_precise's clock run
+* measured 5.35-5.70 ns at tt, 27 degC): cycles 0-1
 * reset, 2-5 convert, 6 mirror (HALF and MIR high), 7-9 convert with HALF, 10-11 reset
-Vrst RSTS 0 PWL(0 {vdd} 2.5025u {vdd} 2.5035u 0 10.5025u 0 10.5035u {vdd})
+Vrst RSTS 0 PWL(0 {vdd} 2.5055u {vdd} 2.5065u 0 10.5055u 0 10.5065u {vdd})
 Rrst RSTS RST 1k
-Vhalf HALFS 0 PWL(0 0 6.5025u 0 6.5035u {vdd} 10.5025u {vdd} 10.5035u 0)
+Vhalf HALFS 0 PWL(0 0 6.5055u 0 6.5065u {vdd} 10.5055u {vdd} 10.5065u 0)
 Rhalf HALFS HALF 1k
-Vmir MIRS 0 PWL(0 0 6.5025u 0 6.5035u {vdd} 7.5025u {vdd} 7.5035u 0)
+Vmir MIRS 0 PWL(0 0 6.5055u 0 6.5065u {vdd} 7.5055u {vdd} 7.5065u 0)
 Rmir MIRS MIR 1k
 * BS changes 25 ns after CLK rises, as the comparator does (1, 0, 0, 1 in cycles 2-5); BSB is its
 * complement (the comparator's SR latch gives both)

@@ -513,7 +513,8 @@ Whole conversion: the trapezoidal stops fall in the comparator's decision (desig
 extracted core, trap 5e-4 with xmu 0.45) ran whole without a stop, but the precise conversion at tt,
 27 degC stopped 375.517 us in ('timestep too small', a step of 1.25e-19 s, naming the first QA unit's
 VBIC instance, x45) and reran from the start under gear, and the one at tt, -40 degC stopped 1,823.5 us
-in, at a CLK rise itself (its breakpoint), naming the same instance. The landed netlist's stop at ss, 1.08 V, 125
+in, at a CLK rise itself (its breakpoint), naming the same instance. With more damping (xmu 0.3) the
+run at tt, 125 degC stopped 68.521 us in, 21 ns after a CLK rise; the one at tt, 27 degC ran whole. The landed netlist's stop at ss, 1.08 V, 125
 degC (schematic core) came at 234.516 us, naming the QA unit too.
 *Found (own runs):* both stops, and a third one made by moving the controller's bridge delays from 0.2
 to 1 ns (124.516 us), fall 16-17 ns after a CLK rise: in the comparator's decision, with the SR latch
@@ -575,3 +576,12 @@ quoted ngspice's ``'Timestep too small'``.
 *Fix:* the summary says ``read minus bench temperature:``, and the progress line says that the
 trapezoidal run stopped with its step at ngspice's floor; tests hold that no summary line begins with
 ``error`` or reads as a figure, and that the rerun's line quotes no simulator failure.
+
+README's test: the second set-up command emptied the first one's result (design review D6)
+-------------------------------------------------------------------------------------------
+*Seen:* after ``make test`` a finished ``make convert RANGE=fast TEMP=27`` run's ctrl_log.txt was empty.
+*Cause:* tests/test_readme_convert.py ran the README's command in the repository itself, in the user's
+run folder build/convert/fast_tt_1.2_27.0, and stopped it once the transient had begun.
+*Fix:* the test runs the command as typed in a copy of the tree in pytest's temporary folder
+(tests/usertree.py), and a second test puts a finished result where the user's run is kept and shows it
+unchanged byte for byte; nothing in ``make test`` writes into build/convert/.

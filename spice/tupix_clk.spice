@@ -76,6 +76,7 @@ XP2I P2 CKC VDD VSS tupix_clk_inv wn=0.3u wp=0.6u
 * between two cycles. RST and MIR arrive through 1 kohm of wire; one inverter each gives the
 * active-low levels that the gates below take (TM0 = !MIR is also Cm's top plate to VSS outside the
 * mirror cycle)
+* RB drives three gate inputs (minimum); TM0 also drives Cm's 0.3u switch and its line (2x minimum)
 XIR RST RB VDD VSS tupix_clk_inv
 XIM MIR TM0 VDD VSS tupix_clk_inv wn=0.3u wp=0.6u
 * swap drivers: SWAP = HALF (the core's four steering PMOS and the Cu path's half multiplexers)
@@ -86,6 +87,7 @@ XOSW SWAPB SWAP VDD VSS tupix_clk_inv wn=0.5u wp=1.0u
 * is on); BSE drives the controller's input, one NAND3 and BSEB's inverter
 XXT0 BS BSE SWAPB SWAP VDD VSS tupix_clk_tgs
 XXT1 BSB BSE SWAP SWAPB VDD VSS tupix_clk_tgs
+* BSEB drives one NAND3 input: minimum
 XBSEI BSE BSEB VDD VSS tupix_clk_inv
 * enables, active low: alpha*Cu transfers when BSE = 0, Cu when BSE = 1, neither in a reset or
 * mirror cycle

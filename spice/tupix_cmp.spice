@@ -4,9 +4,9 @@
 * A sampled-input PMOS StrongARM latch (a StrongARM turned upside down: inputs near
 * 0.5 V at 1.08 V leave a PMOS pair about 0.5 V of drive, an NMOS pair almost none) with a NAND
 * SR latch that holds BS (1 when INN < INP) through the reset phase. No static current.
-* cmp_offset at tt / slow_cold / fast_hot: delay at 5 mV overdrive 4.2 / 10.0 / 3.1 ns, current
-* at 1 MHz 0.31 / 0.23 / 0.69 uA (before the gate-level wire loads; the run with them is in
-* doc/crossings.rst). Junction areas: as = ad = W * 0.34u, ps = pd = 2 * (W + 0.34u).
+* cmp_offset at tt / slow_cold / fast_hot (CI run of commit a712ebb, clocked by tupix_clk's late
+* phases): delay at 5 mV overdrive 4.0 / 9.9 / 2.9 ns, current at 1 MHz 0.26 / 0.19 / 0.53 uA.
+* Junction areas: as = ad = W * 0.34u, ps = pd = 2 * (W + 0.34u).
 
 * clocks from tupix_clk, no shaping here: CKB is the late phi1 inverted (low: tail on, reset off,
 * deciding; high: tail off, X1, X2, O1, O2 reset), TR/TRB the late phi2 and its complement (the
@@ -29,7 +29,7 @@ XCS2 GN VSS cap_cmim w=11.5u l=11.5u
 XMT TAIL CKB VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * input pair, 10 um x 1 um (WL 10 um2, 2.2 mV*um/sqrt(WL) in this kit): 0.98 mV sigma, the
 * largest share of the offset (about 1.2 mV sigma in all by hand; the 30-sample run at tt with the
-* gate-level wire loads gives -2.73..3.43 mV, sigma 1.5 mV);
+* gate-level wire loads gives -2.67..+2.73 mV in the CI run of commit a712ebb);
 * bulk on VDD (one shared n-well). The lower gate wins: INN < INP -> X2 first -> O2 high -> BS = 1
 XM1 X1 GP TAIL VDD sg13_lv_pmos w=10.0u l=1.0u ng=1 as=3.40p ad=3.40p ps=20.68u pd=20.68u
 XM2 X2 GN TAIL VDD sg13_lv_pmos w=10.0u l=1.0u ng=1 as=3.40p ad=3.40p ps=20.68u pd=20.68u

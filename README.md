@@ -63,7 +63,7 @@ signoff/tupix.toml; the conversions there use the extracted core); "signoff sim"
 | bias_settle (bias_start.settle_us) | 0 us at every corner | <= 20 us | all | schematic | CI |
 | bias_dip (bias_dip.settle_us) | worst 0.98 us (dips to 0 V and to the highest level that stops the loop) | <= 20 us | all | schematic | CI |
 | fast_fe_mismatch (front end, 30 samples) | 1.50 degC (worst of 30) | <= 6 degC | tt | extracted core | CI |
-| clk_gap / clk_early / clk_early_start / clk_ctl_window | 8.07-10.17 / 2.02-2.11 / 1.98-2.32 / 8.07-10.17 ns | 5-30 / >= 1 / >= 1 / >= 3 ns | all | schematic | CI |
+| clk_gap / clk_early / clk_early_start / clk_ctl_window | 8.07-10.17 / 2.02-2.11 / 1.98-2.32 / 8.07-10.17 ns | 5-30 / >= 1 / >= 1 / >= 3 ns | all | schematic | CI; with the bench's RST, HALF and MIR moved after CKC (as the controller drives them), signoff sim at the three corners after commit e2cee22 gives the same within 0.01 ns |
 | tupix_clk / tupix_cmp size and current | 114 MOS (184 before), 0.29-0.72 uA at 1 MHz; 27 MOS (49 before) | | all | schematic | CI (clk_gap, cmp_offset) |
 | cmp_offset (30 samples) / cmp_delay | -2.67 to +2.73 mV / 2.85-9.90 ns | +-5 mV / <= 30 ns | tt / all | schematic | CI |
 | logic_bench / logic_reset (logic_tb) | 0 failed checks / 0 unknown outputs after reset; the faults ctrl_half_low and ctrl_mir_unreset caught | 0 / 0 | | RTL with the model's core | CI |
