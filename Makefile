@@ -106,8 +106,9 @@ flow: $(PY)
 
 # the datasheet from one sign-off run: doc/datasheet.rst and
 # doc/plots/{fast_error,precise_error,mismatch,model_mismatch,noise}.png
-# (generated, committed with tupix/datasheet.py), with the .noise estimate of benches/noise.sp run here
-# at the three corners. RUN names the run that made the figures; SIGNOFF_OUT is its folder, e.g.
+# (generated, committed with tupix/datasheet.py), the words from doc/datasheet.rst.in, with the .noise
+# estimate of benches/noise.sp run here at the three corners. A missing or unparsed input stops it before
+# anything is written. RUN names the run that made the figures; SIGNOFF_OUT is its folder (read only), e.g.
 # make datasheet RUN="CI run of commit d9da66b" SIGNOFF_OUT=build/signoff
 RUN         ?=
 SIGNOFF_OUT ?= build/signoff

@@ -138,11 +138,73 @@ def test_text_from_files_is_escaped():
     assert ds.esc("largest |T - temp|") == "largest \\|T - temp\\|"
 
 
+TEMPLATE = ROOT / "doc" / "datasheet.rst.in"
+
+
 def test_rtl_and_pins_read():
     r = ds.ctrl_rtl(ROOT)
-    assert r["n_half_precise"] == 8 * r["n_half_fast"] and r["fast_scale"] == 8
-    assert {n for _, _, n in r["ports"]} == set(ds.CTRL_PINS)
-    assert set(ds.afe_ports(ROOT)) == set(ds.AFE_PINS)
+    assert r["n_half_precise"] == 8 * r["n_half_fast"] and r["fast_scale"] == 8 and r["reset_cycles"] == 2
+    assert [n for _, _, n in r["ports"]][:3] == ["clk", "rst_n", "start"] and ("output", "[11:0]", "code") in r["ports"]
+    assert ds.afe_ports(ROOT)[:3] == ["VDD", "VSS", "CLK"]
+    # the template's hand-written pin tables list both parts' ports in the sources' order
+    ds.check_pins(TEMPLATE.read_text(), ds.afe_ports(ROOT), r)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("   * - VBEB\n     - bench\n", "   * - VBEX\n     - bench\n", "tupix_afe's pins"),
+    ("   * - rst_n\n     - input\n", "   * - rst_n\n     - output\n", "tupix_ctrl's pins"),
+    ("   * - done\n", "   * - ready\n", "tupix_ctrl's pins"),
+    (".. pins of tupix_ctrl\n", "", "no line '.. pins of tupix_ctrl'"),
+])
+def test_pin_table_that_differs_from_its_source_fails(old, new, says):
+    text = TEMPLATE.read_text()
+    assert old in text
+    with pytest.raises(ds.DatasheetError, match=says):
+        ds.check_pins(text.replace(old, new, 1), ds.afe_ports(ROOT), ds.ctrl_rtl(ROOT))
+
+
+def test_a_port_added_to_the_source_fails():
+    ports = ds.afe_ports(ROOT) + ["VTEST"]
+    with pytest.raises(ds.DatasheetError, match="tupix_afe's pins"):
+        ds.check_pins(TEMPLATE.read_text(), ports, ds.ctrl_rtl(ROOT))
+
+
+def test_render_fills_every_place_and_places_every_fill():
+    assert ds.render("a {{x}} b {{y}}\n", {"x": "1", "y": "two\n"}) == "a 1 b two\n"
+    with pytest.raises(ds.DatasheetError, match=r"places without a fill \['y'\]"):
+        ds.render("a {{x}} b {{y}}", {"x": "1"})
+    with pytest.raises(ds.DatasheetError, match=r"fills without a place \['z'\]"):
+        ds.render("a {{x}}", {"x": "1", "z": "2"})
+
+
+def test_a_figure_without_its_tag_or_run_fails():
+    good = ds.figure("a.png", 600, "A plot.", "schematic", "a test run")
+    assert "Tag: schematic. Run: a test run." in good
+    ds.check_figures("Text.\n\n" + good + "\nMore text.\n")
+    with pytest.raises(ds.DatasheetError, match="b.png"):
+        ds.check_figures(good + "\n.. figure:: plots/b.png\n   :width: 600\n\n   A plot (a test run).\n")
+
+
+def test_missing_template_fails_and_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "datasheet.rst"
+    rc = ds.main(["--signoff-dir", str(MINI / "run"), "--run", "a test run", "--out", str(out),
+                  "--template", str(tmp_path / "none.rst.in")])
+    assert rc == 1 and not out.exists()
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_committed_datasheet_is_the_templates_output():
+    """Every line that the template writes by hand stands, in its order, in the committed datasheet,
+    with the host's sequence, the offset trim as the user's step and every plot's tag and run."""
+    text = (ROOT / "doc" / "datasheet.rst").read_text()
+    lines = iter(l for l in text.splitlines() if l.strip())
+    for want in (l for l in TEMPLATE.read_text().splitlines() if l.strip() and "{{" not in l):
+        assert any(l == want for l in lines), f"not in doc/datasheet.rst, or out of order: {want!r}"
+    for words in ("Using Tupix: the host's sequence", "**Reset.**", "**Start with range.**", "**Wait for done.**",
+                  "**Read code.**", "Offset trim (the user's step)", "Keep offset = T_read - T0."):
+        assert words in text
+    ds.check_figures(text)
+    assert text.count(".. figure::") == 6
 
 
 def test_committed_datasheet_is_clean_restructuredtext():
@@ -263,6 +325,10 @@ def test_samples_short_or_misplaced_fail(tmp_path, old, new, says):
         model_run(m).samples("precise_error_mismatch")
 
 
+def joined(fills: dict) -> str:
+    return "\n\n".join(str(v) for v in fills.values())
+
+
 def model_sheet(tmp_path, root=MODEL, pending=None) -> "ds.Datasheet":
     """A datasheet of the model case without the project's own sources and noise runs: only what
     the model's sections read."""
@@ -279,7 +345,7 @@ def model_sheet(tmp_path, root=MODEL, pending=None) -> "ds.Datasheet":
 
 def test_precise_section_shows_each_corner_the_model_tag_and_the_plot(tmp_path):
     d = model_sheet(tmp_path, pending={"model:spec:precise_error": "a reason still open", "other": "x"})
-    text = d.section_precise()
+    text = joined(d.fill_precise())
     assert "model (block runs: extracted: blk_b; schematic: blk_a)" in text
     assert "   * - tt\n     - 0.90\n     - 125 degC, 1.2 V\n     - +0.30\n     - 2.40\n" in text
     assert "   * - fast_hot\n     - no value\n     - error: ngspice model_blocks.sp failed (exit 1)\n" in text
@@ -294,7 +360,7 @@ def test_precise_section_without_runs_prints_the_pending_reasons(tmp_path):
     shutil.rmtree(m / "run" / "model" / "spec" / "mp")
     d = model_sheet(tmp_path, m, pending={"model:spec:precise_error": "the model is not built yet",
                                           "model": "partly built"})
-    text = d.section_precise()
+    text = joined(d.fill_precise())
     assert "**not measured yet**" in text and "- model:spec:precise_error: the model is not built yet" in text
     assert "- model: partly built" in text and not d.plots
 
@@ -309,7 +375,7 @@ def test_model_mismatch_rows_per_corner_and_plot(tmp_path):
     cr._tags["fe"] = "schematic"
     cr.values += [{"row": n, "where": f"tt sample {k}", "value": v, "unit": "degC", "netlist": "x"}
                   for n in ("fast_fe_mismatch", "cmp_offset") for k, v in ((1, 0.5), (2, 0.7))]
-    text = d.section_mismatch()
+    text = joined(d.fill_mismatch())
     assert ("   * - precise_error_mismatch (mp.err_c)\n     - the same, every mismatch sample at every corner\n"
             "     - tt\n     - 2\n     - 1\n     - 0.354\n     - 0.75 to 1.25\n") in text
     assert "     - fast_hot\n     - 1 of 2\n     - 0.65\n     - one sample\n" in text
@@ -337,7 +403,7 @@ def test_model_sections_are_clean_restructuredtext(tmp_path):
     import docutils.core
     import io
     d = model_sheet(tmp_path, pending={"model": "a reason with a | bar"})
-    text = "Title\n=====\n\n" + d.section_precise()
+    text = "Title\n=====\n\n" + joined(d.fill_precise())
     warn = io.StringIO()
     docutils.core.publish_string(text, writer="null", settings_overrides={"report_level": 1, "halt_level": 5,
                                                                          "warning_stream": warn})
