@@ -75,23 +75,29 @@ endif
 # the drawn core: kit PMOS PCells (KLayout), layout/core.py (gdstk) -> build/core/tupix_core.gds; the
 # kit's KLayout DRC deck; LVS match and capacitance extraction (signoff extract); then the netlist that
 # is signed off, build/core/tupix_core.spice (layout/signed_netlist.py): the extraction with selft=0 on
-# each npn13G2, whose default (self-heating on) stalls cold transients, and without the dummies. A DRC
-# error stops the target; an LVS mismatch is printed and leaves no netlist, and
-# `signoff run signoff/core.toml` fails on it (so a planted layout fault builds).
+# each npn13G2, whose default (self-heating on) stalls cold transients, and without the dummies. Last,
+# layout/core_report.py prints the DRC error count, the LVS result and the area from those tools' own
+# reports of this run: a missing, stale or unparsed report fails the target, and so does a DRC error; an
+# LVS mismatch is printed and leaves no netlist, and `signoff run signoff/core.toml` fails on it (so a
+# planted layout fault builds).
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KIT_PYTHON  ?= $(or $(PYTHON_EXE),python3)
 core: $(PY)
 	mkdir -p build/core
-	rm -f build/core/tupix_core.gds build/extracted/tupix_core.spice build/core/tupix_core.spice
+	rm -f build/core/tupix_core.gds build/extracted/tupix_core.spice build/core/tupix_core.spice \
+		build/core/lvs.log build/core/lvs.status
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/pcells.py -rd out=build/core/pcells.gds
 	$(PY) layout/core.py build/core/pcells.gds build/core/tupix_core.gds
 	$(KIT_PYTHON) $(KIT_KLAYOUT)/tech/drc/run_drc.py --path=build/core/tupix_core.gds \
 		--topcell=tupix_core --run_dir=build/core/drc --no_density --mp=1 > build/core/drc.log 2>&1 \
-		|| { tail -3 build/core/drc.log; exit 1; }
-	grep -h -E "Check (Passed|Failed)" build/core/drc.log
-	if signoff extract -D extracted= signoff/core.toml tupix_core; then \
+		|| { tail -3 build/core/drc.log; echo "make core: the kit's DRC run exited non-zero"; }
+	grep -h -E "Check (Passed|Failed)" build/core/drc.log || true
+	signoff extract -D extracted= signoff/core.toml tupix_core > build/core/lvs.log 2>&1; \
+		echo $$? > build/core/lvs.status; cat build/core/lvs.log
+	if [ "$$(cat build/core/lvs.status)" = 0 ]; then \
 		$(PY) layout/signed_netlist.py build/extracted/tupix_core.spice build/core/tupix_core.spice; \
 	else echo "make core: the layout does not match the schematic; no extracted netlist written"; fi
+	$(PY) layout/core_report.py build/core
 
 # picture of the drawn core for the datasheet (KLayout's layout view, the kit's layer colours)
 core-plot:
