@@ -3,8 +3,22 @@
 The whole front end (tupix_afe) runs on transistors with the integrator held in reset (INT_RST high,
 CLK running) for 3.75 us, which leaves it in phi2 of a reset cycle with the OTA's loop closed through
 Cint and VINT at its reset level; the table is the last time point. The MOS devices are found by
-reading the six cells' netlists. Margins are |VDS| - VDSAT; a switch in triode shows a negative margin
-by design, and an off device (|ID| < 1 nA) is marked off.
+reading the six cells' netlists. Margins are |VDS| - VDSAT; an off device (|ID| < 1 nA) is marked off.
+
+Each device's kind is read from the flattened netlist of tupix_afe, and says where a negative margin is
+by design:
+- switch: its gate is on a clock line, that is CLK or a net that tupix_afe wires to its tupix_clk
+  instance (the phases, SWAP and SWAPB, CKC, BSE, and the logic lines BS, BSB, HALF, MIR, INT_RST), as
+  it reaches the cells through their ports, or any net inside tupix_clk (its logic gates switch too). A
+  closed switch runs in triode with |VDS| near zero.
+- diode: its drain is on its gate's net (diode-connected): its |VDS| is its |VGS|.
+- stack: its drain is the source of a device of the same type and cell on the same gate net, the lower
+  of two units in series that make one longer device (tupix_bias's MN4a/b); its |VDS| is a slice of the pair's.
+- clocked: its channel hangs from a head or tail switch (a switch with its source or drain on VDD or
+  VSS) through devices that are not switches (the comparator's input pair and latch under its clocked
+  tail, its SR latch): a clocked branch, which draws current only while it decides and rests with |VDS|
+  near zero.
+A negative margin on a device of none of these kinds is marked FINDING, and the last line counts both.
 """
 from __future__ import annotations
 
@@ -43,6 +57,85 @@ tran 2n 3.75u 0 10n
 """
 
 
+def parse(text: str) -> dict:
+    """name -> (ports, [(instance, nodes, model)]) of each .subckt (lower case): continuation lines
+    joined, comments dropped, the model the last word before the first parameter."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    out, cell = {}, None
+    for line in lines:
+        s = re.sub(r"\s*=\s*", "=", re.split(r"\s[$;]", line.strip(), maxsplit=1)[0]).lower()
+        if not s or s.startswith("*"):
+            continue
+        words = []
+        for w in s.split():
+            if "=" in w or w == "params:":
+                break
+            words.append(w)
+        if words[0] == ".subckt" and len(words) > 1:
+            cell = words[1]
+            out[cell] = (words[2:], [])
+        elif words[0] == ".ends":
+            cell = None
+        elif cell and words[0][0] == "x" and len(words) >= 3:
+            out[cell][1].append((words[0], words[1:-1], words[-1]))
+    return out
+
+
+def flatten(cells: dict, cell: str, path: str, nets: dict) -> list[dict]:
+    """The MOS devices under one instance: path name, model, cell and the flattened nets of drain, gate,
+    source (a cell's own net is named by its path, a port by the net it is wired to)."""
+    found = []
+    for inst, nodes, model in cells[cell][1]:
+        net = [nets.get(n, f"{path}.{n}") for n in nodes]
+        if model in MOS and len(net) == 4:
+            found.append({"name": f"{path}.{inst}", "model": model, "d": net[0], "g": net[1], "s": net[2]})
+        elif model in cells:
+            found += flatten(cells, model, f"{path}.{inst}", dict(zip(cells[model][0], net)))
+    return found
+
+
+def kinds(text: str) -> dict[str, str]:
+    """Each MOS device's kind (switch, diode, stack, clocked or none) by the rules of the docstring."""
+    cells = parse(text)
+    top = "tupix_afe"
+    nets = {p: p for p in cells[top][0]}
+    devs = flatten(cells, top, "xafe", nets)
+    clk = [(inst, nodes) for inst, nodes, model in cells[top][1] if model == "tupix_clk"]
+    if len(clk) != 1:
+        raise ValueError(f"tupix_afe has {len(clk)} tupix_clk instances, not one")
+    supplies = {"vdd", "vss"}
+    lines = {nets.get(n, f"xafe.{n}") for n in clk[0][1]} - supplies | {"clk"}
+    inside = f"xafe.{clk[0][0]}."
+    kind = {}
+    for d in devs:
+        if d["g"] in lines or d["g"].startswith(inside) or d["name"].startswith(inside):
+            kind[d["name"]] = "switch"
+        elif d["d"] == d["g"]:
+            kind[d["name"]] = "diode"
+        elif any(o["s"] == d["d"] and o["g"] == d["g"] and o["model"] == d["model"]
+                 and o["name"].rsplit(".", 1)[0] == d["name"].rsplit(".", 1)[0] for o in devs if o is not d):
+            kind[d["name"]] = "stack"
+    # clocked: from each head or tail switch's other channel net through devices that are not switches
+    todo = [n for d in devs if kind.get(d["name"]) == "switch" and {d["d"], d["s"]} & supplies
+            for n in {d["d"], d["s"]} - supplies]
+    seen = set()
+    while todo:
+        net = todo.pop()
+        if net in seen:
+            continue
+        seen.add(net)
+        for d in devs:
+            if net in (d["d"], d["s"]) and kind.get(d["name"]) != "switch":
+                kind.setdefault(d["name"], "clocked")
+                todo += [n for n in (d["d"], d["s"]) if n not in supplies]
+    return {d["name"]: kind.get(d["name"], "") for d in devs}
+
+
 def devices(defs: dict, cell: str, path: str) -> list:
     found = []
     for inst, model in defs.get(cell, []):
@@ -78,10 +171,15 @@ def main(argv=None) -> int:
                                                      mismatch=seed is not None))
     cells = "\n".join((ROOT / "spice" / f"{c}.spice").read_text() for c in CELLS)
     (run / "cells.spice").write_text(cells)
-    defs = subckts(cells + "\n" + (ROOT / "spice" / "tupix_afe.spice").read_text())
-    devs = devices(defs, "tupix_afe", "xafe")
+    netlist = cells + "\n" + (ROOT / "spice" / "tupix_afe.spice").read_text()
+    devs = devices(subckts(netlist), "tupix_afe", "xafe")
     if not devs:
         print("error: no MOS device found", file=sys.stderr)
+        return 1
+    try:
+        kind = kinds(netlist)
+    except ValueError as exc:
+        print(f"error: {exc}", file=sys.stderr)
         return 1
     prints = "\n".join("print " + " ".join(f"@{d}[{p}]" for p in PARAMS) for d, _ in devs)
     (run / "size.sp").write_text(DECK.format(afe=ROOT / "spice" / "tupix_afe.spice", vdd=vdd,
@@ -101,22 +199,36 @@ def main(argv=None) -> int:
     draw = f", mismatch draw of seed {seed}" if seed is not None else ""
     print(f"# operating points at {pt.describe()}{draw} (integrator in reset, phi2)")
     print(f"{'device':44s} {'type':4s} {'ID/uA':>9s} {'|VDS|':>7s} {'VDSAT':>7s} {'margin':>7s} "
-          f"{'|VGS|-VT':>8s} {'gm/ID':>6s}")
-    missing = 0
+          f"{'|VGS|-VT':>8s} {'gm/ID':>6s}  kind (module docstring)")
+    missing, by_design, findings = 0, {}, []
     for d, model in devs:
+        name = d[2:].rsplit(".", 1)[0]
+        if name not in kind:
+            print(f"error: {name} is not in the flattened netlist", file=sys.stderr)
+            return 1
         try:
             ids, vds, vgs, vth, vdss, gm = (vals[(d, k)] for k in PARAMS)
         except KeyError:
             missing += 1
-            print(f"{d:44s} missing")
+            print(f"{name:44s} missing")
             continue
-        name = d[2:].rsplit(".", 1)[0]
-        kind = "n" if model.endswith("nmos") else "p"
+        typ = "n" if model.endswith("nmos") else "p"
         if abs(ids) < 1e-9:
-            print(f"{name:44s} {kind:4s} {ids * 1e6:9.4f} {abs(vds):7.3f} {'':>7s} {'off':>7s}")
+            print(f"{name:44s} {typ:4s} {ids * 1e6:9.4f} {abs(vds):7.3f} {'':>7s} {'off':>7s} {'':>8s} {'':>6s}  "
+                  f"{kind[name]}")
             continue
-        print(f"{name:44s} {kind:4s} {ids * 1e6:9.4f} {abs(vds):7.3f} {vdss:7.3f} "
-              f"{abs(vds) - vdss:7.3f} {abs(vgs) - abs(vth):8.3f} {abs(gm / ids):6.1f}")
+        margin = abs(vds) - vdss
+        mark = kind[name]
+        if margin < 0 and mark:
+            by_design[mark] = by_design.get(mark, 0) + 1
+        elif margin < 0:
+            mark = "FINDING"
+            findings.append(name)
+        print(f"{name:44s} {typ:4s} {ids * 1e6:9.4f} {abs(vds):7.3f} {vdss:7.3f} "
+              f"{margin:7.3f} {abs(vgs) - abs(vth):8.3f} {abs(gm / ids):6.1f}  {mark}")
+    print(f"# negative margins: {sum(by_design.values())} by design ("
+          + (", ".join(f"{k} {v}" for k, v in sorted(by_design.items())) or "none") + f"); FINDING: "
+          + (", ".join(findings) if findings else "none"))
     return 1 if missing else 0
 
 
