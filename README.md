@@ -1,19 +1,10 @@
 # Tupix: die-temperature sensor IP on IHP SG13G2
 
-Tupix turns die temperature into a code for the dark-current and black-level compensation of a CMOS
-image sensor. An npn13G2 front end (QA, QB: four units each, fed I and 8I by a 1:8 PMOS mirror) gives
-VBE and dVBE; a first-order incremental charge-balancing converter integrates -VBE and +alpha*dVBE
-(alpha = 10) into a count N1, and the readout formula turns mu = N1/N into degrees:
-
-    T = A*mu - B + C*(mu - mu0)^2     (A, B, C, mu0 fitted at typical: model/readout.inc)
-
-Both ranges are one chopped conversion: two halves of N/2 cycles (N = 256 fast, 2048 precise); in the
-second half the HBT currents swap, the Cu path's sampling order reverses and the comparator's sense
-inverts, and between the halves one mirror cycle carries the integrator's state across, mirrored about
-VREF1 (VINT -> 2*VREF1 - VINT), so that the halves add up to one conversion with a one-count band whatever
-the OTA's offset makes of each half. The readout takes the band's centre: the integrator starts at
-the comparator threshold, so mu = (N1 - 1/2)/(N - 1). The precise range
-has one offset trim at 27 degC. Supply 1.08-1.32 V (sg13_lv devices), 1 MHz clock.
+Tupix turns die temperature into a 12-bit code for the dark-current and black-level compensation of a
+CMOS image sensor, on IHP SG13G2 (sg13_lv devices, 1.08-1.32 V, a 1 MHz clock). An npn13G2 front end and
+a first-order incremental charge-balancing converter give the count N1 of N cycles, and one readout
+formula turns it into degrees: a fast range (N = 256) for frame-by-frame tracking and a precise range
+(N = 2048) whose specification is +-2.0 degC from -40 to 125 degC after one offset trim.
 
 ```
               VBP                      VBEA/VBEB               SUM        VINT
@@ -24,7 +15,68 @@ has one offset trim at 27 degC. Supply 1.08-1.32 V (sg13_lv devices), 1 MHz cloc
  CLK -----------------------------------> tupix_clk (one delay line: phases, gating, BSE) --> BSE, CKC
                                             ^ INT_RST HALF MIR                                |
                                      tupix_ctrl (rtl/tupix_ctrl.sv, clocked by CKC, counts BSE) <--+
+                          host: rst_n, start, range --> tupix_ctrl --> done, code[11:0]
 ```
+
+QA and QB (four units each) take I and 8I from the 1:8 PMOS mirror and give VBE and dVBE; the converter
+integrates -VBE and +alpha*dVBE (alpha = 10) and counts N1, and the readout formula gives
+
+    T = A*mu - B + C*(mu - mu0)^2,  mu = (N1 - 1/2)/(N - 1)     (A, B, C, mu0 fitted at typical: model/readout.inc)
+
+Both ranges are one chopped conversion: two halves of N/2 cycles; in the second half the HBT currents
+swap, the Cu path's sampling order reverses and the comparator's sense inverts, and between the halves one
+mirror cycle carries the integrator's state across, mirrored about VREF1 (VINT -> 2*VREF1 - VINT), so that
+the halves add up to one conversion with a one-count band whatever the OTA's offset makes of each half.
+The integrator starts at the comparator threshold, so the readout takes the band's centre,
+mu = (N1 - 1/2)/(N - 1).
+
+## Pins and the host's sequence
+
+Two parts: the analog front end `tupix_afe` (spice/tupix_afe.spice, ports in its order) and the
+conversion controller `tupix_ctrl` (rtl/tupix_ctrl.sv). The host feeds VDD, VSS and CLK and drives
+rst_n, start and range; it reads done and code.
+
+| tupix_afe | kind | function |
+|---|---|---|
+| VDD | supply | 1.08-1.32 V |
+| VSS | supply | ground |
+| CLK | in | 1 MHz conversion clock (phi1 while high), one cycle a conversion step |
+| CKC | out | tupix_ctrl's clock: rises as the late phi2 ends each cycle |
+| INT_RST, HALF, MIR | in | from tupix_ctrl: integrator reset; second half; the mirror cycle |
+| BSE | out | the bit used (BS xor HALF), counted by tupix_ctrl |
+| VBEA, VBEB, VINT | bench | the HBT nodes and the integrator output, brought out for benches |
+
+| tupix_ctrl | direction | function |
+|---|---|---|
+| clk | input | tupix_afe's CKC |
+| rst_n | input | from the host: asynchronous reset, active low |
+| start | input | from the host: start (two-flop synchroniser); held high, conversions follow each other |
+| range | input | from the host: 0 fast (N = 256), 1 precise (N = 2048); taken when RESET begins |
+| bse | input | tupix_afe's BSE |
+| int_rst, half, mir | output | to tupix_afe's INT_RST, HALF, MIR |
+| done | output | to the host: high for one cycle when code is new |
+| code[11:0] | output | to the host: N1 * 8 (fast) or N1 (precise); holds until the next done or rst_n |
+
+The host's sequence (cycle counts of rtl/tupix_ctrl.sv; one cycle is 1 us at the 1 MHz clock that the
+specification sets and every run used; no other frequency was run):
+
+1. Reset: rst_n low with start low (IDLE at once: int_rst high, done low, code 0); release rst_n while
+   start is low.
+2. Start with range: set range, then raise start. RESET begins at the third CKC edge that sees start
+   high (2-3 cycles after start rises), and range is taken there; keep range steady until done.
+3. Wait for done: RESET (2 cycles), N/2 cycles, the mirror cycle, N/2 cycles; done rises 259 cycles after
+   RESET begins in the fast range (259 us) and 2051 in the precise range (2.051 ms). In the CI run of
+   commit a712ebb (conv_fast at tt, 27 degC) rst_n rose at 9.7 us with start high (conv.sp) and done came
+   at 271.504 us (ctrl_log.txt): the CKC edges of 10.5 and 11.5 us fill the synchroniser, RESET begins at
+   12.5 us (where conv.sp's average supply current starts), and done follows 259 cycles later. The
+   summary of make convert prints as "conversion time" the conversion and mirror cycles alone (257 or
+   2049 us), without the two RESET cycles.
+4. Read code at or after done: N1 = code/8 (fast) or code (precise), T from the formula above; in the
+   precise range subtract the trim offset (one precise reading at a known temperature, 27 degC in every
+   figure here: offset = reading - 27 degC, kept by the host). With start held high the next conversion
+   follows at once: one every 260 cycles (fast) or 2052 (precise).
+
+doc/datasheet.rst has the same with the run's phase timing, the trim and every figure's plot.
 
 ## Results
 
@@ -91,7 +143,17 @@ cover them in doc/design_review.rst. doc/datasheet.rst is generated by `make dat
 ## Set-up (two commands)
 
     make convert RANGE=fast TEMP=27     # one whole fast conversion on transistors at typical, then the model on it (about 9 min of CPU, 11 min of wall time)
-    make test                           # the drawn core, pytest, then signoff run on every configuration
+    make test                           # the drawn core, pytest, then signoff run on every configuration (about 42 min of wall time, 277 CPU-minutes)
+
+What to expect, from the CI run of commit a712ebb (`.ci/run` on a clean clone, which runs `make test`):
+2547 s of wall time with the set-up of `.venv`, 276.8 CPU-minutes in all; make core's DRC check passed
+and its LVS matched; pytest 276 passed (44 s); `signoff run signoff/core.toml` ended **SIGNOFF PASS**;
+`signoff run signoff/tupix.toml` (its rows' runs 2322 s) ended **SIGNOFF OPEN**: 22 of 25 rows met, and
+precise_error_mismatch (2.16 degC at slow_cold, sample 2), precise_tt and power open and on
+`signoff/pending`. SIGNOFF OPEN is the verdict to expect until those rows are met. At the same point as
+the first command (tt, 1.2 V, 27 degC, but with the extracted core), that run's conv_fast read code 960,
++1.44 degC against the row's +-6 degC, the model's code 952 (one count), in 495.9 s of wall time and 490.9 s
+of CPU; the command as typed, on the schematic cells, gave the same code and error (own run below).
 
 `make convert` (the first call also makes `.venv`, about 20 s) prints, while ngspice runs, a progress
 line every 30 s (conversion cycles done of 256, wall time, the time left at the rate so far); then the
@@ -104,7 +166,8 @@ count_diff_precise in the precise range); last a
 block headed `Summary`: the temperature read and the bench temperature, the error beside the row's
 limit (fast: within +-6 degC, untrimmed, typical constants; precise: the untrimmed error, the +-2.0 degC
 row holding after the one offset trim at 27 degC, which is the user's step), the code, the conversion
-time (256 or 2048 cycles of the 1 MHz clock plus the mirror cycle: 257 or 2049 us), the supply power,
+time (256 or 2048 cycles of the 1 MHz clock plus the mirror cycle: 257 or 2049 us; done comes two RESET
+cycles later, 259 or 2051 us after RESET begins, as in Pins and the host's sequence), the supply power,
 the CPU and wall time, the point that ran, the core netlist (the schematic cells of spice/; under
 signoff, the netlist it hands, with the extracted core) and the run folder,
 build/convert/RANGE_PROCESS_VDD_TEMP[_seedN]/ (conv.log is ngspice's log, ctrl_log.txt the
@@ -119,18 +182,29 @@ installed on the machine; Python packages go into `.venv` in the clone (`make se
 
 ## Other targets
 
-    make size CORNER=tt                       # operating points of every MOS device: ID, |VDS|, VDSAT, margin, |VGS| - VT, gm/ID (about 15 s)
+    make size CORNER=tt                       # operating points of every MOS device: ID, |VDS|, VDSAT, margin, |VGS| - VT, gm/ID, kind (about 8 s)
     make bench CORNER=ss VDD=1.08 TEMP=-40    # the block benches at one point, one line of figures each (about 6 min at tt: 2 for the seven decks, 4 for int_step)
     make convert RANGE=precise TEMP=125       # a precise conversion, printed as above (about an hour of CPU; a stop of the trapezoidal run reruns it under gear, about 2.5 times as long)
     make readout                              # refit model/readout.inc at typical (generated file; not timed here)
-    make core                                 # drawn core: GDS, the kit's DRC, LVS, extraction (about 40 s)
+    make core                                 # drawn core: GDS, the kit's DRC, LVS, extraction; last line DRC errors, LVS result, area (about 21 s)
     make core-plot                            # doc/plots/core_layout.png from the built GDS
     make logic                                # the controller's self-checking bench and reset test (Icarus, about 1 s)
     make model CORNER=tt                      # the model with block-run parameters (schematic cells): err_c, fast_err_c and the parameters at 27 degC, the error curve in build/model/ (about 105 s of CPU, 41 s of it the clock run of tupix_clk)
     make model CORNER=slow_cold SEED=3        # the same under one mismatch draw (about as long)
     make model IDEAL=1                        # the model as an ideal converter: the one-count band at -40/27/125 degC
     make flow                                 # tupix_ctrl through the stock OpenROAD flow, slow and fast corners (not timed here)
-    make datasheet RUN="CI run of commit X" SIGNOFF_OUT=build/signoff   # doc/datasheet.rst from a sign-off run
+    make datasheet RUN="CI run of commit X" SIGNOFF_OUT=build/signoff   # doc/datasheet.rst from a sign-off run (about 6 s)
+
+make size marks each device's kind, read from the netlist (switch: gate on a line of the clock block;
+diode: drain on gate; stack: the lower unit of a series pair on one gate; clocked: a branch under a head or
+tail switch; the rules in tupix/size.py), where a negative margin is by design, marks FINDING on any other
+negative margin, and counts both on its last line: at tt 11 negative margins, all by design (switch 7,
+clocked 3, stack 1), FINDING: none, in 7.6 s (own run on the tree of commit d6c631a). make core's last
+line, in its own run on the tree of commit 65edd1e (21 s of wall time): DRC 0 errors, LVS match, area
+50.56 um x 65.81 um = 3327 um2, as signoff/core.toml's lvs check gave in the CI run of commit a712ebb; a
+missing or unparsed report fails the target. make datasheet fills the words of doc/datasheet.rst.in with
+the tables and plots of the sign-off folder that it is given (read only) and stops, writing nothing, on a
+missing or unparsed input (6 s for the CI run of commit a712ebb's folder, with its three .noise runs).
 
 CORNER names one point, the same in make convert, bench, size and model: `tt` (tt at 1.2 V, 27 degC),
 `slow_cold` (ss at 1.08 V, -40 degC) and `fast_hot` (ff at 1.32 V, 125 degC), the locked corners of
@@ -155,5 +229,6 @@ then starts `signoff run signoff/tupix.toml`, the longest, in the background bes
     benches/  ngspice decks and the d_cosim wrapper              tupix/    measurement code (Python)
     model/    tupix_model.sv, readout.inc (make readout)        signoff/  configuration, locked limits, pending
     flow/     ORFS configuration and constraints of tupix_ctrl
-    doc/      design_review.rst, failures.rst, plots/           tests/    pytest, cases/, faults/
-    layout/   core.py (gdstk), pcells.py and plot.py (KLayout)
+    doc/      datasheet.rst (generated from datasheet.rst.in), design_review.rst, failures.rst, plots/
+    tests/    pytest, cases/, faults/
+    layout/   core.py (gdstk), pcells.py and plot.py (KLayout), core_report.py (make core's last line)
