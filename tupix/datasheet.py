@@ -27,10 +27,11 @@ import numpy as np
 
 from . import corners as kit_corners
 from .readout import load_inc
-from .runfiles import (ROOT, TRIM_TEMP, TRIM_VDD, ConfigRun, DatasheetError, _read, afe_ports, clock_of,  # noqa: F401
-                       core_counts, ctrl_rtl, fast_points, load_config, model_nominal, number, point_of,
-                       read_curve, read_figures, read_pending, read_report, read_table, read_values,
-                       report_items, run_cells, spice_number)
+# the readers are tupix/runfiles.py's; those that this file does not call stay importable from it
+from .runfiles import (ROOT, TRIM_TEMP, TRIM_VDD, ConfigRun, DatasheetError, _read,  # noqa: F401
+                       afe_ports, clock_of, core_counts, ctrl_rtl, fast_points, load_config, model_nominal,
+                       number, point_of, read_curve, read_figures, read_pending, read_report, read_table,
+                       read_values, report_items, run_cells, spice_number)
 
 TEMPLATE = ROOT / "doc" / "datasheet.rst.in"
 PLACE = re.compile(r"\{\{(\w+)\}\}")
@@ -51,7 +52,9 @@ def esc(text: str) -> str:
 
 
 def list_table(header: list[str], rows: list[list[str]], widths: list[int] | None = None) -> str:
-    out = [".. list-table::", "   :header-rows: 1"] + (["   :widths: " + " ".join(map(str, widths))] if widths else [])
+    out = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        out.append("   :widths: " + " ".join(map(str, widths)))
     out.append("")
     for r in [header] + rows:
         if len(r) != len(header):
@@ -152,7 +155,8 @@ def plot_fast_error(points: list[dict], limit: float, label: str, out: Path) -> 
     plt = _pyplot()
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     for corner in dict.fromkeys(p["corner"] for p in points):
-        pts = sorted((p for p in points if p["corner"] == corner and p["t_c"] is not None), key=lambda p: p["temp"])
+        pts = sorted((p for p in points if p["corner"] == corner and p["t_c"] is not None),
+                     key=lambda p: p["temp"])
         if pts:
             ax.plot([p["temp"] for p in pts], [p["t_c"] - p["temp"] for p in pts], marker=MARKS.get(corner, "s"),
                     label=corner)
@@ -192,7 +196,8 @@ def plot_precise_error(points: list[dict], limit: float, stretch: float | None, 
     for ax, p in zip(axes[0], shown):
         c = p["curve"]
         for v in c["vdds"]:
-            ax.plot(c["temps"], [c["points"][("precise", v, t)][1] for t in c["temps"]], lw=1.2, label=f"{fmt(v)} V")
+            ax.plot(c["temps"], [c["points"][("precise", v, t)][1] for t in c["temps"]], lw=1.2,
+                    label=f"{fmt(v)} V")
         ax.axhline(limit, color="0.4", ls="--", lw=1)
         ax.axhline(-limit, color="0.4", ls="--", lw=1, label=f"+-{fmt(limit)} degC")
         if stretch is not None:
@@ -206,8 +211,8 @@ def plot_precise_error(points: list[dict], limit: float, stretch: float | None, 
     axes[0][0].set_ylabel("error after the trim (degC)", fontsize=8)
     axes[0][0].legend(fontsize=7, loc="lower left")
     gone = [p["corner"] for p in points if "curve" not in p]
-    fig.suptitle(f"Precise range, one offset trim ({label})" + (f"; no value at {', '.join(gone)}" if gone else ""),
-                 fontsize=8)
+    fig.suptitle(f"Precise range, one offset trim ({label})"
+                 + (f"; no value at {', '.join(gone)}" if gone else ""), fontsize=8)
     _save(fig, plt, out)
 
 
@@ -331,7 +336,8 @@ class Datasheet:
 
     def spec_range(self):
         cs = self.main.corners.values()
-        return min(c["temp"] for c in cs), max(c["temp"] for c in cs), min(c["vdd"] for c in cs), max(c["vdd"] for c in cs)
+        temps, vdds = [c["temp"] for c in cs], [c["vdd"] for c in cs]
+        return min(temps), max(temps), min(vdds), max(vdds)
 
     def spec(self, name: str, cr: ConfigRun | None = None) -> dict:
         cr = cr or self.main
@@ -355,8 +361,9 @@ class Datasheet:
             "qa": c["qa"], "qb": c["qb"], "ni": c["ni"], "n8": c["n8"], "ratio": c["n8"] // c["ni"],
             "alpha": fmt(r.alpha), "n_fast": nf, "n_prec": npr,
             "readout_constants": f"A = {r.a:.3f} K, B = {r.b:.3f} degC, C = {r.c:.3f} K, mu0 = {r.mu0:.6f}",
-            "headline": f"\\|error\\| {limit_text(pe)} in the precise range from {fmt(tmin)} to {fmt(tmax)} degC and "
-                        f"{fmt(vmin)} to {fmt(vmax)} V after one offset trim (row precise_error: {esc(pe.get('about', ''))})",
+            "headline": f"\\|error\\| {limit_text(pe)} in the precise range from {fmt(tmin)} to {fmt(tmax)} "
+                        f"degC and {fmt(vmin)} to {fmt(vmax)} V after one offset trim (row precise_error: "
+                        f"{esc(pe.get('about', ''))})",
             "count_fast": f"{r.a / nf:.2f}", "count_prec": f"{r.a / npr:.3f}", "model_words": words,
             "vdd_range": f"{fmt(vmin)}-{fmt(vmax)} V", "fast_scale": self.rtl["fast_scale"],
             "corners_table": list_table(["corner", "MOS", "VDD (V)", "temp (degC)", "res", "cap", "hbt"], [
@@ -389,9 +396,9 @@ class Datasheet:
             "cycles_fast": done(nf), "time_fast": f"{done(nf) * ts * 1e6:.0f} us",
             "cycles_prec": done(npr), "time_prec": f"{done(npr) * ts * 1e3:.3f} ms",
             "repeat_fast": done(nf) + 1, "repeat_prec": done(npr) + 1,
-            "clock": f"{1e-6 / ts:.3g} MHz, {fmt(clk['width'] / ts * 100, 3)} % high, {fmt(clk['rise'] * 1e9)} ns "
-                     f"edges, through 1 kohm in the run's conversion benches (conv.sp of the {self.run}'s conv_fast "
-                     "folders, signoff/tupix.toml)",
+            "clock": f"{1e-6 / ts:.3g} MHz, {fmt(clk['width'] / ts * 100, 3)} % high, {fmt(clk['rise'] * 1e9)} "
+                     "ns edges, through 1 kohm in the run's conversion benches (conv.sp of the "
+                     f"{self.run}'s conv_fast folders, signoff/tupix.toml)",
             "timing_table": list_table(["row", "what", "worst (where)", "limit", "tag", "run"], rows,
                                        [10, 36, 14, 10, 14, 16]),
         }
@@ -410,18 +417,22 @@ class Datasheet:
                 each = (", ".join(f"{v['where']}: {fmt(v['value'])}" for v in vals) if len(vals) <= 9
                         else f"{len(vals)} values, {fmt(min(vv))} to {fmt(max(vv))}")
             else:
-                tag = (cr.tag(bench) + " (runs without a judged figure)") if cr.bench_folders(bench) else "none (no run)"
+                tag = (cr.tag(bench) + " (runs without a judged figure)") if cr.bench_folders(bench) \
+                    else "none (no run)"
                 worst, item = "no figure", cr.items.get(name)
                 if item is None and spec.get("stretch"):
                     # a stretch row gates nothing: signoff reports it as a note of the spec check
-                    said = [n for n in cr.report["checks"]["spec"].get("notes", []) if n.startswith(f"stretch row {name},")]
+                    said = [n for n in cr.report["checks"]["spec"].get("notes", [])
+                            if n.startswith(f"stretch row {name},")]
                     if len(said) != 1:
                         raise DatasheetError(f"{cr.dir}/report.json: no item or note for row {name}")
                     item = {"text": said[0].split(": ", 1)[-1]}
                 if item is None:
                     raise DatasheetError(f"{cr.dir}/report.json: no item {name}")
-                each = item.get("text", "").split("; see")[0] + (" (on signoff/pending)" if item.get("pending") else "")
-            rows.append([f"{name} ({spec['figure']})", worst, each, limit_text(spec), tag, t["Status"], self.run_of(cr)])
+                each = item.get("text", "").split("; see")[0] + (" (on signoff/pending)" if item.get("pending")
+                                                                 else "")
+            rows.append([f"{name} ({spec['figure']})", worst, each, limit_text(spec), tag, t["Status"],
+                         self.run_of(cr)])
         return rows
 
     def fill_results(self) -> dict:
@@ -445,8 +456,9 @@ class Datasheet:
         scale = self.rtl["fast_scale"]
         m, d = int(p["model_code"]), int(p["count_diff_signed"])
         if d != m // scale - int(p["code"]) // scale or int(p["count_diff"]) != abs(d):
-            raise DatasheetError(f"{p['folder']}/command.log: count_diff_signed {d} and count_diff {p['count_diff']} "
-                                 f"are not the model's N1 ({m}/{scale}) minus the code's ({int(p['code'])}/{scale})")
+            raise DatasheetError(f"{p['folder']}/command.log: count_diff_signed {d} and count_diff "
+                                 f"{p['count_diff']} are not the model's N1 ({m}/{scale}) minus the code's "
+                                 f"({int(p['code'])}/{scale})")
         return f"{m} ({d:+d})"
 
     def fill_error(self) -> dict:
@@ -460,7 +472,8 @@ class Datasheet:
             head = [p["corner"], fmt(p["temp"]), fmt(p["vdd"])]
             rows.append(head + (["no value", p["why"], "", "", ""] if p["t_c"] is None else [
                 f"{p['t_c']:.2f}", f"{p['t_c'] - p['temp']:+.2f}", str(int(p["code"])),
-                f"{int(p['n1_first'])} + {int(p['n1_second'])}", self.model_code_cell(p)]) + [tag, self.run_of(cr)])
+                f"{int(p['n1_first'])} + {int(p['n1_second'])}", self.model_code_cell(p)])
+                + [tag, self.run_of(cr)])
         notes = []
         missing = [p for p in pts if p["t_c"] is None]
         if missing:
@@ -502,9 +515,11 @@ class Datasheet:
                "precise_limits": limits + ")."}
         if bench not in cr.benches or not cr.bench_folders(bench):
             # the bench is not in the configuration or made no run: signoff's finding and the pending rows
-            said = "" if f"{cr.name}:spec:{name}" in self.pending else f" ({esc(cr.items.get(name, {}).get('text', 'no item'))})"
-            out["precise_body"] = "\n".join([f"**not measured yet**{said}. signoff/pending:", ""] + pend)
-            out["trim_offsets"] = f"nothing yet: the model's runs are not made (**not measured yet**{said})"
+            said = "" if f"{cr.name}:spec:{name}" in self.pending else \
+                f" ({esc(cr.items.get(name, {}).get('text', 'no item'))})"
+            out.update({"precise_body": f"**not measured yet**{said}.", "params_table": "**not measured yet**.",
+                        "trim_offsets": f"nothing yet: the model's runs are not made (**not measured yet**{said})",
+                        "precise_pending": "\n".join(["signoff/pending:", ""] + pend)})
             return out
         pts, tag = model_nominal(cr, name), cr.tag(bench)
         rows, prows = [], []
@@ -512,11 +527,14 @@ class Datasheet:
             if "curve" not in p:
                 rows.append([p["corner"], "no value", p["why"], "", "", "", tag, self.run_of(cr)])
                 continue
-            rows.append([p["corner"], f"{p['err_c']:.2f}", f"{fmt(p['err_at_temp'])} degC, {fmt(p['err_at_vdd'])} V",
+            rows.append([p["corner"], f"{p['err_c']:.2f}",
+                         f"{fmt(p['err_at_temp'])} degC, {fmt(p['err_at_vdd'])} V",
                          f"{p['curve']['trim_offset']:+.2f}", f"{p['fast_err_c']:.2f}",
-                         f"{fmt(p['fast_err_at_temp'])} degC, {fmt(p['fast_err_at_vdd'])} V", tag, self.run_of(cr)])
+                         f"{fmt(p['fast_err_at_temp'])} degC, {fmt(p['fast_err_at_vdd'])} V", tag,
+                         self.run_of(cr)])
             prows.append([p["corner"], f"{p['alpha_eff']:.4f}", f"{p['cu_cint']:.4f}",
-                          f"{p['q0_mv_h0']:.3f} / {p['q0_mv_h1']:.3f}", f"{p['q1_mv_h0']:.3f} / {p['q1_mv_h1']:.3f}",
+                          f"{p['q0_mv_h0']:.3f} / {p['q0_mv_h1']:.3f}",
+                          f"{p['q1_mv_h0']:.3f} / {p['q1_mv_h1']:.3f}",
                           f"{p['lambda0_ppm']:.0f} / {p['lambda1_ppm']:.0f}", f"{p['v_os_mv']:.2f}",
                           f"{p['reset_err_mv']:.2f} / {p['mirror_err_mv']:.2f}", self.run_of(cr)])
         shown = [p for p in pts if "curve" in p]
@@ -528,27 +546,23 @@ class Datasheet:
                            [9, 10, 12, 8, 10, 12, 21, 18])]
         if shown:
             c = shown[0]["curve"]
-            body.insert(0, f"Points: {len(c['temps'])} temperatures from {fmt(c['temps'][0])} to {fmt(c['temps'][-1])} "
-                           f"degC at {', '.join(fmt(v) for v in c['vdds'])} V (the run's curve.csv). Nominal run of "
-                           "each corner:\n")
+            body.insert(0, f"Points: {len(c['temps'])} temperatures from {fmt(c['temps'][0])} to "
+                           f"{fmt(c['temps'][-1])} degC at {', '.join(fmt(v) for v in c['vdds'])} V (the run's "
+                           "curve.csv). Nominal run of each corner:\n")
             plot_precise_error(pts, spec["max"], stretch.get("max") if stretch else None, f"{tag}; {self.run}",
                                self.plot_dir / "precise_error.png")
             self.plots["precise_error.png"] = self.plot_dir / "precise_error.png"
-            body += [figure("precise_error.png", 650, "Error after the offset trim against temperature, precise "
-                            "range on the model, one line a supply, per corner (the nominal runs' curve.csv of "
-                            f"{bench}).", tag, self.run_of(cr)),
-                     "The model's parameters at 27 degC and the corner's supply (command.log of the same runs): "
-                     "Cu/Cint, the gain of a Cu step from the sampled voltage to VINT; alpha_eff, that of an alpha*Cu "
-                     "step over it; q0 and q1, the offset steps of an alpha*Cu (BSE = 0) and a Cu (BSE = 1) cycle in "
-                     "each half; lambda0 and lambda1, the share of VINT - VREF1 that such a step loses toward VREF1; "
-                     "v_os, the comparator's threshold offset; the reset and mirror levels that the following cycles "
-                     "see, minus VREF1.\n",
-                     list_table(["corner", "alpha_eff", "Cu/Cint", "q0 half 0 / 1 (mV)", "q1 half 0 / 1 (mV)",
-                                 "lambda0 / lambda1 (ppm)", "v_os (mV)", "reset / mirror level (mV)", "run"], prows,
-                                [9, 8, 8, 11, 11, 10, 7, 11, 18])]
-        if pend:
-            body += ["signoff/pending, as committed with this datasheet, still lists:\n", "\n".join(pend) + "\n"]
+            body.append(figure("precise_error.png", 650, "Error after the offset trim against temperature, "
+                               "precise range on the model, one line a supply, per corner (the nominal runs' "
+                               f"curve.csv of {bench}).", tag, self.run_of(cr)))
         out["precise_body"] = "\n".join(body)
+        out["params_table"] = list_table(
+            ["corner", "alpha_eff", "Cu/Cint", "q0 half 0 / 1 (mV)", "q1 half 0 / 1 (mV)",
+             "lambda0 / lambda1 (ppm)", "v_os (mV)", "reset / mirror level (mV)", "run"], prows, [9, 8, 8, 11, 11, 10, 7, 11, 18]) \
+            if prows else "No nominal run gave a value."
+        out["precise_pending"] = "\n".join(
+            ["signoff/pending, as committed with this datasheet, still lists:", ""] + pend) if pend else \
+            "signoff/pending lists none of the model's rows."
         return out
 
     def fill_mismatch(self) -> dict:
@@ -566,7 +580,8 @@ class Datasheet:
                 a = np.array([vals[k] for k in sorted(vals)])
                 n = f"{len(a)}" if len(a) == spec["samples"] else f"{len(a)} of {spec['samples']}"
                 stats = ["no value"] * 3 if len(a) == 0 else [
-                    f"{a.mean():.3g}", f"{a.std(ddof=1):.3g}" if len(a) > 1 else "one sample", f"{a.min():.3g} to {a.max():.3g}"]
+                    f"{a.mean():.3g}", f"{a.std(ddof=1):.3g}" if len(a) > 1 else "one sample",
+                    f"{a.min():.3g} to {a.max():.3g}"]
                 rows.append([f"{name} ({spec['figure']})", "" if j else spec.get("about", ""), corner, n] + stats
                             + [limit_text(spec), tag, self.run_of(cr)])
             if model:
@@ -580,14 +595,14 @@ class Datasheet:
         htag = "; ".join(f"{n}: {tag}" for n, _, _, tag in hists)
         plot_mismatch(hists, self.run, self.plot_dir / "mismatch.png")
         self.plots["mismatch.png"] = self.plot_dir / "mismatch.png"
-        body = [list_table(["row (figure)", "what", "corner", "samples", "mean", "std", "range", "limit", "tag", "run"],
-                           rows, [12, 22, 7, 6, 6, 6, 9, 7, 13, 12]),
+        body = [list_table(["row (figure)", "what", "corner", "samples", "mean", "std", "range", "limit", "tag",
+                            "run"], rows, [12, 22, 7, 6, 6, 6, 9, 7, 13, 12]),
                 figure("mismatch.png", 600, "Histograms of the mismatch samples at tt.", htag, self.run_of(cr))]
         if model_sets:
             plot_model_mismatch(model_sets, f"{tags['model']}; {self.run}", self.plot_dir / "model_mismatch.png")
             self.plots["model_mismatch.png"] = self.plot_dir / "model_mismatch.png"
-            body.append(figure("model_mismatch.png", 650, "Each sample's figure on the model, every corner, with the "
-                               "row's limit (values.csv).", tags["model"], self.run_of(cr)))
+            body.append(figure("model_mismatch.png", 650, "Each sample's figure on the model, every corner, with "
+                               "the row's limit (values.csv).", tags["model"], self.run_of(cr)))
         for name in absent:
             key = f"{cr.name}:spec:{name}"
             if key in self.pending:
@@ -612,7 +627,8 @@ class Datasheet:
                 continue
             about = about or spec.get("about", "")
             rows += [[v["where"], f"{fmt(v['value'])} {v['unit']}", limit_text(spec),
-                      cr.tag(spec["figure"].split(".")[0]), self.run_of(cr)] for v in cr.row_values("supply_shift")]
+                      cr.tag(spec["figure"].split(".")[0]), self.run_of(cr)]
+                     for v in cr.row_values("supply_shift")]
         if not rows:
             raise DatasheetError("no supply_shift figure in any configuration")
         return {"supply_about": esc(about),
@@ -621,15 +637,17 @@ class Datasheet:
     def fill_power(self) -> dict:
         cr, spec = self.main, self.spec("power")
         pend = self.pending.get("tupix:spec:power", "")
-        rows = [[p["corner"], fmt(p["temp"]), fmt(p["vdd"]), f"{p['power_uw']:.1f}", cr.tag("conv_fast"), self.run_of(cr)]
-                for p in self.fast if p["t_c"] is not None]
+        rows = [[p["corner"], fmt(p["temp"]), fmt(p["vdd"]), f"{p['power_uw']:.1f}", cr.tag("conv_fast"),
+                 self.run_of(cr)] for p in self.fast if p["t_c"] is not None]
         vals = cr.row_values("power")
         row = (f"Row power (precise range, whole circuit on transistors at typical, {limit_text(spec)}): "
-               + (", ".join(f"{fmt(v['value'])} {v['unit']} at {v['where']}" for v in vals) + f" ({self.run_of(cr)})"
-                  if vals else "**not measured yet**")
-               + f" (signoff's status: {cr.table_row('power')['Status']}; signoff/pending: {esc(pend) or 'no row'}).")
-        return {"power_row": row, "power_table": list_table(["corner", "temp (degC)", "VDD (V)", "power (uW)", "tag",
-                                                             "run"], rows, [12, 10, 8, 10, 30, 30])}
+               + (", ".join(f"{fmt(v['value'])} {v['unit']} at {v['where']}" for v in vals)
+                  + f" ({self.run_of(cr)})" if vals else "**not measured yet**")
+               + f" (signoff's status: {cr.table_row('power')['Status']}; signoff/pending: "
+               + f"{esc(pend) or 'no row'}).")
+        return {"power_row": row,
+                "power_table": list_table(["corner", "temp (degC)", "VDD (V)", "power (uW)", "tag", "run"], rows,
+                                          [12, 10, 8, 10, 30, 30])}
 
     def fill_layout(self) -> dict:
         cr = self.configs.get("core")
@@ -664,7 +682,8 @@ class Datasheet:
         return {"mirror_units": self.core["ni"] + self.core["n8"],
                 "layout_table": list_table(["figure", "value", "what", "run"], rows, [14, 26, 34, 26]),
                 "layout_figure": figure("core_layout.png", 450, "tupix_core as drawn, in the kit's layer colours.",
-                                        f"extracted (the drawn core, whose DRC, LVS and extraction are in {cr.rel})",
+                                        "extracted (the drawn core, whose DRC, LVS and extraction are in "
+                                        f"{cr.rel})",
                                         f"make core-plot, the picture of commit {made}")}
 
     def fill_noise(self) -> dict:
@@ -682,13 +701,15 @@ class Datasheet:
                          "schematic", f"{label}, {r['process']} {fmt(r['vdd'])} V {fmt(r['temp'])} degC"])
         tt = next(r for r in runs if r["corner"] == "tt")
         plot_noise({"alpha*Cu on the I node": tt["spectra"]["ua"], "Cu on the I node": tt["spectra"]["uu"],
-                    "alpha*Cu on the 8I node": tt["spectra"]["ub"]}, "schematic; tt, own run", self.plot_dir / "noise.png")
+                    "alpha*Cu on the 8I node": tt["spectra"]["ub"]}, "schematic; tt, own run",
+                   self.plot_dir / "noise.png")
         self.plots["noise.png"] = self.plot_dir / "noise.png"
         return {
             "noise_band": f"{fmt(f_lo)} Hz to {fmt(f_hi)} Hz", "noise_f_lo": f"{fmt(f_lo)} Hz",
             "sample_period": f"{fmt(self.ts * 1e6)} us",
             "noise_table": list_table(["corner", "VBE at I (V)", "dVBE (mV)",
-                                       f"rms a sample to {fmt(f_hi)} Hz, alpha*Cu at I / Cu at I / alpha*Cu at 8I (uV)",
+                                       f"rms a sample to {fmt(f_hi)} Hz, alpha*Cu at I / Cu at I / alpha*Cu at "
+                                       "8I (uV)",
                                        f"sigma_T fast, N = {n_fast} (mdegC rms)",
                                        f"sigma_T precise, N = {n_prec} (mdegC rms)", "tag", "run"],
                                       rows, [9, 8, 7, 20, 10, 10, 9, 27]),
@@ -697,7 +718,8 @@ class Datasheet:
         }
 
     def fill_pending(self) -> dict:
-        return {"pending_table": list_table(["item", "reason"], [[k, v] for k, v in self.pending.items()], [22, 78])}
+        return {"pending_table": list_table(["item", "reason"], [[k, v] for k, v in self.pending.items()],
+                                            [22, 78])}
 
     def build(self) -> str:
         fills: dict[str, str] = {}
