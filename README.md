@@ -166,8 +166,9 @@ count_diff_precise in the precise range); last a
 block headed `Summary`: the temperature read and the bench temperature, the error beside the row's
 limit (fast: within +-6 degC, untrimmed, typical constants; precise: the untrimmed error, the +-2.0 degC
 row holding after the one offset trim at 27 degC, which is the user's step), the code, the conversion
-time (256 or 2048 cycles of the 1 MHz clock plus the mirror cycle: 257 or 2049 us; done comes two RESET
-cycles later, 259 or 2051 us after RESET begins, as in Pins and the host's sequence), the supply power,
+time (256 or 2048 cycles of the 1 MHz clock plus the mirror cycle: 257 or 2049 us; with the two RESET
+cycles before them, done comes 259 or 2051 us after RESET begins, as in Pins and the host's sequence),
+the supply power,
 the CPU and wall time, the point that ran, the core netlist (the schematic cells of spice/; under
 signoff, the netlist it hands, with the extracted core) and the run folder,
 build/convert/RANGE_PROCESS_VDD_TEMP[_seedN]/ (conv.log is ngspice's log, ctrl_log.txt the
