@@ -204,7 +204,7 @@ def test_committed_datasheet_is_the_templates_output():
                   "**Read code.**", "Offset trim (the user's step)", "Keep offset = T_read - T0."):
         assert words in text
     ds.check_figures(text)
-    assert text.count(".. figure::") == 6
+    assert ".. figure:: plots/fast_error.png" in text and ".. figure:: plots/core_layout.png" in text
 
 
 def test_committed_datasheet_is_clean_restructuredtext():

@@ -122,8 +122,8 @@ signoff/tupix.toml; the conversions there use the extracted core); "signoff sim"
 | logic_setup_slack / logic_hold_slack / logic_route_violations (logic_flow) | 1.95 ns / 0.125 ns / 0 (stock ORFS, ihp-sg13g2, slow and fast, 5 % derate) | >= 0 / >= 0 / 0 | | routed tupix_ctrl | CI |
 | ideal converter (make model IDEAL=1) | band 0.947-0.951 counts, -0.47 to +0.49 about the readout's centre, at -40/27/125 degC, both ranges; 1.90-1.97 counts with a reset between the halves | one count (plan F1) | | model core | own run (the model core, unchanged by this landing) |
 | int_step (half 0 / 1) | alpha_eff 9.993 / 9.998, Cu/Cint 0.12495 / 0.12487, q0 -0.176 / -0.019 mV, q1 -0.203 / -0.202 mV, reset_err 1.21 mV, ref_residual 0.006 uV | <= 20 uV (budget, ref_residual) | tt | extracted core, rest schematic | signoff sim int_step --corner tt, commit 0f2b0d3 |
-| fast_error, five mismatch draws (conv_fast at 27 degC) | N1 = 119, 120, 120, 119, 120 (seeds 1-5): 1.29, 1.44, 1.44, 1.29, 1.44 degC | <= 6 degC | tt | schematic | own runs on the landed netlist before the clock block's redesign (trap 3e-4), not rerun |
-| crossings (slow and cold, fast at 1.08 V and hot, passives against MOS) | every row held; the OTA missed its 70 dB design target at ff, 1.08 V, 125 degC | | | schematic | doc/crossings.rst, made before the clock block's redesign, not rerun |
+| fast_error, five mismatch draws (conv_fast at 27 degC) | N1 = 119, 120, 120, 119, 120 (seeds 1-5): 1.29, 1.44, 1.44, 1.29, 1.44 degC | <= 6 degC | tt | schematic | own runs on the landed netlist before the clock block's redesign (trap 3e-4), not rerun; entered in commit 8849261, the codes read through the readout's centre in commit 23f8e6d |
+| crossings (slow and cold, fast at 1.08 V and hot, passives against MOS) | every row held; the OTA missed its 70 dB design target at ff, 1.08 V, 125 degC | | | schematic | doc/crossings.rst (commits 9d3d326 and ccd3235), made before the clock block's redesign, not rerun |
 
 The CI run of commit a712ebb (clean clone, empty HOME): signoff/core.toml SIGNOFF PASS, pytest 276 passed,
 signoff/tupix.toml SIGNOFF OPEN (22 of 25 rows met; open, on `signoff/pending`: precise_error_mismatch at
