@@ -585,3 +585,26 @@ run folder build/convert/fast_tt_1.2_27.0, and stopped it once the transient had
 *Fix:* the test runs the command as typed in a copy of the tree in pytest's temporary folder
 (tests/usertree.py), and a second test puts a finished result where the user's run is kept and shows it
 unchanged byte for byte; nothing in ``make test`` writes into build/convert/.
+
+The OTA out of saturation at 125 degC, and the mirror cycle's loop never benched
+---------------------------------------------------------------------------------
+
+``make size`` at ss and ff, 1.08 and 1.32 V, -40 and 125 degC (own runs, the cells of commit 2013aae):
+at ss, 1.08 V, 125 degC the OTA's NMOS cascodes XMC1/XMC2 sat 80 and 87 mV into triode (the 0.5u/1.5u
+PMOS mirror needed 0.70 V of VSG), and at ff, 1.08 V, 125 degC the pair and the mirror had 47-48 mV;
+the operating point at ss, 1.32 V, -40 degC did not solve at all (the summing node has no DC path;
+``.ic v(xafe.SUM)=0`` as in the conversion bench). Cause: the wide-swing mirror's two margins add up
+to VSG(MP) - VDSAT(MP) - VDSAT(MPC), about 0.11 V at ff, 125 degC, while a narrow mirror's large VSG
+starves the NMOS cascode at ss, 125 degC. Fix, found over about forty own ``make size`` runs: the
+mirror and the second stage's gates at 1.13u/2u and 1.15u/2u (W/L 0.57), tupix_bias's Rc at about
+395 kohm (VBPC) and 160 kohm (VBNC): every OTA device has 50 mV or more at the eight points (the
+tightest 50-51 mV). Wider mirrors (1u/1.5u) left the PMOS cascodes at -20 to -30 mV until VBPC was
+raised; at L = 3u the pair of margins grew by 5 mV but the Cu loop's phase margin fell to 40 deg.
+
+``ota_ac`` with the mirror cycle's two loops added (own runs, design review G4): on the cells of commit
+2013aae the hold loop with Cm on VINT (loop m1) had 48.6 deg of phase margin at fast_hot and 53.3 at
+tt, under the row's 55 deg, which the three loops benched before never showed. The 1u + 2u gate that
+put Cm on VINT was 5 kohm: Cm's zero sat far above the loop's crossover. Fix: that NMOS at 0.3u/1u
+(19-42 kohm, Cm's settling 13 time constants in phi1): loop m1 61-74 deg; the lowest of the five loops
+is now the Cu loop, 58.7 deg at fast_hot (63.6 tt, 67.6 slow_cold). A second stage at 6 I gave m1
+52-55 deg only, and a longer Miller resistor broke the hold loop.

@@ -55,18 +55,21 @@ XMS2 VC SU VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd
 * VBPC leg, 0.5 uA (half current keeps the cell under 5 uA). MP4 (2u/4u at 0.5 uA, the unit's
 * density) reproduces VBP at PC.
 XMP4 PC PC VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Rc: rhigh, 560 kohm, PTAT current times rhigh's negative TC, so VBPC = VBP - 0.25..0.29 V
-* at the three corners: this sets the OTA's PMOS cascodes so that its mirror keeps >= 58 mV and
-* its cascodes >= 63 mV at fast_hot (at 454 kohm, 0.21-0.24 V, its mirror kept only 17 mV)
-XRC1 PC VBPC VSS rhigh w=0.5u l=42.6u b=3
+* Rc: rhigh, about 395 kohm, PTAT current times rhigh's negative TC, so VBPC = VBP - about 0.2 V: this
+* sets the OTA's PMOS cascodes so that its mirror (1.13u/2u) and cascodes keep >= 50 mV at ss and ff,
+* 1.08 and 1.32 V, -40 and 125 degC (make size); 1 um longer takes 5 mV from the cascodes at ff,
+* 1.32 V, 125 degC, 1 um shorter 5 mV from the mirror at ff, 1.08 V, 125 degC
+XRC1 PC VBPC VSS rhigh w=0.5u l=30u b=3
 * MN4a/b: two NMOS units in series on VBN (a 2u/8u) sink 0.5 uA
 XMN4a VBPC VBN N4 VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN4b N4 VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VBNC and VBN leg, 1 uA: MP5, a 4u/4u unit on VBP, into Rc over MN5, the 2u/4u NMOS unit diode
-* whose gate is VBN; VBNC = VBN + I*Rc (rhigh, 221 kohm: 0.22-0.23 V at the three corners)
+* whose gate is VBN; VBNC = VBN + I*Rc (rhigh, about 160 kohm): it sets the OTA's folding nodes low
+* enough for its NMOS cascodes at ss, 1.08 V, 125 degC (50 mV) and high enough for its sinks at ff,
+* 1.08 V, 125 degC (51 mV); 221 kohm left the cascodes 80 mV into triode there
 XMP5 VBNC VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRC2 VBNC VBN VSS rhigh w=0.5u l=16.5u b=3
+XRC2 VBNC VBN VSS rhigh w=0.5u l=12u b=3
 XMN5 VBN VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reference ladder in rhigh (1360 ohm/sq: 3.4 Mohm at 0.7 uA in a fifth of rppd's area; the VDD

@@ -108,12 +108,15 @@ XCM12 CMT VSS cap_cmim w=6u l=6u
 XCM13 CMT VSS cap_cmim w=6u l=6u
 XCM14 CMT VSS cap_cmim w=6u l=6u
 XCM15 CMT VSS cap_cmim w=6u l=6u
-* Cm's top plate: to VSS outside the mirror cycle (0.3u NMOS); to VINT in its phi1 (1u + 2u gate:
-* 880 fF * 5 kohm = 4.4 ns, and a zero that keeps the OTA's hold loop stable under that load);
-* to SUM in its phi2 (1u NMOS near 0 V, 1.7 kohm: 1.5 ns)
+* Cm's top plate: to VSS outside the mirror cycle (0.3u NMOS); to VINT in its phi1 through a 0.3u/1u
+* NMOS (VINT is 0.1-0.4 V, where the 0.6u PMOS beside it adds little): 19-42 kohm over the corners, so
+* Cm's zero (4-9 MHz) sits near the OTA's hold loop's crossover and keeps that loop with Cm at 60 deg
+* or more of phase margin (a 1u + 2u gate, 5 kohm, left it 49-51 deg at fast_hot: ota_ac's loop m1),
+* while 880 fF * 42 kohm = 37 ns settles 13 times over in phi1; to SUM in its phi2 (1u NMOS near 0 V,
+* 1.7 kohm: 1.5 ns)
 XMM0  CMT TM0  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMMVN CMT TMV  VINT VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMMVP CMT TMVB VINT VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMMVN CMT TMV  VINT VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMMVP CMT TMVB VINT VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMM2  CMT TM2  SUM  VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCwCM CMT VSS cparasitic c=8f
 XCR00 CRT CRB cap_cmim w=6u l=6u

@@ -56,6 +56,8 @@ def test_kinds_of_the_front_end():
     assert k["xafe.xcore.xsia"] == "switch" and k["xafe.xsc.xmrs"] == "switch" and k["xafe.xcmp.xmt"] == "switch"
     assert k["xafe.xbias.xmn1"] == "diode" and k["xafe.xbias.xmn4b"] == "stack" and k["xafe.xbias.xmn4a"] == ""
     assert k["xafe.xcmp.xm2"] == "clocked" and k["xafe.xcmp.xm5"] == "clocked"
+    # the comparator's output inverters: a logic pair (at 125 degC the off one leaks past 1 nA)
+    assert k["xafe.xcmp.xi1n"] == "logic" and k["xafe.xcmp.xi2p"] == "logic"
     # the analog devices whose margins the design holds stay unmarked, so a negative one is a finding
     assert k["xafe.xota.xmc1"] == "" and k["xafe.xcore.xmu0"] == "" and k["xafe.xota.xmo1"] == ""
     assert all(v == "switch" for n, v in k.items() if n.startswith("xafe.xclk."))

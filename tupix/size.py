@@ -18,6 +18,10 @@ by design:
   VSS) through devices that are not switches (the comparator's input pair and latch under its clocked
   tail, its SR latch): a clocked branch, which draws current only while it decides and rests with |VDS|
   near zero.
+- logic: not of the kinds above, its source on its rail (VSS for NMOS, VDD for PMOS) and a device of the
+  other type on the other rail sharing its gate and its drain (a CMOS inverter, as the comparator's
+  output inverters): the output rests at a rail, with the device that holds it in triode
+  at |VDS| near zero and the other off, though at 125 degC its leak can pass the 1 nA of "off".
 A negative margin on a device of none of these kinds is marked FINDING, and the last line counts both.
 """
 from __future__ import annotations
@@ -48,6 +52,9 @@ Vrst INT_RST 0 {vdd}
 Vhalf HALF 0 0
 Vmir MIR 0 0
 Xafe VDD 0 CLK CKC INT_RST HALF MIR BSE VBEA VBEB VINT tupix_afe
+* the summing node has no DC path, so its operating point is undefined: held at the OTA's input
+* level for the operating point only (without it the operating point failed at ss, 1.32 V, -40 degC)
+.ic v(xafe.SUM)=0
 .control
 set num_threads=1
 tran 2n 3.75u 0 10n
@@ -100,7 +107,7 @@ def flatten(cells: dict, cell: str, path: str, nets: dict) -> list[dict]:
 
 
 def kinds(text: str) -> dict[str, str]:
-    """Each MOS device's kind (switch, diode, stack, clocked or none) by the rules of the docstring."""
+    """Each MOS device's kind (switch, diode, stack, logic, clocked or none) by the rules of the docstring."""
     cells = parse(text)
     top = "tupix_afe"
     nets = {p: p for p in cells[top][0]}
@@ -133,6 +140,13 @@ def kinds(text: str) -> dict[str, str]:
             if net in (d["d"], d["s"]) and kind.get(d["name"]) != "switch":
                 kind.setdefault(d["name"], "clocked")
                 todo += [n for n in (d["d"], d["s"]) if n not in supplies]
+    # logic: an inverter's pair, NMOS source on VSS and PMOS source on VDD, one gate and one drain
+    rail = {"sg13_lv_nmos": "vss", "sg13_lv_pmos": "vdd"}
+    for d in devs:
+        if d["name"] not in kind and d["s"] == rail.get(d["model"]) and any(
+                o["g"] == d["g"] and o["d"] == d["d"] and o["model"] != d["model"]
+                and o["s"] == rail.get(o["model"]) for o in devs):
+            kind[d["name"]] = "logic"
     return {d["name"]: kind.get(d["name"], "") for d in devs}
 
 
