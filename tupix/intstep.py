@@ -14,9 +14,23 @@ minus VINT a cycle before (steps 2..9 are used). With the model's form
     BSE = 0:  dV = -g_a * (VBEB - VBEA) + q0_h         BSE = 1:  dV = s * g_u * VBE_h + q1_h
 (VBE_h = VBEA in the first half and VBEB in the second; the Cu path moves VBEA -> VSS in the
 first half and VSS -> VBEB in the second), S2 gives q0_h, S1 - S2 gives g_a, S3 - S1 gives g_u, and
-alpha_eff = g_a / g_u. Printed per half (suffix _h0, _h1): alpha_eff, q0_mv, q1_mv, g_u; and
-reset_err_mv (VINT after the reset minus its reset level VREF1; largest magnitude of all runs), ref_residual_uv (largest |top-plate voltage| of alpha*Cu and Cu at the end of phi1, where
-they are on VSS: the residual of the top-plate reference).
+alpha_eff = g_a / g_u. Printed per half (suffix _h0, _h1): alpha_eff, g_u, g_a, q0_mv, q1_mv; and
+reset_err_mv (VINT after the reset minus its reset level VREF1; largest magnitude of all runs),
+ref_residual_uv (largest |top-plate voltage| of alpha*Cu and Cu at the end of phi1, where they are on
+VSS: the residual of the top-plate reference).
+
+Settling. S1 runs two more cycles after the ten, an alpha*Cu cycle (BSE = 0) and a Cu cycle
+(BSE = 1), each with its phi2 held SETTLE_HOLD longer (CLK low 1.5 us instead of 0.5 us; the clock
+block makes every phase from CLK, so the switches stay as they are in phi2 and nothing else changes).
+In the held phi2 VINT settles and also drifts at a steady rate: the idle capacitor's floating bottom
+plate is discharged by its off switches, its top plate follows, and the off top-plate switch between
+it and SUM then passes a current (tens of microvolts a cycle in the hot corners). The final value
+is therefore a straight line: fitted to VINT over the last SETTLE_HOLD / 2 of the held phi2 (VINT at
+every time point there) and taken back to the instant where an ordinary phi2 ends (0.5 us after CLK
+fell, 5 ns before the CLK rise of an ordinary cycle). The settling error is VINT at that instant
+minus the line there; settle_uv is its largest magnitude over both cycles and both halves,
+settle_uv_h0 and settle_uv_h1 that of each half. phi2_drift_uv is the line's largest slope
+magnitude times 0.5 us (the steady drift over one ordinary phi2).
 """
 from __future__ import annotations
 
@@ -35,24 +49,41 @@ from .raw import read_raw, vector
 ROOT = Path(__file__).resolve().parent.parent
 T_C0 = 4.5e-6             # first conversion cycle: RST falls as CKC rises after the CLK rise here
 N_CYC = 10
+N_HELD = 2                # S1's held cycles after the ten: alpha*Cu (BSE = 0), then Cu (BSE = 1)
+SETTLE_HOLD = 1e-6        # their phi2 held this much longer
 DELTA = 0.02
 # internal nets of tupix_sc probed for the top-plate residual
 TOP_NETS = ["xsc.ta", "xsc.tu"]
 
 
+def starts(held: bool) -> list:
+    """CLK rise times of the conversion cycles 0..N (and the one after the last), with S1's held
+    cycles' phi2 SETTLE_HOLD longer."""
+    n = N_CYC + (N_HELD if held else 0)
+    t = [T_C0 + j * 1e-6 for j in range(N_CYC + 1)]
+    for j in range(N_CYC + 1, n + 1):
+        t.append(t[-1] + 1e-6 + SETTLE_HOLD)
+    return t
+
+
 def deck(vdd: float, header_inc: str, netlist_inc: str, half: int, va: float, vb: float,
-         ra: float, rb: float) -> str:
+         ra: float, rb: float, held: bool = False) -> str:
     vh = f"{vdd}"
-    t_end = T_C0 + N_CYC * 1e-6 + 0.2e-6
+    cyc = starts(held)
+    t_end = cyc[-1] + 0.2e-6
     # the controller's cycles: reset until T_C0, then conversion cycles, in one half
-    rises = [0.5e-6 + k * 1e-6 for k in range(int(round((t_end - 0.5e-6) / 1e-6)) + 1)]
+    rises = [0.5e-6 + k * 1e-6 for k in range(int(round((T_C0 - 0.5e-6) / 1e-6)))] + cyc
     ctl = controller(vdd, [(t, "rise", ("R" if t < T_C0 - 1e-9 else "A", half)) for t in rises])
+    # CLK: 2 ns edges, high 498 ns from each rise (as pulse(0 vdd 0.5u 2n 2n 498n 1u)), low until the next
+    clk = ["0 0"]
+    for t in rises:
+        clk += [f"{t:.9e} 0", f"{t + 2e-9:.9e} {vh}", f"{t + 500e-9:.9e} {vh}", f"{t + 502e-9:.9e} 0"]
     # forced BS: BSE_j = j % 2 for conversion cycle j; BS = BSE xor HALF; changes 20 ns after CLK rises
     pts = ["0", "0" if half == 0 else vh]
-    for j in range(N_CYC):
+    for j in range(len(cyc) - 1):
         bse = j % 2
         bs = bse ^ half
-        t = T_C0 + j * 1e-6 + 20e-9
+        t = cyc[j] + 20e-9
         lvl = vh if bs else "0"
         pts += [f"{t:.9e}", pts[-1], f"{t + 2e-9:.9e}", lvl]
     pwl = " ".join(pts)
@@ -66,7 +97,7 @@ def deck(vdd: float, header_inc: str, netlist_inc: str, half: int, va: float, vb
 .include {netlist_inc}
 .options method=gear reltol=1e-4
 Vdd VDD 0 {vh}
-Vclk clk_src 0 pulse(0 {vh} 0.5u 2n 2n 498n 1u)
+Vclk clk_src 0 pwl({" ".join(clk)})
 Rclk clk_src CLK 1k
 * RST (reset until {T_C0 * 1e6:g} us), MIR (low) and HALF ({half}) as the controller drives them: in the
 * gap after the CLK rise, as CKC rises, through 1 kohm
@@ -145,11 +176,12 @@ def at(t, v, when):
     return float(np.interp(when, t, v))
 
 
-def steps(run: Path):
+def steps(run: Path, held: bool = False):
     plot = read_raw(run / "step.raw")[0]
     t = vector(plot, "time")
     vint = vector(plot, "v(vint)")
-    ends = [T_C0 - 5e-9 + j * 1e-6 for j in range(N_CYC + 1)]   # end of phi2, just before CLK rises
+    cyc = starts(held)
+    ends = [c - 5e-9 for c in cyc[:N_CYC + 1]]                    # end of phi2, just before CLK rises
     v = np.array([at(t, vint, e) for e in ends])
     d = np.diff(v)                                                # d[j]: step of conversion cycle j
     use = range(2, N_CYC)
@@ -160,8 +192,19 @@ def steps(run: Path):
     for net in TOP_NETS:
         vt = vector(plot, f"v({net})")
         for j in range(1, N_CYC):
-            res = max(res, abs(at(t, vt, T_C0 + j * 1e-6 + 0.49e-6)))
-    return dA, dU, v[0], res, plot, t
+            res = max(res, abs(at(t, vt, cyc[j] + 0.49e-6)))
+    # settling of the held cycles: VINT where an ordinary phi2 ends minus the held tail's line there
+    settle, drift = 0.0, 0.0
+    if held:
+        for j in range(N_CYC, N_CYC + N_HELD):
+            t_n, t_h = cyc[j] + 1e-6 - 5e-9, cyc[j + 1] - 5e-9
+            win = (t >= t_h - SETTLE_HOLD / 2) & (t <= t_h)
+            if np.count_nonzero(win) < 5:
+                raise RuntimeError(f"too few time points in the held phi2 before {t_h:.3e} s")
+            slope, icpt = np.polyfit(t[win] - t_h, vint[win], 1)
+            settle = max(settle, abs(at(t, vint, t_n) - (icpt + slope * (t_n - t_h))))
+            drift = max(drift, abs(slope) * 0.5e-6)
+    return dA, dU, v[0], res, (settle, drift), plot, t
 
 
 def main(argv=None) -> int:
@@ -192,6 +235,8 @@ def main(argv=None) -> int:
     out = {}
     reset_err = 0.0
     ref_res = 0.0
+    settle = [0.0, 0.0]
+    drift = 0.0
     try:
         for half in (0, 1):
             run = base / f"h{half}"
@@ -205,9 +250,12 @@ def main(argv=None) -> int:
             res = {}
             for name, (a, b) in {"s1": (va, vb), "s2": (vbe, vbe),
                                  "s3": (va + DELTA, vb + DELTA)}.items():
-                (run / f"{name}.sp").write_text(deck(vdd, header, netlist, half, a, b, ra, rb))
+                held = name == "s1"
+                (run / f"{name}.sp").write_text(deck(vdd, header, netlist, half, a, b, ra, rb, held))
                 ngspice(run, f"{name}.sp")
-                dA, dU, v_reset, rr, plot, t = steps(run)
+                dA, dU, v_reset, rr, st, plot, t = steps(run, held)
+                settle[half] = max(settle[half], st[0])
+                drift = max(drift, st[1])
                 (run / "step.raw").rename(run / f"{name}.raw")
                 vref = vector(plot, "v(vref1)")
                 reset_err = max(reset_err, abs(v_reset - at(t, vref, T_C0 - 5e-9)))
@@ -222,6 +270,7 @@ def main(argv=None) -> int:
             q1 = dU1 - s * g_u * vbe
             out[f"alpha_eff_h{half}"] = g_a / g_u
             out[f"g_u_h{half}"] = g_u
+            out[f"g_a_h{half}"] = g_a
             out[f"q0_mv_h{half}"] = q0 * 1e3
             out[f"q1_mv_h{half}"] = q1 * 1e3
     except RuntimeError as exc:
@@ -231,6 +280,10 @@ def main(argv=None) -> int:
         print(f"{k} = {v:.6f}")
     print(f"reset_err_mv = {reset_err * 1e3:.4f}")
     print(f"ref_residual_uv = {ref_res * 1e6:.3f}")
+    for half in (0, 1):
+        print(f"settle_uv_h{half} = {settle[half] * 1e6:.3f}")
+    print(f"settle_uv = {max(settle) * 1e6:.3f}")
+    print(f"phi2_drift_uv = {drift * 1e6:.3f}")
     return 0
 
 
