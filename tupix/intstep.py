@@ -8,29 +8,38 @@ Thevenin sources at the front end's own operating point (tupix_core at the bench
 the diode's resistance Vt/I in series: 26 kohm on the side at I, 3.3 kohm at 8I.
 
 Each half h (s = +1 for h = 0, -1 for h = 1) runs three settings of the sources:
-    S1 the front end's VBEA, VBEB;  S2 dVBE = 0 (both at the VBE side's level);  S3 S1 + 20 mV on both.
-After the reset, BSE alternates 0, 1, 0, 1, ... for 10 cycles; each step is VINT at the end of phi2
-minus VINT a cycle before (steps 2..9 are used). With the model's form
+    S1 the front end's VBEA, VBEB;  S2 S1 + DELTA_A on VBEB alone;  S3 S1 + DELTA on both.
+After the reset, ten cycles follow a fixed schedule of alpha*Cu (A, BSE = 0) and Cu (U, BSE = 1)
+cycles, set before the runs as a first-order modulator would set them with the plan's nominal gains
+(Cu/Cint = 0.125, alpha*Cu/Cint = 1.25) and this point's VBE and dVBE: U when the predicted VINT lies
+on the side of VREF1 that a U step leaves. So VINT stays near VREF1 as in a conversion
+(vint_span_mv prints how near), in all three settings alike (the same schedule in each); the
+earlier schedule, A and U alternating with dVBE = 0 in S2, walked VINT up to 0.32 V from VREF1,
+beyond the VREF1 +- 0.15 V that the plan holds the OTA to. Each step is VINT at the end of phi2 minus VINT a cycle before; steps 2..9 are used.
+With the model's form
     BSE = 0:  dV = -g_a * (VBEB - VBEA) + q0_h         BSE = 1:  dV = s * g_u * VBE_h + q1_h
 (VBE_h = VBEA in the first half and VBEB in the second; the Cu path moves VBEA -> VSS in the
-first half and VSS -> VBEB in the second), S2 gives q0_h, S1 - S2 gives g_a, S3 - S1 gives g_u, and
-alpha_eff = g_a / g_u. Printed per half (suffix _h0, _h1): alpha_eff, g_u, g_a, q0_mv, q1_mv; and
-reset_err_mv (VINT after the reset minus its reset level VREF1; largest magnitude of all runs),
-ref_residual_uv (largest |top-plate voltage| of alpha*Cu and Cu at the end of phi1, where they are on
-VSS: the residual of the top-plate reference).
+first half and VSS -> VBEB in the second), S2 - S1 gives g_a, S3 - S1 gives g_u (incremental gains,
+as the model's pushed run takes them), alpha_eff = g_a / g_u, and q0_h = dA_1 + g_a * (VBEB - VBEA),
+q1_h = dU_1 - s * g_u * VBE_h from S1's mean steps. Printed per half (suffix _h0, _h1): alpha_eff,
+g_u, g_a, q0_mv, q1_mv; and reset_err_mv (VINT after the reset minus its reset level VREF1; largest
+magnitude of all runs), ref_residual_uv (largest |top-plate voltage| of alpha*Cu and Cu at the end
+of phi1, where they are on VSS: the residual of the top-plate reference), vint_span_mv (largest
+|VINT - VREF1| at the end of a used cycle, all runs).
 
 Settling. S1 runs two more cycles after the ten, an alpha*Cu cycle (BSE = 0) and a Cu cycle
-(BSE = 1), each with its phi2 held SETTLE_HOLD longer (CLK low 1.5 us instead of 0.5 us; the clock
+(BSE = 1), each with its phi2 held SETTLE_HOLD longer (CLK low 1 us instead of 0.5 us; the clock
 block makes every phase from CLK, so the switches stay as they are in phi2 and nothing else changes).
-In the held phi2 VINT settles and also drifts at a steady rate: the idle capacitor's floating bottom
-plate is discharged by its off switches, its top plate follows, and the off top-plate switch between
-it and SUM then passes a current (tens of microvolts a cycle in the hot corners). The final value
-is therefore a straight line: fitted to VINT over the last SETTLE_HOLD / 2 of the held phi2 (VINT at
-every time point there) and taken back to the instant where an ordinary phi2 ends (0.5 us after CLK
-fell, 5 ns before the CLK rise of an ordinary cycle). The settling error is VINT at that instant
-minus the line there; settle_uv is its largest magnitude over both cycles and both halves,
-settle_uv_h0 and settle_uv_h1 that of each half. phi2_drift_uv is the line's largest slope
-magnitude times 0.5 us (the steady drift over one ordinary phi2).
+In the held phi2 VINT settles and also drifts: the idle capacitor's floating bottom plate is
+discharged by its off switches, its top plate follows, and the off top-plate switch between it and
+SUM then passes a current (hundreds of microvolts a microsecond at ff, 125 degC). The final value
+is therefore a straight line: fitted to VINT at every time point from 0.1 to 0.4 us after the
+instant where an ordinary phi2 ends (0.5 us after CLK fell, 5 ns before the CLK rise of an ordinary
+cycle), and taken back to that instant. The settling error is VINT at that instant minus the line
+there; settle_uv is its largest magnitude over both cycles and both halves, settle_uv_h0 and
+settle_uv_h1 that of each half. phi2_drift_uv is the line's largest slope magnitude times 0.5 us
+(the drift over one ordinary phi2's length). A settling tail much slower than 0.1 us would partly
+go into the line: the held phi2's VINT is kept in the run folder's s1.raw for a look.
 """
 from __future__ import annotations
 
@@ -50,10 +59,26 @@ ROOT = Path(__file__).resolve().parent.parent
 T_C0 = 4.5e-6             # first conversion cycle: RST falls as CKC rises after the CLK rise here
 N_CYC = 10
 N_HELD = 2                # S1's held cycles after the ten: alpha*Cu (BSE = 0), then Cu (BSE = 1)
-SETTLE_HOLD = 1e-6        # their phi2 held this much longer
-DELTA = 0.02
+SETTLE_HOLD = 0.5e-6      # their phi2 held this much longer
+FIT_WIN = (0.1e-6, 0.4e-6)  # the final value's line: fitted this long after an ordinary phi2's end
+DELTA = 0.02              # V on VBEA and VBEB (S3): g_u
+DELTA_A = 0.01            # V on VBEB (S2): g_a
+G_U0, G_A0 = 0.125, 1.25  # nominal Cu/Cint and alpha*Cu/Cint, for the schedule only
 # internal nets of tupix_sc probed for the top-plate residual
 TOP_NETS = ["xsc.ta", "xsc.tu"]
+
+
+def schedule(half: int, va: float, vb: float) -> list:
+    """BSE of conversion cycles 0..N_CYC-1 (then A, U for the held cycles): a first-order modulator
+    on the nominal steps, VINT relative to VREF1 starting at 0."""
+    s = 1 if half == 0 else -1
+    step = {0: -G_A0 * (vb - va), 1: s * G_U0 * (va if half == 0 else vb)}
+    v, out = 0.0, []
+    for _ in range(N_CYC):
+        bse = 1 if (v < 0) == (step[1] > 0) else 0
+        out.append(bse)
+        v += step[bse]
+    return out + [0, 1][:N_HELD]
 
 
 def starts(held: bool) -> list:
@@ -67,7 +92,7 @@ def starts(held: bool) -> list:
 
 
 def deck(vdd: float, header_inc: str, netlist_inc: str, half: int, va: float, vb: float,
-         ra: float, rb: float, held: bool = False) -> str:
+         ra: float, rb: float, sched: list, held: bool = False) -> str:
     vh = f"{vdd}"
     cyc = starts(held)
     t_end = cyc[-1] + 0.2e-6
@@ -78,10 +103,10 @@ def deck(vdd: float, header_inc: str, netlist_inc: str, half: int, va: float, vb
     clk = ["0 0"]
     for t in rises:
         clk += [f"{t:.9e} 0", f"{t + 2e-9:.9e} {vh}", f"{t + 500e-9:.9e} {vh}", f"{t + 502e-9:.9e} 0"]
-    # forced BS: BSE_j = j % 2 for conversion cycle j; BS = BSE xor HALF; changes 20 ns after CLK rises
+    # forced BS: BSE_j = sched[j] for conversion cycle j; BS = BSE xor HALF; changes 20 ns after CLK rises
     pts = ["0", "0" if half == 0 else vh]
     for j in range(len(cyc) - 1):
-        bse = j % 2
+        bse = sched[j]
         bs = bse ^ half
         t = cyc[j] + 20e-9
         lvl = vh if bs else "0"
@@ -176,7 +201,7 @@ def at(t, v, when):
     return float(np.interp(when, t, v))
 
 
-def steps(run: Path, held: bool = False):
+def steps(run: Path, sched: list, held: bool = False):
     plot = read_raw(run / "step.raw")[0]
     t = vector(plot, "time")
     vint = vector(plot, "v(vint)")
@@ -185,8 +210,13 @@ def steps(run: Path, held: bool = False):
     v = np.array([at(t, vint, e) for e in ends])
     d = np.diff(v)                                                # d[j]: step of conversion cycle j
     use = range(2, N_CYC)
-    dA = np.mean([d[j] for j in use if j % 2 == 0])
-    dU = np.mean([d[j] for j in use if j % 2 == 1])
+    kinds = [sched[j] for j in use]
+    if kinds.count(0) < 2 or kinds.count(1) < 2:
+        raise RuntimeError(f"schedule {sched} has under two cycles of a kind in cycles 2..{N_CYC - 1}")
+    dA = np.mean([d[j] for j in use if sched[j] == 0])
+    dU = np.mean([d[j] for j in use if sched[j] == 1])
+    vref = vector(plot, "v(vref1)")
+    span = max(abs(v[j] - at(t, vref, ends[j])) for j in range(1, N_CYC + 1))
     # top-plate residual: at the end of phi1 (10 ns before CLK falls) of each conversion cycle
     res = 0.0
     for net in TOP_NETS:
@@ -197,14 +227,14 @@ def steps(run: Path, held: bool = False):
     settle, drift = 0.0, 0.0
     if held:
         for j in range(N_CYC, N_CYC + N_HELD):
-            t_n, t_h = cyc[j] + 1e-6 - 5e-9, cyc[j + 1] - 5e-9
-            win = (t >= t_h - SETTLE_HOLD / 2) & (t <= t_h)
+            t_n = cyc[j] + 1e-6 - 5e-9
+            win = (t >= t_n + FIT_WIN[0]) & (t <= t_n + FIT_WIN[1])
             if np.count_nonzero(win) < 5:
-                raise RuntimeError(f"too few time points in the held phi2 before {t_h:.3e} s")
-            slope, icpt = np.polyfit(t[win] - t_h, vint[win], 1)
-            settle = max(settle, abs(at(t, vint, t_n) - (icpt + slope * (t_n - t_h))))
+                raise RuntimeError(f"too few time points in the held phi2 after {t_n:.3e} s")
+            slope, icpt = np.polyfit(t[win] - t_n, vint[win], 1)
+            settle = max(settle, abs(at(t, vint, t_n) - icpt))
             drift = max(drift, abs(slope) * 0.5e-6)
-    return dA, dU, v[0], res, (settle, drift), plot, t
+    return dA, dU, v[0], res, (settle, drift, span), plot, t
 
 
 def main(argv=None) -> int:
@@ -237,6 +267,7 @@ def main(argv=None) -> int:
     ref_res = 0.0
     settle = [0.0, 0.0]
     drift = 0.0
+    span = 0.0
     try:
         for half in (0, 1):
             run = base / f"h{half}"
@@ -248,12 +279,14 @@ def main(argv=None) -> int:
             vbe = va if half == 0 else vb
             s = 1 if half == 0 else -1
             res = {}
-            for name, (a, b) in {"s1": (va, vb), "s2": (vbe, vbe),
+            sched = schedule(half, va, vb)
+            for name, (a, b) in {"s1": (va, vb), "s2": (va, vb + DELTA_A),
                                  "s3": (va + DELTA, vb + DELTA)}.items():
                 held = name == "s1"
-                (run / f"{name}.sp").write_text(deck(vdd, header, netlist, half, a, b, ra, rb, held))
+                (run / f"{name}.sp").write_text(deck(vdd, header, netlist, half, a, b, ra, rb, sched, held))
                 ngspice(run, f"{name}.sp")
-                dA, dU, v_reset, rr, st, plot, t = steps(run, held)
+                dA, dU, v_reset, rr, st, plot, t = steps(run, sched, held)
+                span = max(span, st[2])
                 settle[half] = max(settle[half], st[0])
                 drift = max(drift, st[1])
                 (run / "step.raw").rename(run / f"{name}.raw")
@@ -264,9 +297,9 @@ def main(argv=None) -> int:
             dA1, dU1, a1, b1 = res["s1"]
             dA2, dU2, _, _ = res["s2"]
             dA3, dU3, _, _ = res["s3"]
-            g_a = (dA2 - dA1) / (b1 - a1)
+            g_a = -(dA2 - dA1) / DELTA_A
             g_u = s * (dU3 - dU1) / DELTA
-            q0 = dA2
+            q0 = dA1 + g_a * (b1 - a1)
             q1 = dU1 - s * g_u * vbe
             out[f"alpha_eff_h{half}"] = g_a / g_u
             out[f"g_u_h{half}"] = g_u
@@ -284,6 +317,7 @@ def main(argv=None) -> int:
         print(f"settle_uv_h{half} = {settle[half] * 1e6:.3f}")
     print(f"settle_uv = {max(settle) * 1e6:.3f}")
     print(f"phi2_drift_uv = {drift * 1e6:.3f}")
+    print(f"vint_span_mv = {span * 1e3:.2f}")
     return 0
 
 
