@@ -37,13 +37,21 @@ XCwBA BA VSS cparasitic c=16f
 
 * Cu = 1 unit: one step Cu*VBE/Cint <= 0.095 V
 XCU0 TU BU cap_cmim w=6u l=6u
+* RU: rhigh in series with Cu's bottom plate, about 400 kohm at typical and 27 degC (240 kohm at bcs,
+* 125 degC; 580 kohm at wcs, -40 degC). Every move of the plate, in both halves and both phases,
+* goes through it: tau = RU*(Cu + 10 fF) = 15-40 ns, at least 12 tau in a phase. Without it the
+* first half's transfer (VBEA -> VSS) fell in about 1 ns, faster than the OTA follows, and took SUM
+* and TU below VSS (-84 mV at ff, 1.32 V, 125 degC), where the VSS-tied switches on them conduct
+* (design review D2); with it the dip there is -37 mV. Larger RU would leave the plate unsettled
+* at wcs, -40 degC (rhigh's spread and -2300 ppm/K)
+XRU BU BUX VSS rhigh w=0.5u l=30.3u b=3
 XMTU1 TU T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTU2 TU TU2 SUM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* bottom plate to X1 (phi1) and X2 (phi2): 0.5u + 1u gates, a tenth of alpha*Cu's load
-XMBU1N BU B1   X1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMBU1P BU B1B  X1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBU2N BU BU2  X2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMBU2P BU BU2B X2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* bottom plate (through RU) to X1 (phi1) and X2 (phi2): 0.5u + 1u gates, a tenth of alpha*Cu's load
+XMBU1N BUX B1   X1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBU1P BUX B1B  X1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBU2N BUX BU2  X2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBU2P BUX BU2B X2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * half multiplexers, set once a half (SWAP): first half X1 = VBEA, X2 = VSS; second half
 * X1 = VSS, X2 = VBEB, so the Cu packet's sign turns with the swap (the reversed sampling order).
 * Same sizes as the phase switches: in series they double Cu's R_on, 2*5 kohm*55 fF = 0.6 ns
@@ -55,6 +63,7 @@ XMX2BP X2 SWAPB VBEB VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMX2S  X2 SWAPB VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCwTU TU VSS cparasitic c=3f
 XCwBU BU VSS cparasitic c=4f
+XCwBUX BUX VSS cparasitic c=2f
 XCwX1 X1 VSS cparasitic c=2f
 XCwX2 X2 VSS cparasitic c=2f
 
@@ -110,11 +119,14 @@ XCM14 CMT VSS cap_cmim w=6u l=6u
 XCM15 CMT VSS cap_cmim w=6u l=6u
 * Cm's top plate: to VSS outside the mirror cycle (0.3u NMOS); to VINT in its phi1 (1u + 2u gate:
 * 880 fF * 5 kohm = 4.4 ns, and a zero that keeps the OTA's hold loop stable under that load);
-* to SUM in its phi2 (1u NMOS near 0 V, 1.7 kohm: 1.5 ns)
+* to SUM in its phi2 (0.3u NMOS near 0 V, about 6 kohm: 5 ns). XMM2 and XMR2 sit off on SUM in
+* every other cycle and leak into it while a transfer takes SUM below VSS: at 1u they passed 0.33 of
+* the 0.46 fC that a first-half Cu packet lost at ff, 125 degC; 0.3u, with RU, halved the first
+* half's loss of Cu gain there against 1u
 XMM0  CMT TM0  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMMVN CMT TMV  VINT VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMMVP CMT TMVB VINT VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMM2  CMT TM2  SUM  VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMM2  CMT TM2  SUM  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCwCM CMT VSS cparasitic c=8f
 XCR00 CRT CRB cap_cmim w=6u l=6u
 XCR01 CRT CRB cap_cmim w=6u l=6u
@@ -132,10 +144,11 @@ XCR12 CRT CRB cap_cmim w=6u l=6u
 XCR13 CRT CRB cap_cmim w=6u l=6u
 XCR14 CRT CRB cap_cmim w=6u l=6u
 XCR15 CRT CRB cap_cmim w=6u l=6u
-* Cr's top plate: to VSS (T1, phi1e) or SUM (TM2), 1u NMOS; bottom plate: to VREF1 through a 1u + 2u
-* gate (outside the mirror cycle and in its phi1), to VSS in its phi2
+* Cr's top plate: to VSS (T1, phi1e), 1u NMOS, or SUM (TM2), 0.3u as XMM2 (5 ns, and the leak);
+* bottom plate: to VREF1 through a 1u + 2u gate (outside the mirror cycle and in its phi1), to VSS
+* in its phi2
 XMR1  CRT T1   VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMR2  CRT TM2  SUM   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR2  CRT TM2  SUM   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMRBN CRB BR1  VREF1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRBP CRB BR1B VREF1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRB2 CRB BR2  VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
