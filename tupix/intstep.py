@@ -61,8 +61,11 @@ N_CYC = 10
 N_HELD = 2                # S1's held cycles after the ten: alpha*Cu (BSE = 0), then Cu (BSE = 1)
 SETTLE_HOLD = 0.5e-6      # their phi2 held this much longer
 FIT_WIN = (0.1e-6, 0.4e-6)  # the final value's line: fitted this long after an ordinary phi2's end
-DELTA = 0.02              # V on VBEA and VBEB (S3): g_u
-DELTA_A = 0.01            # V on VBEB (S2): g_a
+# the pushes: at 20 mV and 10 mV, two transients that differed only in an unused subcircuit gave
+# g_u 0.33 % apart (the steps' simulation error, a few uV a step, against 2.5 mV of difference);
+# at 50 mV and 20 mV 0.04 % (own runs, ff, 1.32 V, 27 degC, schematic and extracted core)
+DELTA = 0.05              # V on VBEA and VBEB (S3): g_u
+DELTA_A = 0.02            # V on VBEB (S2): g_a
 G_U0, G_A0 = 0.125, 1.25  # nominal Cu/Cint and alpha*Cu/Cint, for the schedule only
 # internal nets of tupix_sc probed for the top-plate residual
 TOP_NETS = ["xsc.ta", "xsc.tu"]
