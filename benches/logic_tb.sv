@@ -47,7 +47,7 @@ module logic_tb;
 
     tupix_model mdl (.clk(clk), .int_rst(int_rst), .half(half), .mir(mir),
                      .vbe_h0(vbe0), .vbe_h1(vbe1), .dvbe_h0(dv0), .dvbe_h1(dv1),
-                     .alpha_eff(alpha), .cu_cint(g),
+                     .cu_cint_h0(g), .alpha_eff_h0(alpha), .cu_cint_h1(g), .alpha_eff_h1(alpha),
                      .q0_h0(q00), .q1_h0(q10), .q0_h1(q01), .q1_h1(q11),
                      .lambda0(lam), .lambda1(lam), .v_th(vth), .v_os(vos), .v_rst(vth), .v_m(vm),
                      .bse(bse_model), .v(vint));

@@ -10,7 +10,7 @@ module model_conv;
     logic        clk = 1'b0, rst_n = 1'b0, start = 1'b0, rng = 1'b0;
     logic        int_rst, half, mir, done, bse;
     logic [11:0] code;
-    real         vbe0, vbe1, dv0, dv1, alpha, g, q00, q10, q01, q11, lam0, lam1;
+    real         vbe0, vbe1, dv0, dv1, g0, alpha0, g1, alpha1, q00, q10, q01, q11, lam0, lam1;
     real         vth, vos, vrst, vm, vint;
 
     always #500 clk = ~clk;
@@ -20,7 +20,7 @@ module model_conv;
 
     tupix_model mdl (.clk(clk), .int_rst(int_rst), .half(half), .mir(mir),
                      .vbe_h0(vbe0), .vbe_h1(vbe1), .dvbe_h0(dv0), .dvbe_h1(dv1),
-                     .alpha_eff(alpha), .cu_cint(g),
+                     .cu_cint_h0(g0), .alpha_eff_h0(alpha0), .cu_cint_h1(g1), .alpha_eff_h1(alpha1),
                      .q0_h0(q00), .q1_h0(q10), .q0_h1(q01), .q1_h1(q11),
                      .lambda0(lam0), .lambda1(lam1), .v_th(vth), .v_os(vos), .v_rst(vrst), .v_m(vm),
                      .bse(bse), .v(vint));
@@ -49,11 +49,11 @@ module model_conv;
         end
         #10 rst_n = 1'b1;
         while (!$feof(fd)) begin
-            n = $fscanf(fd, "%d %d %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f\n", id, precise,
-                        vbe0, vbe1, dv0, dv1, alpha, g, q00, q10, q01, q11, lam0, lam1,
+            n = $fscanf(fd, "%d %d %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f\n", id, precise,
+                        vbe0, vbe1, dv0, dv1, g0, alpha0, g1, alpha1, q00, q10, q01, q11, lam0, lam1,
                         vth, vos, vrst, vm);
             if (n == -1) break;                 // the end of the file
-            if (n != 18) begin
+            if (n != 20) begin
                 $display("model_conv: unparsed line after conversion %0d (%0d fields)", id, n);
                 $finish;
             end

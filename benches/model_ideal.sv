@@ -36,7 +36,7 @@ module model_ideal;
 
     tupix_model mdl (.clk(clk), .int_rst(int_rst), .half(half), .mir(mir),
                      .vbe_h0(vbe), .vbe_h1(vbe), .dvbe_h0(dv), .dvbe_h1(dv),
-                     .alpha_eff(alpha), .cu_cint(g),
+                     .cu_cint_h0(g), .alpha_eff_h0(alpha), .cu_cint_h1(g), .alpha_eff_h1(alpha),
                      .q0_h0(q), .q1_h0(q), .q0_h1(q), .q1_h1(q),
                      .lambda0(zero), .lambda1(zero), .v_th(vth), .v_os(zero), .v_rst(vth), .v_m(vth),
                      .bse(bse), .v(vint));

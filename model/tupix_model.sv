@@ -28,14 +28,17 @@ package tupix_model_pkg;
 endpackage
 
 // Per cycle and half h (half = 0, 1), s = +1 in the first half and -1 in the second:
-//     v <- v_th + (1 - lambda(bse))*(v - v_th) + s*[ bse ? +cu_cint*vbe_h : -alpha_eff*cu_cint*dvbe_h ]
-//          + q_h(bse)
+//     v <- v_th + (1 - lambda(bse))*(v - v_th)
+//          + s*[ bse ? +cu_cint_h*vbe_h : -alpha_eff_h*cu_cint_h*dvbe_h ] + q_h(bse)
 //     bs = (v < v_th + v_os);   bse = bs xor half
 //     v <- v_rst in a reset cycle (int_rst);   v <- 2*v_m - v in the mirror cycle (mir)
 // v is VINT. In the circuit (tupix_sc, tupix_clk) a bse = 1 cycle moves Cu's bottom plate VBEA -> VSS
 // in the first half and VINT rises by Cu*VBE/Cint; a bse = 0 cycle moves alpha*Cu's bottom plate
 // VBEA -> VBEB (+dVBE in the first half, -dVBE after the swap) and VINT falls by alpha*Cu*dVBE/Cint in
-// the first half; the second half's reversed Cu order and the swap turn both signs, so s = -1. The
+// the first half; the second half's reversed Cu order and the swap turn both signs, so s = -1. Each
+// half has its own gains cu_cint_h (a Cu packet's, Cu/Cint) and alpha_eff_h (an alpha*Cu packet's over
+// it): the halves move their bottom plates in opposite directions, and a summing node that dips below
+// VSS in one of them loses charge there only (design review D4). The
 // comparator gives bs = 1 when VINT < VREF1 (+ its offset). A reset or mirror cycle moves no packet.
 // The controller's outputs (int_rst, half, mir) change as a cycle begins; the model takes the cycle's
 // phi1 decision and phi2 transfer at the falling edge of the controller's clock, halfway through the
@@ -44,8 +47,8 @@ endpackage
 // moves: the OTA's finite gain leaves the switched top plate a little off the virtual ground, so a
 // bse = 0 cycle (alpha*Cu) loses about alpha times what a bse = 1 cycle (Cu) loses.
 // The parameters are real inputs, so that a run can feed block-simulation values (tupix/model.py:
-// alpha_eff, Cu/Cint, the offset steps and leakage of each half, the reset and mirror levels, the
-// comparator's offset) and change them between conversions.
+// each half's gains, offset steps, the leakage, the reset and mirror levels, the comparator's offset,
+// at the conversion's supply and temperature) and change them between conversions.
 module tupix_model (
     input  logic clk,         // the controller's clock (CKC)
     input  logic int_rst,     // from tupix_ctrl
@@ -55,8 +58,10 @@ module tupix_model (
     input  real  vbe_h1,      // the same, second half (the other HBT after the swap)
     input  real  dvbe_h0,     // dVBE = VBE(8I) - VBE(I), first half [V]
     input  real  dvbe_h1,     // the same, second half
-    input  real  alpha_eff,   // alpha*Cu's effective ratio to Cu
-    input  real  cu_cint,     // Cu/Cint
+    input  real  cu_cint_h0,  // Cu/Cint, first half: the gain of a Cu packet onto VINT
+    input  real  alpha_eff_h0,// alpha*Cu's effective ratio to Cu, first half
+    input  real  cu_cint_h1,  // the same, second half
+    input  real  alpha_eff_h1,
     input  real  q0_h0,       // offset step [V] of a bse = 0 cycle, first half
     input  real  q1_h0,       // offset step [V] of a bse = 1 cycle, first half
     input  real  q0_h1,       // the same, second half
@@ -71,7 +76,7 @@ module tupix_model (
     output real  v            // VINT at the end of the cycle's phi2 [V]
 );
     logic bs;
-    real  s, vbe_h, dvbe_h, q_h;
+    real  s, vbe_h, dvbe_h, q_h, cu_cint_h, alpha_eff_h;
 
     initial v = 0.0;
 
@@ -91,8 +96,10 @@ module tupix_model (
             vbe_h  = half ? vbe_h1 : vbe_h0;
             dvbe_h = half ? dvbe_h1 : dvbe_h0;
             q_h    = half ? ((bs ^ half) ? q1_h1 : q0_h1) : ((bs ^ half) ? q1_h0 : q0_h0);
+            cu_cint_h   = half ? cu_cint_h1 : cu_cint_h0;
+            alpha_eff_h = half ? alpha_eff_h1 : alpha_eff_h0;
             v = v_th + (1.0 - ((bs ^ half) ? lambda1 : lambda0)) * (v - v_th)
-                + s * ((bs ^ half) ? cu_cint * vbe_h : -alpha_eff * cu_cint * dvbe_h)
+                + s * ((bs ^ half) ? cu_cint_h * vbe_h : -alpha_eff_h * cu_cint_h * dvbe_h)
                 + q_h;
         end
     end

@@ -49,7 +49,7 @@ def _timing(sched):
 
 def test_phase_sources_are_ordered_in_time_for_every_schedule():
     for temp, sched in model.SCHEDULES.items():
-        assert len(sched) == model.N_SCHED and sched[0] == "R" and sched.count("M") == 1
+        assert sched[0] == "R" and sched.count("M") == 1
         src = model.pwl_sources(1.2, model.model_edges(sched), _timing(sched))
         assert set(src) == set(model.PHASE_NETS)
         for net, text in src.items():
@@ -59,7 +59,7 @@ def test_phase_sources_are_ordered_in_time_for_every_schedule():
         # scheduled cycle: the comparator holds and decides every cycle
         tr = [float(x) for x in src["P2"].split()[1::2]]
         falls = sum(1 for a, b in zip(tr, tr[1:]) if a > 0 and b == 0)
-        assert falls == model.N_DECISIONS + model.N_SCHED
+        assert falls == model.N_DECISIONS + len(sched)
         # the comparator's window lies between cycle 0 and cycle 1
         edges = model.model_edges(sched)
         assert [e for e in edges if e[1] == "rise"][model.N_DECISIONS][0] == model.t_cycle(1)
@@ -73,26 +73,128 @@ def test_phase_sources_refuse_an_edge_the_clock_run_lacks():
         model.pwl_sources(1.2, model.model_edges(sched), timing)
 
 
-def test_fit_recovers_steps_and_leak():
-    sched = model.SCHEDULES[27.0]
-    c = {(0, "A"): -0.0689, (0, "U"): 0.0785, (1, "A"): 0.0687, (1, "U"): -0.0787}
-    lam_a, ratio = 5e-4, 0.1
-    u, half, x = {1: 0.0006}, 0, 0.0006
-    for k in range(2, len(sched) + 1):
-        kind = sched[k - 1]
-        if kind == "M":
-            half = 1
-            x = -x - 0.016
+# one transient's parameters, the halves apart by a few % in gain (design review D4), and what the
+# packets sample with and without the push (VBE_h, dVBE_h)
+_P = {"g_u_h0": 0.1214, "q1_h0": -2.3e-4, "g_a_h0": 1.2310, "q0_h0": -0.9e-4,
+      "g_u_h1": 0.1253, "q1_h1": -0.7e-4, "g_a_h1": 1.2420, "q0_h1": -1.8e-4, "lam_a": 6.0e-4}
+_FV = {(0, False): (0.6294, 0.0551), (0, True): (0.6474, 0.0401),
+       (1, False): (0.6301, 0.0549), (1, True): (0.6481, 0.0399)}
+
+
+def _cycle_ends(sched, p, fv, u_rst=-1.3e-3, u_m=-4.6e-3):
+    """VINT - VREF1 at the end of cycles 1..n as the model's equations give it: the reset level after
+    R, the mirror about u_m in M, and the leak of a U cycle lambda(A) * g_u/g_a."""
+    ratio = (p["g_u_h0"] + p["g_u_h1"]) / (p["g_a_h0"] + p["g_a_h1"])
+    u, x, half = {}, 0.0, 0
+    for k, kind in enumerate(sched, start=1):
+        if kind == "R":
+            x = u_rst
+        elif kind == "M":
+            half, x = 1, 2 * u_m - x
         else:
-            lam = lam_a * (1.0 if kind == "A" else ratio)
-            x = x + c[(half, kind)] - lam * x
+            lam = p["lam_a"] * (ratio if kind.upper() == "U" else 1.0)
+            x = x + model.step_of(p, half, kind, fv) - lam * x
         u[k] = x
-    rows = model.used_steps(u, len(sched), sched)
-    assert len(rows) == 8                              # ten cycles, less the two after R and M
-    got, lam = model.fit_steps(rows, ratio)
-    assert lam == pytest.approx(lam_a, rel=1e-6)
-    for k, v in c.items():
-        assert got[k] == pytest.approx(v, abs=1e-9)
+    return u
+
+
+def _plot(u, vref=0.52):
+    """A transient's VINT and VREF1 holding u[k] + VREF1 over the end of each cycle k."""
+    t, v = [0.0], [vref]
+    for k in sorted(u):
+        t += [model.t_cycle(k + 1) - 50e-9, model.t_cycle(k + 1)]
+        v += [vref + u[k], vref + u[k]]
+    t, v = np.array(t), np.array(v)
+    return {"plotname": "synthetic", "vectors": {"time": t, "v(vint)": v, "v(vref1)": np.full_like(v, vref)}}
+
+
+@pytest.mark.parametrize("temp", sorted(model.SCHEDULES))
+def test_fit_recovers_each_halfs_gains_offsets_and_leak(temp):
+    sched = model.SCHEDULES[temp]
+    assert sched[0] == "R" and sched.count("M") == 1
+    # each half holds a Cu and an alpha*Cu cycle with and without the push after the cycle that
+    # follows R or M, and one of them one or two more: nine or ten steps for nine parameters; every
+    # step of one kind in a half follows a cycle of one kind (at 27 and 125 degC)
+    k_m = sched.index("M")
+    used = (sched[1:k_m], sched[k_m + 1:])
+    for half in used:
+        assert set(half[1:]) == set("UuAa")
+    assert sum(len(h) - 1 for h in used) in (9, 10)
+    if temp != -40.0:
+        for half in used:
+            before = {}
+            for prev, kind in zip(half, half[1:]):
+                assert before.setdefault(kind.upper(), prev.upper()) == prev.upper(), (temp, half)
+    st = model.steps(_plot(_cycle_ends(sched, _P, _FV)), sched, _FV)
+    assert st["resid"] < 1e-9
+    for k, v in _P.items():
+        assert st["p"][k] == pytest.approx(v, rel=1e-6, abs=1e-10), k
+    assert st["u_rst"] == pytest.approx(-1.3e-3, abs=1e-9)
+    assert st["u_m"] == pytest.approx(-4.6e-3, abs=1e-9)
+    assert st["resid"] < 1e-9
+
+
+def test_fit_without_the_push_is_refused():
+    # no lower-case cycle: the gains and the offset steps cannot part
+    sched = list("RAUAAUMAUAAUA")
+    with pytest.raises(RuntimeError):
+        model.steps(_plot(_cycle_ends(sched, _P, _FV)), sched, _FV)
+
+
+def test_fit_takes_each_half_its_own_gain():
+    # the first half's Cu packets 3 % short: only g_u_h0 and the ratio that it sets move
+    p = dict(_P, g_u_h0=_P["g_u_h1"] * 0.97)
+    sched = model.SCHEDULES[125.0]
+    st = model.steps(_plot(_cycle_ends(sched, p, _FV)), sched, _FV)
+    assert st["p"]["g_u_h0"] / st["p"]["g_u_h1"] == pytest.approx(0.97, rel=1e-6)
+    assert st["p"]["g_a_h0"] == pytest.approx(_P["g_a_h0"], rel=1e-6)
+
+
+def _par(per_v):
+    """Parameters at 1.08 and 1.32 V: each transient's values from per_v(supply, temperature)."""
+    per = {(v, t): per_v(v, t) for v in (1.08, 1.32) for t in model.T_PARAM}
+    return {"supplies": (1.08, 1.32), "per": per, "v_os": {1.08: -0.4e-3, 1.32: -0.6e-3}}
+
+
+def _values(v, t):
+    d = {n: 0.0 for n in model.PER_T}
+    d.update(g_u_h0=0.125 - 0.002 * (v - 1.08) - 1e-6 * (t - 27) ** 2, g_u_h1=0.125,
+             g_a_h0=1.25, g_a_h1=1.26 + 0.01 * (v - 1.08), q1_h0=1e-4 * v, lam0=5e-4 + 1e-3 * (1.32 - v),
+             vth=0.5, v_rst=0.499, v_m=0.497)
+    return d
+
+
+def test_parameters_between_the_supplies_lie_on_a_straight_line():
+    par = _par(_values)
+    assert model.param_at(par, "g_u_h0", 1.08, 125.0) == pytest.approx(0.125 - 1e-6 * 98 ** 2)
+    assert model.param_at(par, "g_u_h0", 1.2, 27.0) == pytest.approx(0.125 - 0.002 * 0.12)
+    assert model.param_at(par, "lam0", 1.2, 27.0) == pytest.approx(5e-4 + 1e-3 * 0.12)
+    assert model.over_supply(par["v_os"], 1.2) == pytest.approx(-0.5e-3)
+    assert model.param_at(par, "q1_h0", 1.32, -40.0) == pytest.approx(1.32e-4)
+    with pytest.raises(RuntimeError):
+        model.param_at(par, "g_u_h0", 1.0, 27.0)
+    one = {"supplies": (1.08,), "per": {k: x for k, x in par["per"].items() if k[0] == 1.08}, "v_os": {1.08: 0.0}}
+    with pytest.raises(RuntimeError):
+        model.param_at(one, "g_u_h0", 1.2, 27.0)
+
+
+def test_model_inputs_carry_each_halfs_gains_in_port_order():
+    par = _par(_values)
+    fe = {}
+    for v in model.VDDS:
+        for h in (0, 1):
+            t = np.array([-40.0, 125.0])
+            fe[(v, h)] = (t, np.array([0.70, 0.45]) + 0.01 * h, np.array([0.74, 0.52]) + 0.01 * (1 - h))
+    x = model.inputs_at(fe, par, 1.32, 125.0)
+    assert len(x) == 18
+    assert x[:4] == pytest.approx([0.45, 0.52, 0.53 - 0.45, 0.46 - 0.52])
+    g_u0, g_a1 = 0.125 - 0.002 * 0.24 - 1e-6 * 98 ** 2, 1.26 + 0.01 * 0.24
+    assert x[4:8] == pytest.approx([g_u0, 1.25 / g_u0, 0.125, g_a1 / 0.125])
+    drift = model.drift_lines(par, 1.08)
+    assert drift["gu_drift_pct_h0_125_v108"] == pytest.approx((-1e-6 * 98 ** 2 / 0.125) * 100)
+    assert drift["gu_drift_pct_h1_125_v108"] == pytest.approx(0.0)
+    assert drift["alpha_drift_pct_h0_m40_v108"] == pytest.approx((0.125 / (0.125 - 1e-6 * 67 ** 2) - 1) * 100)
+    assert drift["gu_halves_pct_27_v108"] == pytest.approx(0.0)
 
 
 def test_trim_sets_the_trim_point_to_27_degc():
@@ -106,8 +208,9 @@ def test_trim_sets_the_trim_point_to_27_degc():
     assert err[("fast", 1.2, 27.0)] == pytest.approx(read[("fast", 1.2, 27.0)] - 27.0)
 
 
-def _ideal_row(i, precise, vbe, dv, q=0.0):
-    vals = [vbe, vbe, dv, dv, 10.0, 0.125, q, q, q, q, 0.0, 0.0, 0.5, 0.0, 0.5, 0.5]
+def _ideal_row(i, precise, vbe, dv, q=0.0, vbe1=None, alpha0=10.0, alpha1=10.0):
+    vbe1 = vbe if vbe1 is None else vbe1
+    vals = [vbe, vbe1, dv, dv, 0.125, alpha0, 0.125, alpha1, q, q, q, q, 0.0, 0.0, 0.5, 0.0, 0.5, 0.5]
     return f"{i} {precise} " + " ".join(f"{x:.9e}" for x in vals)
 
 
@@ -120,6 +223,19 @@ def test_model_bench_converts_as_an_ideal_first_order_loop(tmp_path):
         # ideal values: the mirrored boundary makes one conversion of N cycles, started at the
         # threshold; the comparator's "v < threshold" is the ideal loop's
         assert code // step == pytest.approx(_first_order_count(mu, n), abs=1)
+
+
+def test_model_bench_takes_each_halfs_alpha(tmp_path):
+    # the halves sample different VBE and have different alpha_eff: N1 follows each half's own mu;
+    # the same alphas given to the other halves read 3.7 counts off
+    vbe0, vbe1, dv, a0, a1 = 0.70, 0.45, 0.06, 8.0, 14.0
+    rows = [_ideal_row(0, 1, vbe0, dv, vbe1=vbe1, alpha0=a0, alpha1=a1),
+            _ideal_row(1, 1, vbe0, dv, vbe1=vbe1, alpha0=a1, alpha1=a0)]
+    codes = model.run_model(tmp_path, rows)
+    mu = lambda vbe, a: a * dv / (vbe + a * dv)
+    assert codes[0] == pytest.approx(1024 * (mu(vbe0, a0) + mu(vbe1, a1)), abs=1.5)
+    assert codes[1] == pytest.approx(1024 * (mu(vbe0, a1) + mu(vbe1, a0)), abs=1.5)
+    assert codes[1] - codes[0] >= 2
 
 
 def test_model_bench_refuses_a_garbled_table(tmp_path):

@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 from . import corners
-from .conv import CELLS
+from .sim import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ["bias_start", "bias_dip", "fe_supply", "fe_mismatch", "ota_ac", "cmp_offset", "clk_gap", "int_step"]

@@ -31,11 +31,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import corners
+from . import corners, model
 from .readout import load_inc
+from .sim import CELLS, ROOT, mu_of, subckts, tool_env
 
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["tupix_bias", "tupix_core", "tupix_sc", "tupix_ota", "tupix_cmp", "tupix_clk"]
 T_RSTN = 9.7e-6
 T_RESET = 12.5e-6
 T_CONV = 14.5e-6
@@ -72,32 +71,6 @@ def t_done(rng: str) -> float:
     """done rises with CKC at the end of the last cycle: the first conversion cycle starts at
     T_CONV, then N/2 cycles, the mirror cycle, N/2 cycles."""
     return T_CONV + (n_cycles(rng) + 1) * 1e-6
-
-
-def mu_of(code: int, rng: str) -> float:
-    """mu of a conversion from the controller's code (N1 in the precise range, 8*N1 in the fast one).
-    The integrator starts at the comparator threshold, so after N cycles N1 lies in
-    [(N - 1)*mu, (N - 1)*mu + 1) whatever the two halves do across the mirrored boundary: the band's
-    centre gives mu = (N1 - 1/2)/(N - 1). (N1 + 1/2)/N, the plan's centring for a start at the band's
-    edge, read half a count high (make model IDEAL=1; doc/failures.rst)."""
-    if not 0 <= code <= 2048:
-        raise ValueError(f"code {code} outside 0..2048")
-    step = 1 if rng == "precise" else 8
-    if code % step:
-        raise ValueError(f"a {rng} code is a multiple of {step}: {code}")
-    n = 2048 // step
-    return (code // step - 0.5) / (n - 1)
-
-
-def tool_env(run: Path) -> dict:
-    """The tools' environment with a clean temporary folder of the run's own: GNU make hands its
-    command-line variables (TEMP=27) to every tool, and Icarus takes TEMP as its temporary folder."""
-    tmp = run / "tmp"
-    tmp.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ)
-    for k in ("TMPDIR", "TEMP", "TMP"):
-        env[k] = str(tmp)
-    return env
 
 
 def deck(rng: str, vdd: float, header_inc: str, netlist_inc: str, tstop: float, maxstep: float,
@@ -180,54 +153,19 @@ def stats(text: str) -> dict:
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
-def subckts(text: str) -> dict:
-    """name -> list of (instance, model) of the X lines in each .subckt (lower case): continuation
-    lines joined, comments dropped, the model the last word before the first parameter."""
-    out = {}
-    stack = []
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
-        s = line.strip()
-        if not s or s.startswith("*"):
-            continue
-        s = re.split(r"\s[$;]", s, maxsplit=1)[0]
-        s = re.sub(r"\s*=\s*", "=", s).lower()
-        toks = s.split()
-        if toks[0] == ".subckt" and len(toks) > 1:
-            stack.append(toks[1])
-            out[toks[1]] = []
-        elif toks[0] == ".ends":
-            if stack:
-                stack.pop()
-        elif stack and toks[0][0] == "x":
-            words = []
-            for t in toks:
-                if "=" in t or t == "params:":
-                    break
-                words.append(t)
-            if len(words) >= 2:
-                out[stack[-1]].append((words[0], words[-1]))
-    return out
-
-
 def mos_count(defs: dict, cell: str) -> int:
     """MOS instances (the kit's sg13_lv/hv subcircuits, one compact-model device each) of the
     flattened cell. A tupix_ cell that is used but not defined is an error, never a zero."""
     if cell not in defs:
         raise ValueError(f"subcircuit {cell} is not defined in the netlist")
     n = 0
-    for _, model in defs[cell]:
-        if model in MOS:
+    for _, sub in defs[cell]:
+        if sub in MOS:
             n += 1
-        elif model in defs:
-            n += mos_count(defs, model)
-        elif model.startswith("tupix_"):
-            raise ValueError(f"subcircuit {model} (used in {cell}) is not defined in the netlist")
+        elif sub in defs:
+            n += mos_count(defs, sub)
+        elif sub.startswith("tupix_"):
+            raise ValueError(f"subcircuit {sub} (used in {cell}) is not defined in the netlist")
     return n
 
 
@@ -347,11 +285,10 @@ def main(argv=None) -> int:
         no_model = corners.check_flag("NO_MODEL", "--no-model", args.no_model)
         with_model = not no_model and stop is None
         if with_model:
-            from .model import VDDS
-            if not any(abs(vdd - v) < 1e-9 for v in VDDS):
+            if not any(abs(vdd - v) < 1e-9 for v in model.VDDS):
                 raise corners.ArgError(
                     f"VDD {vdd:g} V: the model's run on the same conversion (count_diff, count_diff_precise) "
-                    f"takes {', '.join(f'{v:g}' for v in VDDS)} V only; give one of them, or NO_MODEL=1 "
+                    f"takes {', '.join(f'{v:g}' for v in model.VDDS)} V only; give one of them, or NO_MODEL=1 "
                     f"(--no-model)")
     except corners.ArgError as exc:
         return corners.refuse(prog, exc)
@@ -577,10 +514,10 @@ def summary(s: dict, stopped: int | None = None) -> None:
 def model_agreement(run: Path, vdd: float, temp: float, header_inc: str, netlist_inc: str,
                     code: int, rng: str = "fast") -> tuple:
     """The model on the same conversion: its parameters from this corner's block runs, made here
-    (tupix/model.py), the same range at this temperature and supply. Fast range: count_diff, the row
+    (tupix/model.py), the same range at this temperature and supply (at 1.20 V from the runs at 1.08
+    and 1.32 V, as model_precise has them). Fast range: count_diff, the row
     model_agreement (counts of N1, the code being 8*N1); precise range: count_diff_precise, information
     (the model's precise-range fidelity, which the fast range's counts of 2.7 degC cannot see)."""
-    from . import model
     mrun = run / "model"
     mrun.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -588,7 +525,10 @@ def model_agreement(run: Path, vdd: float, temp: float, header_inc: str, netlist
         if not any(abs(vdd - v) < 1e-9 for v in model.VDDS):
             raise RuntimeError(f"the model's front-end sweep holds {model.VDDS} V, not {vdd} V")
         vdd_m = min(model.VDDS, key=lambda v: abs(v - vdd))
-        fe, par = model.block_runs(mrun, vdd_m, header_inc, netlist_inc)
+        # the integrator and clock runs at this supply where model_precise makes one (its ends),
+        # else at both ends with the parameters between them, as model_precise takes them
+        on = [v for v in model.INT_VDDS if abs(v - vdd_m) < 1e-9]
+        fe, par = model.block_runs(mrun, vdd_m, header_inc, netlist_inc, supplies=on or model.INT_VDDS)
         keys, rows = model.table_rows(fe, par, temps=[temp], vdds=[vdd_m],
                                       ranges=(0,) if rng == "fast" else (1,))
         m_code = model.run_model(mrun, rows)[0]

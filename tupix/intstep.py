@@ -28,8 +28,8 @@ from pathlib import Path
 import numpy as np
 
 from . import corners
-from .conv import CELLS
-from .model import PHASE_NETS, afe_wires, controller, ngspice
+from .model import PHASE_NETS, afe_wires, controller
+from .sim import CELLS, ngspice
 from .raw import read_raw, vector
 
 ROOT = Path(__file__).resolve().parent.parent

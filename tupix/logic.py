@@ -19,7 +19,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
-from .conv import tool_env
+from .sim import tool_env
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "tupix_model.sv"

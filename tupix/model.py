@@ -7,40 +7,44 @@ trim (precise range) and without trim (fast range).
 
 The run's circuit is tupix_bias, tupix_core (the signed-off netlist: the extracted core in CI),
 tupix_sc, tupix_ota and tupix_cmp wired as in tupix_afe with its estimated wire loads, the clock
-block's lines replayed from a transistor run of tupix_clk (the clock replay, below), and two current
-sources that can push 1 uA into VBEA and VBEB. In it:
+block's lines replayed from a transistor run of tupix_clk (the clock replay, below), and current
+sources that push 1 uA into VBEA and VBEB. In it:
 
   front end   .dc over temperature, -40..125 degC in 5 degC steps, at 1.08, 1.20 and 1.32 V, for
-              both HBT states (SWAP low and high): VBE_h and dVBE_h of each half; .op at 27 degC and
-              the corner's supply with the 1 uA pushed in.
-  integrator  a transient at -40, 27 and 125 degC of twelve cycles: reset, five cycles of the
-              first half, the mirror cycle, five of the second (SCHEDULES: U is a Cu cycle, BSE =
-              1, and A an alpha*Cu cycle, BSE = 0, in an order that kept VINT within 145 mV of
-              VREF1 before the clock block's redesign, see SCHEDULES); and one at 27 degC with the
-              1 uA pushed in, to the end of the first half (six cycles): 42 cycles in all. VINT at
-              the end of each cycle gives the steps. The cycle after a reset or mirror cycle
-              carries their switches' residue and is left out of the fit; per run a least-squares
-              fit of
-                  step = c(h, bse) - lambda(bse) * (v - VREF1),   lambda(1) = lambda(0) * g_u / g_a
-              (v: VINT before the step; the leak follows the capacitance that moves) gives the
-              constant step of each half and kind and the leakage, and then the reset level and the
-              mirror level that the following cycles see, residue included. The 1 uA moves VBE and
-              dVBE by known amounts (the .op), so the change of c gives Cu/Cint (g_u) and
-              alpha_eff*Cu/Cint (g_a); at each temperature the offset steps are then
-                  q0_h = c(h, 0) + s_h * g_a * dVBE_h     q1_h = c(h, 1) - s_h * g_u * VBE_h
-              (s_h = +1, -1), and q, lambda, VREF1, the reset and mirror levels are interpolated
-              over temperature through the three points (design review C2).
-  comparator  in the 27 degC transient, between the first reset cycle (cycle 0, CLK high from
+              both HBT states (SWAP low and high): VBE_h and dVBE_h of each half; the same with the
+              1 uA pushed in at the integrator's supplies.
+  integrator  at each supply of INT_VDDS (1.08 and 1.32 V, the ends of the supply range; design
+              review D4), a transient at -40, 27 and 125 degC of 14, 13 and 13 cycles: reset, the first
+              half, the mirror cycle, the second half (SCHEDULES: U is a Cu cycle, BSE = 1, A an
+              alpha*Cu cycle, BSE = 0, and in u and a the 1 uA flows, switched in the gap before
+              the cycle's phi1), 80 cycles in all. VINT at the end of each cycle gives the steps.
+              The cycle after a reset or mirror cycle carries their switches' residue and is left
+              out of the fit; per transient a least-squares fit of
+                  U:  step = s_h * g_u_h * VBE_h(p) + q1_h - lambda(1) * (v - VREF1)
+                  A:  step = -s_h * g_a_h * dVBE_h(p) + q0_h - lambda(0) * (v - VREF1)
+                  lambda(1) = lambda(0) * g_u / g_a     (the halves' mean gains)
+              (s_h = +1, -1 in the first and second half; v: VINT before the step; VBE_h, dVBE_h
+              from the .dc sweeps at the transient's supply and temperature, p: with or without the
+              push; the leak follows the capacitance that moves) gives each half's Cu gain g_u_h
+              (Cu/Cint), alpha*Cu gain g_a_h (alpha_eff_h*Cu/Cint) and offset steps q1_h, q0_h, and
+              the leakage; then the reset level and the mirror level that the following cycles
+              see, residue included. Every parameter is interpolated over temperature through the
+              three points (design review C2) at each supply, and between the supplies on a straight
+              line: 1.20 V is not run, but read halfway between 1.08 and 1.32 V (a third run would
+              cost half as much again; `--supplies 1.08,1.2,1.32` runs it, to set the line against a
+              run).
+  comparator  in each 27 degC transient, between the first reset cycle (cycle 0, CLK high from
               0 to 0.5 us) and cycle 1, twelve more reset cycles of 200 ns (CLK high 100 ns) from
               1.0 to 3.4 us, with INN at VREF1 - 6 mV at the first, rising 1 mV a decision (INN is
-              VINT outside this window; the other transients hold cycle 0's phi2 until cycle 1). The comparator holds its inputs as TR (the late
+              VINT outside this window; the other transients hold cycle 0's phi2 until cycle 1). The
+              comparator holds its inputs as TR (the late
               phi2, P2) falls and decides while CKB (B1B) is low: v_os = the mean of INN - VREF1 at
               the TR fall of the decision that turns BS low and of the one before it (design review
               C3). The StrongARM latch resets every cycle, so one ramp direction is taken.
 
 The clock replay. Before the block runs, a short ngspice run of tupix_clk itself (its netlist from
-the bench's netlist when it holds the cell, otherwise spice/tupix_clk.spice) at the corner's supply,
-at each transient temperature (-40, 27, 125 degC), on its lines' loads as in tupix_afe: tupix_sc,
+the bench's netlist when it holds the cell, otherwise spice/tupix_clk.spice) at each of the
+integrator's supplies (one run each), at each transient temperature (-40, 27, 125 degC), on its lines' loads as in tupix_afe: tupix_sc,
 tupix_cmp (CKB = B1B, TR = P2, TRB = CKC), tupix_core (SWAP, SWAPB) with tupix_bias, and tupix_afe's
 wire loads; SUM is held at VSS and VINT 10 mV below VREF1 by sources (the OTA's nodes: they only set
 the switches' channel levels). CLK is conv's (1 MHz, 2 ns edges through 1 kohm); RST, MIR and HALF
@@ -61,31 +65,43 @@ that the RC edge on the same load crosses 50 % and spans 10-90 % as the transist
 while the line is high (the driver's PMOS) and one while it is low (its NMOS). The gates inside
 tupix_clk that a line also drives are in its measured edge but not in C, so R is the resistance that
 the line's load sees, above the driver's own on-resistance where those gates weigh. Per line, edge
-direction and temperature; the transient at each temperature takes that temperature's set, the
-pushed one the 27 degC set without the comparator's window (S0..S3). The 27 degC transient also
-writes the replayed lines, whose crossings are set against the clock run's. The comparator's TR and
+direction, supply and temperature; each transient takes its supply's and temperature's set (the
+sources' points and conductances altered before it: one set of sources in the deck, so that no
+other transient's edges add time points). The 27 degC transients also write the replayed lines,
+whose crossings are set against the clock run's. The comparator's TR and
 TRB are P2 and CKC with a source in series that holds TR high (tracking) at t = 0 and lets go within
 1 ns: with TR low at the operating point its sampling caps float, and the .dc sweeps came out tens
 of millivolts off in VBE at -40 degC.
 
 The model converts every temperature from -40 to 125 degC in 5 degC steps and 27 degC, at the three
-supplies, in both ranges. Printed: err_c (precise range, largest |T - temperature| after one offset
-trim at 27 degC and 1.20 V), fast_err_c (fast range, no trim, the same largest error), the
-parameters at 27 degC, `cycles` (integrator cycles simulated on transistors) and cpu_s (the CPU
-seconds of ngspice and Icarus, the clock run's included). Then, as information, the clock block's
-timing from the clock run at 27 degC (the corner's supply; clk_gap holds its rows at every corner,
+supplies, in both ranges, each conversion with the parameters of its supply and temperature.
+Printed: err_c (precise range, largest |T - temperature| after one offset trim at 27 degC and 1.20
+V), fast_err_c (fast range, no trim, the same largest error), the parameters at 27 degC and the
+corner's supply (at 1.20 V read between the runs): alpha_eff and cu_cint (the halves' mean gains,
+alpha_eff = mean g_a / mean g_u, which the chopped conversion sees) and each half's (_h0, _h1), the
+offset steps, the leaks, v_os and the reset and mirror levels. Then design review G3's figures at
+each run supply and at the corner's (suffix v108, v120, v132): the change against 27 degC at -40
+(m40) and 125 degC, in %, of alpha_eff (alpha_drift_pct_125_v108), of each half's alpha_eff
+(alpha_drift_pct_h0_125_v108), g_u (gu_drift_pct_h0_125_v108) and g_a (ga_drift_pct_h0_125_v108);
+and the second half's gains against the first's at each temperature (gu_halves_pct_125_v108,
+ga_halves_pct_125_v108). vint_span_mv (VINT's largest distance from VREF1 at a cycle's end in the
+transients), int_vdd_min and int_vdd_max (the integrator's supplies), `cycles` (scheduled
+integrator cycles simulated on transistors: cycle 0 and the comparator's window not counted),
+tran_us (the transients' simulated time, those included) and cpu_s (the CPU seconds of ngspice and
+Icarus, the clock runs' included). Then, as information, the clock block's timing from the clock run
+at 27 degC at clk_vdd (the corner's supply where it is run, else 1.08 V; clk_gap holds its rows at every corner,
 measured there on the block's inner nodes, here on its output lines under their loads), delays from
 the CLK edge's start: clk_gap_ns (the smallest gap, a late phase falling to the other early phase
-rising, at either CLK edge) and clk_gap_min_ns (the same over the three temperatures); clk_early_ns
+rising, at either CLK edge) and clk_gap_min_ns (the same over the temperatures and supplies); clk_early_ns
 and clk_early_start_ns (the smallest lead of a top-plate line over its bottom-plate line, at the
 phase's end and at its start); clk_hold_ns (TR falling to CKB falling: the comparator's inputs held
 before its tail turns on); clk_phi1e_ns (T1 rising after CLK rises), clk_phi2e_ns (TA2 rising after
 CLK falls), clk_ctl_ns (the latest line edge that RST, MIR or HALF cause after CLK rises) and
 clk_ctl_window_ns (from it to T1 rising); clk_edge_min_ns and clk_edge_max_ns (the lines' 10-90 %
-times), clk_rdrv_min_kohm and clk_rdrv_max_kohm (the replay's driver resistances, all temperatures),
-clk_spread_ns (the largest spread of one delay over its repeats in the clock run, all temperatures),
-clk_cycles (clock-run cycles simulated); and replay_err_ns and replay_edge_err_ns (the largest
-difference of a replayed line's 50 % time and 10-90 % time in the 27 degC transient from the clock
+times), clk_rdrv_min_kohm and clk_rdrv_max_kohm (the replay's driver resistances, all runs),
+clk_spread_ns (the largest spread of one delay over its repeats in the clock runs), clk_cycles
+(clock-run cycles simulated, all runs); and replay_err_ns and replay_edge_err_ns (the largest
+difference of a replayed line's 50 % time and 10-90 % time in the 27 degC transients from the clock
 run's).
 """
 from __future__ import annotations
@@ -103,39 +119,45 @@ from pathlib import Path
 import numpy as np
 
 from . import corners
-from .conv import CELLS, mu_of, tool_env
 from .raw import read_raw, vector
 from .readout import load_inc
+from .sim import CELLS, ROOT, mu_of, ngspice, tool_env
 
-ROOT = Path(__file__).resolve().parent.parent
 MODEL_SV = ROOT / "model" / "tupix_model.sv"
 CTRL_SV = ROOT / "rtl" / "tupix_ctrl.sv"
 BENCH_SV = ROOT / "benches" / "model_conv.sv"
 CLK_SPICE = ROOT / "spice" / "tupix_clk.spice"
 AFE_SPICE = ROOT / "spice" / "tupix_afe.spice"
 
-VDDS = (1.08, 1.2, 1.32)
+VDDS = (1.08, 1.2, 1.32)                # the model converts at these supplies
+INT_VDDS = (1.08, 1.32)                 # the integrator and clock runs; 1.20 V lies between (linear)
 T_PARAM = (-40.0, 27.0, 125.0)          # integrator transients (design review C2)
 T_GRID = sorted(set([float(t) for t in range(-40, 126, 5)] + [27.0]))
-I_PUSH = 1e-6                           # pushed into VBEA and VBEB for g_u and g_a
+I_PUSH = 1e-6                           # pushed into VBEA and VBEB in the lower-case cycles
 
 # Cycle 0 of each transient is a reset (phi1 from t = 0), followed in the 27 degC one by the
-# comparator's window of reset cycles; cycles 1..12 follow from T1, one schedule a temperature: R,
-# five cycles of the first half, the mirror cycle M, five of the second. The order kept VINT within
-# about 145 mV of VREF1 (the OTA's designed range is 150 mV) with the steps of that temperature (U:
-# +90, +78, +60 mV and A: -53, -69, -93 mV at -40, 27, 125 degC, signs turned in the second half)
-# and the cells before the clock block's redesign (the mirror level at 125 degC now takes the
-# second half beyond it: doc/failures.rst), and gives each half two A cycles in a row (for the
-# leak) and a U after an A.
+# comparator's window of reset cycles; cycles 1.. follow from T1, one schedule a temperature: R, the
+# first half, the mirror cycle M, the second half. U is a Cu cycle (BSE = 1), A an alpha*Cu cycle
+# (BSE = 0); in a lower-case cycle (u, a) I_PUSH flows into VBEA and VBEB, which moves VBE by 16-20 mV
+# and dVBE by -13 to -17 mV (the .dc sweeps with it), so that each half's Cu gain g_u and alpha*Cu
+# gain g_a part from its offset steps. Each half holds U, A, u and a after the cycle that follows R or
+# M (that cycle carries their switches' residue and gives the reset or mirror level), and the
+# schedule one or two steps more for the leak: nine or ten steps for the fit's nine parameters. A
+# step also carries what the cycle before it left (the switches that open as it begins, VINT's
+# settling): tens of microvolts that the model's offset steps do not follow, and a gain that the push
+# moves by only about 2 mV (U) would take them in. So the orders were chosen, among all of that form
+# that keep VINT within about 110 mV of VREF1 for steps of +-3 % about that temperature's (U +90, +78,
+# +60 mV; A -53, -69, -93 mV at -40, 27, 125 degC; the pushed ones about +2 and +15 to +25 mV; signs
+# turned in the second half) and mirror levels of -9..0, -8..2 and 7..35 mV, for the smallest error
+# of a half's g_u or g_a when each pair of kinds in a row adds 50 uV and each step 3 uV of noise:
+# 0.19 % (13 cycles at 27 and 125 degC, where every step of a kind follows a cycle of one kind;
+# 14 at -40 degC, where no order of 13 does, and 13 would leave 0.37 %).
 SCHEDULES = {
-    -40.0: "R AUAAU M AUAAU",
-    27.0: "R AUAAU M UUAAU",
-    125.0: "R UUAAU M UAAUU",
+    -40.0: "R AUAaua M AUAaua",
+    27.0: "R AUAua M UaUAua",
+    125.0: "R UAUau M UauAUa",
 }
 SCHEDULES = {t: list(v.replace(" ", "")) for t, v in SCHEDULES.items()}
-N_SCHED = 12
-PUSH_T = 27.0                           # the pushed run takes the 27 degC schedule
-PUSH_CYCLES = 6                         # and stops after the first half
 T1 = 3.5e-6                             # CLK rises for cycle 1 (t_cycle)
 CMP_T0, CMP_T1 = 1.0e-6, 3.4e-6     # comparator window: INN = VREF1 + a ramp of 1 mV a decision
 CMP_PERIOD = 200e-9                 # its reset cycles, CLK high for the first half of each
@@ -175,6 +197,8 @@ CLK_SCHEDULE = "RAUMUAR"
 CLK_T0 = 0.5e-6
 CLK_BS_AT = 50e-9
 CLK_MAXSTEP = 20e-9
+# the push's change: this long after the late phi2's last line edge, in this time
+PUSH_AT, PUSH_EDGE = 0.5e-9, 1e-9
 # the replay's sources: steps of SRC_EDGE, LEAD of the 10-90 % time before the 50 % time (an RC edge)
 SRC_EDGE = 20e-12
 LN9 = math.log(9.0)
@@ -217,8 +241,32 @@ def model_edges(schedule, window: bool = True):
     half = 0
     for k, kind in enumerate(schedule, start=1):
         half = 1 if kind == "M" else (0 if kind == "R" else half)
-        edges += [(t_cycle(k), "rise", (kind, half)), (t_cycle(k) + 0.5e-6, "fall", None)]
+        edges += [(t_cycle(k), "rise", (kind.upper(), half)), (t_cycle(k) + 0.5e-6, "fall", None)]
     return edges
+
+
+def pushed(schedule):
+    """Whether I_PUSH flows in each cycle 1..n of a schedule (a lower-case kind)."""
+    return [kind.islower() for kind in schedule]
+
+
+def push_source(schedule, timing) -> str:
+    """PWL (0 or 1) of the push in a transient: it changes in the gap at the start of a cycle whose push
+    differs from the cycle before, PUSH_AT after the latest line that the late phi2's end moves (the
+    last cycle's transfer is over, its bottom plates open) and before the early phi1 starts, in
+    PUSH_EDGE; the HBT nodes then settle through the cycle's phi1 (500 ns, their time constant about
+    50 ns at most: plan, settling)."""
+    after = max(d for (_, _, cause), d in timing["delay"].items() if cause == "p2-") + PUSH_AT
+    if after + PUSH_EDGE >= timing["delay"][("T1", "+", "p1e+")]:
+        raise RuntimeError(f"the push's change ({after * 1e9:.2f} ns after CLK rises) does not fit in the gap "
+                           f"before phi1 ({timing['delay'][('T1', '+', 'p1e+')] * 1e9:.2f} ns)")
+    pts, lv = [(0.0, 0)], 0
+    for k, p in enumerate(pushed(schedule), start=1):
+        if int(p) != lv:
+            t = t_cycle(k) + after
+            pts += [(t, lv), (t + PUSH_EDGE, int(p))]
+            lv = int(p)
+    return " ".join(f"{t:.9e} {v}" for t, v in pts)
 
 
 def clk_edges(schedule=CLK_SCHEDULE):
@@ -364,8 +412,8 @@ def controller(vdd: float, edges) -> str:
 
 
 def clk_deck(vdd: float, header: str, netlist: str, temps=T_PARAM, options: str = OPTIONS,
-             schedule: str = CLK_SCHEDULE) -> str:
-    """tupix_clk on its lines' loads over the schedule, one transient a temperature (clk<i>.raw)."""
+             schedule: str = CLK_SCHEDULE, prefix: str = "clk") -> str:
+    """tupix_clk on its lines' loads over the schedule, one transient a temperature (<prefix><i>.raw)."""
     edges = clk_edges(schedule)
     tstop = edges[-1][0] + 0.4e-6
     bs, lv = ["0 0"], 0
@@ -384,7 +432,7 @@ def clk_deck(vdd: float, header: str, netlist: str, temps=T_PARAM, options: str 
                     + ["v(xclk.p2eb)", "v(clk)"])
     # reset before each transient: the flip-flops of the bridges' side keep their state from the last
     # one otherwise (their ic holds only for the first)
-    runs = "\n".join(f"reset\noption temp={t:g}\ntran 0.1n {tstop:.6e} 0 {CLK_MAXSTEP:.3e}\nwrite clk{i}.raw\n"
+    runs = "\n".join(f"reset\noption temp={t:g}\ntran 0.1n {tstop:.6e} 0 {CLK_MAXSTEP:.3e}\nwrite {prefix}{i}.raw\n"
                      "rusage all\ndestroy all" for i, t in enumerate(temps))
     return f"""* Tupix model_precise: tupix_clk on its lines' loads, the clock replay's timing ({' '.join(f'{t:g}' for t in temps)} degC)
 .include {header}
@@ -534,24 +582,31 @@ def clock_timing(plot, vdd: float, edges=None, start=CLK_START) -> dict:
     return out
 
 
-def clock_info(timing: dict) -> dict:
-    """The information lines of the clock run (see the module's docstring)."""
+def vtag(vdd: float) -> str:
+    """A supply in a name: v108 for 1.08 V."""
+    return f"v{round(vdd * 100):03d}"
+
+
+def clock_info(timing: dict, vdd: float) -> dict:
+    """The information lines of the clock run at one supply (see the module's docstring); timing:
+    (supply, temperature) -> clock_timing."""
     def gap(tm):
-        d = timing[tm]["delay"]
+        d = tm["delay"]
         rise = d[("T1", "+", "p1e+")] - d[("P2", "-", "p2-")]
         fall = min(d[(n, "+", "p2e+")] for n in ("TA2", "TU2", "TM2")) - d[("B1", "-", "p1-")]
         return min(rise, fall)
-    d = timing[27.0]["delay"]
+    d = timing[(vdd, 27.0)]["delay"]
     pairs = (("TA2", "BA2"), ("TU2", "BU2"), ("TM2", "BR2"))
     early = min([d[("B1", "-", "p1-")] - d[("T1", "-", "p1e-")]]
                 + [d[(b, "-", "p2-")] - d[(a, "-", "p2e-")] for a, b in pairs])
     early_start = min([d[("B1", "+", "p1+")] - d[("T1", "+", "p1e+")]]
                       + [d[(b, "+", "p2+")] - d[(a, "+", "p2e+")] for a, b in pairs])
     ctl = max(v for (n, _, cause), v in d.items() if cause == "ctl")
-    every = [tm for tm in timing.values()]
+    every = list(timing.values())
     return {
-        "clk_gap_ns": gap(27.0) * 1e9,
-        "clk_gap_min_ns": min(gap(tm) for tm in timing) * 1e9,
+        "clk_vdd": vdd,
+        "clk_gap_ns": gap(timing[(vdd, 27.0)]) * 1e9,
+        "clk_gap_min_ns": min(gap(tm) for tm in every) * 1e9,
         "clk_early_ns": early * 1e9,
         "clk_early_start_ns": early_start * 1e9,
         "clk_hold_ns": (d[("B1B", "-", "p1+")] - d[("P2", "-", "p2-")]) * 1e9,
@@ -559,8 +614,8 @@ def clock_info(timing: dict) -> dict:
         "clk_phi2e_ns": d[("TA2", "+", "p2e+")] * 1e9,
         "clk_ctl_ns": ctl * 1e9,
         "clk_ctl_window_ns": (d[("T1", "+", "p1e+")] - ctl) * 1e9,
-        "clk_edge_min_ns": min(timing[27.0]["edge"].values()) * 1e9,
-        "clk_edge_max_ns": max(timing[27.0]["edge"].values()) * 1e9,
+        "clk_edge_min_ns": min(timing[(vdd, 27.0)]["edge"].values()) * 1e9,
+        "clk_edge_max_ns": max(timing[(vdd, 27.0)]["edge"].values()) * 1e9,
         "clk_rdrv_min_kohm": min(min(tm["r"].values()) for tm in every) * 1e-3,
         "clk_rdrv_max_kohm": max(max(tm["r"].values()) for tm in every) * 1e-3,
         "clk_spread_ns": max(tm["spread"] for tm in every) * 1e9,
@@ -568,12 +623,17 @@ def clock_info(timing: dict) -> dict:
     }
 
 
-def clock_runs(run: Path, vdd: float, header: str, netlist: str, options: str = OPTIONS):
-    """The clock run at the transient temperatures: the replay's timing of each, and its information."""
-    (run / "model_clk.sp").write_text(clk_deck(vdd, header, netlist, T_PARAM, options))
-    ngspice(run, "model_clk.sp")
-    timing = {temp: clock_timing(read_raw(run / f"clk{i}.raw")[0], vdd) for i, temp in enumerate(T_PARAM)}
-    return timing, clock_info(timing)
+def clock_runs(run: Path, supplies, header: str, netlist: str, options: str = OPTIONS):
+    """The clock run at each supply (one ngspice run each), at the transient temperatures: the
+    replay's timing, (supply, temperature) -> clock_timing."""
+    timing = {}
+    for v in supplies:
+        name = f"model_clk_{vtag(v)}.sp"
+        (run / name).write_text(clk_deck(v, header, netlist, T_PARAM, options, prefix=f"clk_{vtag(v)}_"))
+        ngspice(run, name)
+        for i, temp in enumerate(T_PARAM):
+            timing[(v, temp)] = clock_timing(read_raw(run / f"clk_{vtag(v)}_{i}.raw")[0], v)
+    return timing
 
 
 def replay_check(plot, vdd: float, schedule, timing) -> tuple:
@@ -587,31 +647,42 @@ def replay_check(plot, vdd: float, schedule, timing) -> tuple:
     return err, err_e
 
 
-def deck(vdd: float, header: str, netlist: str, timing: dict, options: str = OPTIONS) -> str:
-    # one replay a transient: each temperature's with its timing, the comparator's window in the
-    # 27 degC one only; the pushed run's (the last) the 27 degC one without the window
-    sets = [(timing[t], SCHEDULES[t], t == 27.0) for t in T_PARAM] + [(timing[PUSH_T], SCHEDULES[PUSH_T], False)]
-    srcs = [pwl_sources(vdd, model_edges(sc, window=w), tm) for tm, sc, w in sets]
+def transients(supplies):
+    """The integrator transients of a run, in its order: (supply, temperature, the comparator's window
+    in it); the raw files tran_<supply>_<i>.raw, i the temperature's place in T_PARAM."""
+    return [(v, t, t == 27.0) for v in supplies for t in T_PARAM]
+
+
+def deck(vdd: float, header: str, netlist: str, timing: dict, options: str = OPTIONS,
+         supplies=INT_VDDS) -> str:
+    """The block runs' deck: the front end's .dc sweeps (at VDDS, and with the push at the run's
+    supplies), then one transient a supply and temperature, each on the replay of that supply's and
+    temperature's clock run (its sources' points and drivers' conductances altered before it), the
+    27 degC ones with the comparator's window. vdd: the supply that the deck starts at (the first of
+    supplies)."""
+    sets = [(v, timing[(v, t)], SCHEDULES[t], w) for v, t, w in transients(supplies)]
+    srcs = [pwl_sources(v, model_edges(sc, window=w), tm) for v, tm, sc, w in sets]
+    pushes = [push_source(sc, tm) for _, tm, sc, _ in sets]
+
+    def drive(n, v, tm):
+        # the driver's conductance in mS, 1/R with R = t_10-90 / (ln9 * C) from the clock run's edge
+        # and the line's load (estimated, not from the driver's size): its NMOS's while the source is
+        # low (GL) and its PMOS's while high (GL + GK * VDD)
+        gl = 1e3 / tm["r"][(n, "-")]
+        return gl, (1e3 / tm["r"][(n, "+")] - gl) / v
     ramp = f"0 {-CMP_SPAN} {CMP_T0:.6e} {-CMP_SPAN} {CMP_T1:.6e} {CMP_SPAN}"
     lines = []
+    v0, tm0 = sets[0][0], sets[0][1]
     for n in PHASE_NETS:
-        for i, src in enumerate(srcs):
-            lines.append(f"V{n}_{i} {n}_{i} 0 pwl({src[n]})")
-        sel = " + ".join(f"v({n}_{i}) * v(S{i})" for i in range(len(srcs)))
-        # the driver's conductance in mS, 1/R with R = t_10-90 / (ln9 * C) from the clock run's edge
-        # and the line's load (estimated, not from the driver's size): its PMOS's while the source is
-        # high, its NMOS's while low (a product, not a quotient: source stepping takes the selects to
-        # zero on the way to an operating point)
-        g = " + ".join(f"v(S{i}) * ({1e3 / tm['r'][(n, '-')]:.6g} + "
-                       f"{1e3 / tm['r'][(n, '+')] - 1e3 / tm['r'][(n, '-')]:.6g} * v({n}_S) / {vdd:g})"
-                       for i, tm in enumerate(tm for tm, _, _ in sets))
+        gl, gk = drive(n, v0, tm0)
         out = {"SWAP": "SWAPL", "SWAPB": "SWAPBL"}.get(n, n)
-        lines += [f"B{n}_S {n}_S 0 v = {sel}",
-                  f"B{n}_G {n}_G 0 v = {g}",
-                  f"B{n}_D 0 {out} i = (v({n}_S) - v({out})) * 1e-3 * v({n}_G)"]
+        # a product, not a quotient: source stepping takes GL and GK to zero on the way to an
+        # operating point
+        lines += [f"Vl_{n} {n}_S 0 pwl({srcs[0][n]})",
+                  f"Vgl_{n} {n}_GL 0 dc {gl:.6g}",
+                  f"Vgk_{n} {n}_GK 0 dc {gk:.6g}",
+                  f"B{n}_D 0 {out} i = (v({n}_S) - v({out})) * 1e-3 * (v({n}_GL) + v({n}_GK) * v({n}_S))"]
     phase_lines = "\n".join(lines)
-    selects = "\n".join(f"Vs{i} S{i} 0 dc {int(i == 0)}" for i in range(len(srcs)))
-    tstop = t_cycle(N_SCHED + 1)
     temps = " ".join(f"{t:g}" for t in T_PARAM)
     sc = " ".join("0" if p == "VSS" else p for p in SC_PORTS)
     check_ports(Path(netlist).read_text(errors="replace"), "tupix_sc", SC_PORTS)
@@ -620,61 +691,52 @@ def deck(vdd: float, header: str, netlist: str, timing: dict, options: str = OPT
     line_vecs = " ".join(f"v({n})" for n in PHASE_NETS)
     # VINT at the cycles' ends and the comparator's window are read from the raw files
     runs = []
-    def select(i):
-        return "\n".join(f"alter vs{j} dc={int(j == i)}" for j in range(len(sets)))
-    for i, t in enumerate(T_PARAM):
-        cen = 1 if t == 27.0 else 0
-        runs.append(f"""option temp={t:g}
-{select(i)}
-alter vcen dc={cen}
-tran 0.2n {tstop:.6e} 0 {MAXSTEP:.3e}
-write tran{i}.raw {kept}""" + (f"\nwrite lines.raw {line_vecs}" if t == 27.0 else "") + "\ndestroy all")
-    runs.append(f"""option temp=27
-{select(len(sets) - 1)}
-alter vcen dc=0
-alter iia dc={I_PUSH:g}
-alter iib dc={I_PUSH:g}
-tran 0.2n {t_cycle(PUSH_CYCLES + 1):.6e} 0 {MAXSTEP:.3e}
-write tran_push.raw {kept}
-destroy all""")
-    ops = []
-    for h in (0, 1):
-        ops.append(f"""option temp=27
-alter vswdc dc={vdd if h else 0}
-alter vswbdc dc={-vdd if h else 0}
-alter iia dc={I_PUSH:g}
-alter iib dc={I_PUSH:g}
-op
-let op_push_h{h}_a = v(vbea)
-let op_push_h{h}_b = v(vbeb)
-print op_push_h{h}_a op_push_h{h}_b > op_push_h{h}.txt
-alter iia dc=0
-alter iib dc=0
-alter vswdc dc=0
-alter vswbdc dc=0""")
+    for i, (v, t, w) in enumerate(transients(supplies)):
+        name = f"{vtag(v)}_{T_PARAM.index(t)}"
+        alters = []
+        for n in PHASE_NETS:
+            gl, gk = drive(n, v, sets[i][1])
+            alters += [f"alter @vl_{n}[pwl] = [ {srcs[i][n]} ]", f"alter vgl_{n} dc={gl:.6g}",
+                       f"alter vgk_{n} dc={gk:.6g}"]
+        alters.append(f"alter @vpu[pwl] = [ {pushes[i]} ]")
+        runs.append(f"""alter vdd dc={v}
+option temp={t:g}
+{chr(10).join(alters)}
+alter vcen dc={int(w)}
+tran 0.2n {t_cycle(len(SCHEDULES[t]) + 1):.6e} 0 {MAXSTEP:.3e}
+write tran_{name}.raw {kept}""" + (f"\nwrite lines_{vtag(v)}.raw {line_vecs}" if w else "") + "\ndestroy all")
+    # the .dc sweeps: SWAP and SWAPB from the first set's sources at t = 0 (SWAP low, SWAPB at its
+    # supply v0), moved by the DC sources in series to the HBT state and the sweep's supply
     dcs = []
-    for j, v in enumerate(VDDS):
-        for h in (0, 1):
-            dcs.append(f"""alter vdd dc={v}
+    for push, vs, name in ((0, VDDS, "dc"), (1, supplies, "dcp")):
+        dcs += [f"alter iia dc={I_PUSH * push:g}", f"alter iib dc={I_PUSH * push:g}"]
+        for v in vs:
+            for h in (0, 1):
+                dcs.append(f"""alter vdd dc={v}
 alter vswdc dc={v if h else 0}
-alter vswbdc dc={-vdd if h else v - vdd:.4f}
+alter vswbdc dc={(-v0 if h else v - v0):.4f}
 dc temp -40 125 {DC_STEP:g}
-write dc_{j}_{h}.raw""")
-    return f"""* Tupix model_precise: block runs of one corner and sample ({temps} degC transients)
+write {name}_{vtag(v)}_{h}.raw""")
+    dcs += ["alter iia dc=0", "alter iib dc=0", "alter vswdc dc=0", "alter vswbdc dc=0"]
+    return f"""* Tupix model_precise: block runs of one corner and sample ({temps} degC transients at {' and '.join(f'{v:g}' for v in supplies)} V)
 .include {header}
 .include {netlist}
 .options {options}
 Vdd VDD 0 {vdd}
 Xbias VDD 0 VBP VBN VBPC VBNC VREF1 VREF2 tupix_bias
 Xcore VDD 0 VBP SWAP SWAPB VBEA VBEB tupix_core
-* 0 or 1 uA pushed into the HBT nodes (the .op and one transient at 27 degC)
+* {I_PUSH * 1e6:g} uA pushed into the HBT nodes: by Iia and Iib in the .dc sweeps with the push, by
+* Bpa and Bpb in the transients' lower-case cycles (PU from push_source, 0 or 1)
 Iia 0 VBEA dc 0
 Iib 0 VBEB dc 0
+Vpu PU 0 pwl({pushes[0]})
+Bpa 0 VBEA i = {I_PUSH:g} * v(PU)
+Bpb 0 VBEB i = {I_PUSH:g} * v(PU)
 Xsc {sc} tupix_sc
 Xota VDD 0 0 SUM VINT VBP VBN VBPC VBNC tupix_ota
 * the comparator on the clock block's lines as in tupix_afe (CKB = B1B, TR = P2, TRB = CKC); its
 * INN: VINT, but VREF1 plus the ramp in its window (in series, so that VINT carries the
-* comparator's load); CEN = 1 in the 27 degC transient only
+* comparator's load); CEN = 1 in the 27 degC transients only
 Vramp CRAMP 0 pwl({ramp})
 Vcen CEN 0 dc 0
 Bcin CMPN VINT v = v(CWIN) * v(CEN) * (v(VREF1) + v(CRAMP) - v(VINT))
@@ -682,9 +744,11 @@ Vcwin CWIN 0 pwl(0 0 {CMP_T0 - 0.2e-6:.6e} 0 {CMP_T0 - 0.2e-6 + EDGE:.6e} 1 {CMP
 Xcmp VDD 0 VREF1 CMPN B1B TRC TRBC BS BSB tupix_cmp
 * its TR and TRB: P2 and CKC, but tracking at t = 0, as if a phi2 had just ended, and holding from
 * 1 ns on: with TR low its sampling caps float, and the .dc sweeps lost tens of millivolts of VBE
-* at -40 degC to that ill-posed operating point
-Vtrdc TRC P2 pwl(0 {vdd} 1n 0)
-Vtrbdc TRBC CKC pwl(0 {-vdd} 1n 0)
+* at -40 degC to that ill-posed operating point (at the supply of the sweep or transient: VDD times
+* a step from 1 to 0)
+Vtrs TRS 0 pwl(0 1 1n 0)
+Btrdc TRC P2 v = v(VDD) * v(TRS)
+Btrbdc TRBC CKC v = -v(VDD) * v(TRS)
 * BS and BSB: each carries one inverter's gate, the clock block's BSE inverter that its transmission
 * gates pass them to (their diffusion, and the NAND3 input on BSE, are left out: a bistable latch
 * through those gates kept the .dc from converging)
@@ -692,10 +756,10 @@ XLP1 BSL BS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u 
 XLN1 BSL BS 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XLP2 BSBL BSB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XLN2 BSBL BSB 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-* the clock block's lines: the replay (the module's docstring), one set a transient chosen by
-* S0..S3, each source behind its driver's resistance; SWAP/SWAPB in series with a DC source that
-* sets the HBT state for the .dc and .op
-{selects}
+* the clock block's lines: the replay (the module's docstring), each source behind its driver's
+* resistance, their points and conductances those of each transient's supply and temperature
+* (altered before it); SWAP/SWAPB in series with a DC source that sets the HBT state for the .dc
+* sweeps
 {phase_lines}
 Vswdc SWAP SWAPL dc 0
 Vswbdc SWAPB SWAPBL dc 0
@@ -705,8 +769,6 @@ Vswbdc SWAPB SWAPBL dc 0
 set num_threads=1
 set numdgt=10
 {chr(10).join(dcs)}
-alter vdd dc={vdd}
-{chr(10).join(ops)}
 save {kept} {line_vecs}
 {chr(10).join(runs)}
 quit 0
@@ -717,42 +779,50 @@ quit 0
 
 # ---- reading the run ----
 
-_OP = re.compile(r"^(op_\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-def parse_ops(text: str) -> dict:
-    out = {}
-    for line in text.splitlines():
-        m = _OP.match(line.strip())
-        if m:
-            out[m.group(1)] = float(m.group(2))
-    return out
-
-
 def at(t, v, when):
     if when < t[0] or when > t[-1]:
         raise RuntimeError(f"time {when:.4e} outside the run")
     return float(np.interp(when, t, v))
 
 
-def front_end(run: Path):
-    """VBEA, VBEB against temperature (1 degC steps) for each supply and HBT state."""
+def front_end(run: Path, supplies=INT_VDDS):
+    """VBEA, VBEB against temperature for each supply and HBT state: (v, h) without the push at
+    VDDS, (v, h, 1) with it at the run's supplies."""
     fe = {}
-    for j, v in enumerate(VDDS):
-        for h in (0, 1):
-            plot = read_raw(run / f"dc_{j}_{h}.raw")[0]
-            temp = vector(plot, "temp-sweep")
-            a, b = vector(plot, "v(vbea)"), vector(plot, "v(vbeb)")
-            if (len(temp) != round(165 / DC_STEP) + 1 or abs(temp[0] + 40) > 1e-6
-                    or abs(temp[-1] - 125) > 1e-6):
-                raise RuntimeError(f"dc_{j}_{h}.raw: the sweep is not -40..125 degC in {DC_STEP:g} degC steps")
-            fe[(v, h)] = (np.asarray(temp), np.asarray(a), np.asarray(b))
+    files = [((v, h), f"dc_{vtag(v)}_{h}.raw") for v in VDDS for h in (0, 1)]
+    files += [((v, h, 1), f"dcp_{vtag(v)}_{h}.raw") for v in supplies for h in (0, 1)]
+    for key, name in files:
+        plot = read_raw(run / name)[0]
+        temp = vector(plot, "temp-sweep")
+        a, b = vector(plot, "v(vbea)"), vector(plot, "v(vbeb)")
+        if (len(temp) != round(165 / DC_STEP) + 1 or abs(temp[0] + 40) > 1e-6
+                or abs(temp[-1] - 125) > 1e-6):
+            raise RuntimeError(f"{name}: the sweep is not -40..125 degC in {DC_STEP:g} degC steps")
+        fe[key] = (np.asarray(temp), np.asarray(a), np.asarray(b))
     return fe
 
 
-def fe_at(fe, vdd: float, h: int, temp: float):
-    t, a, b = fe[(vdd, h)]
+def fe_at(fe, vdd: float, h: int, temp: float, push: bool = False):
+    """VBEA and VBEB at a supply of the sweeps, HBT state h (SWAP), a temperature, with or without the
+    push."""
+    key = (vdd, h, 1) if push else (vdd, h)
+    if key not in fe:
+        raise RuntimeError(f"no front-end sweep at {vdd:g} V, HBT state {h}{' with the push' if push else ''}")
+    t, a, b = fe[key]
     return float(np.interp(temp, t, a)), float(np.interp(temp, t, b))
+
+
+def sampled(fe, vdd: float, temp: float) -> dict:
+    """What each half's packets sample: (h, push) -> (VBE_h, dVBE_h), VBE_h the HBT at I (VBEA in
+    the first half, VBEB after the swap) and dVBE_h = VBE(8I) - VBE(I) as the alpha*Cu path sees it
+    in the first half (VBEB - VBEA; the model's dvbe_h1 is VBEA - VBEB at SWAP high)."""
+    out = {}
+    for p in (False, True):
+        a0, b0 = fe_at(fe, vdd, 0, temp, p)
+        a1, b1 = fe_at(fe, vdd, 1, temp, p)
+        out[(0, p)] = (a0, b0 - a0)
+        out[(1, p)] = (b1, a1 - b1)
+    return out
 
 
 def cycle_ends(plot, n: int, schedule):
@@ -770,7 +840,8 @@ def cycle_ends(plot, n: int, schedule):
 def used_steps(u, last: int, schedule):
     """(half, kind, step, level before) of the cycles that the fit uses: not a reset or mirror cycle,
     nor the first cycle after one (it carries their residue: the reset's and the mirror's
-    switches open as it begins), up to cycle `last`."""
+    switches open as it begins), up to cycle `last`. kind is the schedule's letter (lower case: the
+    push on)."""
     rows, half = [], 0
     for k in range(2, last + 1):
         kind, prev = schedule[k - 1], schedule[k - 2]
@@ -782,49 +853,66 @@ def used_steps(u, last: int, schedule):
     return rows
 
 
-def fit_steps(rows, ratio: float | None, lam_a: float | None = None):
-    """step = c(h, kind) - lambda(kind) * level, with lambda(U) = lambda(A) * ratio (the leak of a
-    cycle follows the capacitance that moves: Cu against alpha*Cu); lambda(A) fitted unless given."""
-    keys = sorted({(h, kd) for h, kd, _, _ in rows})
-    m, y = [], []
-    for h, kd, d, x in rows:
-        line = [1.0 if (h, kd) == key else 0.0 for key in keys]
-        w = 1.0 if kd == "A" else ratio
-        if lam_a is None:
-            line.append(-w * x)
+FIT_NAMES = ("g_u_h0", "q1_h0", "g_a_h0", "q0_h0", "g_u_h1", "q1_h1", "g_a_h1", "q0_h1", "lam_a")
+
+
+def step_of(p: dict, half: int, kind: str, fv: dict) -> float:
+    """The model's step of one cycle without its leak: s*g_u_h*VBE_h + q1_h (U) or
+    -s*g_a_h*dVBE_h + q0_h (A), s = +1 in the first half and -1 in the second, VBE_h and dVBE_h with
+    or without the push (fv: sampled())."""
+    s = 1.0 if half == 0 else -1.0
+    vbe, dvbe = fv[(half, kind.islower())]
+    if kind.upper() == "U":
+        return s * p[f"g_u_h{half}"] * vbe + p[f"q1_h{half}"]
+    return -s * p[f"g_a_h{half}"] * dvbe + p[f"q0_h{half}"]
+
+
+def fit_steps(rows, fv: dict, ratio: float = 0.1, rounds: int = 3):
+    """Least squares of step = step_of(...) - lambda(kind) * level over the used steps of one
+    transient, for each half's g_u, q1, g_a, q0 and the leak lambda(A), with lambda(U) = lambda(A) *
+    g_u/g_a (the leak follows the capacitance that moves; the ratio of the halves' mean gains, from
+    the round before, starting at Cu/(alpha*Cu) = 0.1). Returns (parameters, lambda(U)/lambda(A), the
+    largest |residual|). A schedule that leaves a parameter undetermined is refused."""
+    for _ in range(rounds):
+        m, y = [], []
+        for h, kd, d, x in rows:
+            s = 1.0 if h == 0 else -1.0
+            vbe, dvbe = fv[(h, kd.islower())]
+            r = dict.fromkeys(FIT_NAMES, 0.0)
+            if kd.upper() == "U":
+                r[f"g_u_h{h}"], r[f"q1_h{h}"], r["lam_a"] = s * vbe, 1.0, -ratio * x
+            else:
+                r[f"g_a_h{h}"], r[f"q0_h{h}"], r["lam_a"] = -s * dvbe, 1.0, -x
+            m.append([r[n] for n in FIT_NAMES])
             y.append(d)
-        else:
-            y.append(d + lam_a * w * x)
-        m.append(line)
-    sol, *_ = np.linalg.lstsq(np.array(m), np.array(y), rcond=None)
-    c = {key: float(v) for key, v in zip(keys, sol)}
-    lam = float(sol[-1]) if lam_a is None else lam_a
-    return c, lam
+        m, y = np.array(m), np.array(y)
+        sol, _, rank, _ = np.linalg.lstsq(m, y, rcond=None)
+        if rank < len(FIT_NAMES):
+            raise RuntimeError(f"the schedule's steps determine {rank} of the fit's {len(FIT_NAMES)} parameters")
+        p = {n: float(v) for n, v in zip(FIT_NAMES, sol)}
+        ratio = (p["g_u_h0"] + p["g_u_h1"]) / (p["g_a_h0"] + p["g_a_h1"])
+    resid = float(np.max(np.abs(y - m @ sol)))
+    return p, ratio, resid
 
 
-def steps(raw: Path, schedule, ratio: float, lam_a: float | None = None, last: int | None = None):
-    """The fit of one transient, and the reset and mirror levels with the residue that their
-    switches leave in the next cycle (design: the model's v_rst and v_m are the levels that the
+def steps(plot, schedule, fv: dict) -> dict:
+    """The fit of one transient (fit_steps), then the reset and mirror levels with the residue that
+    their switches leave in the next cycle (design: the model's v_rst and v_m are the levels that the
     following cycles see)."""
-    plot = read_raw(raw)[0]
-    n = len(schedule) if last is None else last
+    n = len(schedule)
     u, r0 = cycle_ends(plot, n, schedule)
-    c, lam = fit_steps(used_steps(u, n, schedule), ratio, lam_a)
-    out = {"c": c, "lam_a": lam, "vref": r0}
-    if last is None:
-        lam_of = {"A": lam, "U": lam * ratio}
-        k_r, k_m = schedule.index("R") + 1, schedule.index("M") + 1
-        x0, x1 = schedule[k_r], schedule[k_m]            # the first cycle after each
-        u_rst = (u[k_r + 1] - c[(0, x0)]) / (1.0 - lam_of[x0])
-        u_mir = (u[k_m + 1] - c[(1, x1)]) / (1.0 - lam_of[x1])
-        out["u_rst"] = u_rst
-        out["u_m"] = 0.5 * (u[k_m - 1] + u_mir)
-        out["u_range"] = (min(u.values()), max(u.values()))
-    return out, plot
+    p, ratio, resid = fit_steps(used_steps(u, n, schedule), fv)
+    lam = {"A": p["lam_a"], "U": p["lam_a"] * ratio}
+    k_r, k_m = schedule.index("R") + 1, schedule.index("M") + 1
+    x0, x1 = schedule[k_r], schedule[k_m]            # the first cycle after each
+    u_rst = (u[k_r + 1] - step_of(p, 0, x0, fv)) / (1.0 - lam[x0.upper()])
+    u_mir = (u[k_m + 1] - step_of(p, 1, x1, fv)) / (1.0 - lam[x1.upper()])
+    return {"p": p, "lam_a": lam["A"], "lam_u": lam["U"], "vref": r0, "u_rst": u_rst,
+            "u_m": 0.5 * (u[k_m - 1] + u_mir), "resid": resid, "span": max(abs(x) for x in u.values())}
 
 
 def comparator(plot):
-    """v_os from the window of the 27 degC transient: INN - VREF1 as TR (P2) falls, BS before the
+    """v_os from the window of a 27 degC transient: INN - VREF1 as TR (P2) falls, BS before the
     next decision."""
     t = vector(plot, "time")
     inn, vref, bs = vector(plot, "v(cmpn)"), vector(plot, "v(vref1)"), vector(plot, "v(bs)")
@@ -850,42 +938,62 @@ def quad(ts, ys, t):
     return float(np.polyval(np.polyfit(ts, ys, 2), t))
 
 
-def parameters(run: Path, vdd: float, ops: dict):
-    fe = front_end(run)
-    # the leak's ratio between a Cu and an alpha*Cu cycle: Cu/(alpha*Cu) as designed; the fit of the
-    # 27 degC and pushed runs then gives alpha_eff, and the ratio is taken from it
-    ratio = 0.1
-    for _ in range(2):
-        base, plot27 = steps(run / f"tran{T_PARAM.index(27.0)}.raw", SCHEDULES[27.0], ratio)
-        push, _ = steps(run / "tran_push.raw", SCHEDULES[PUSH_T], ratio, lam_a=base["lam_a"],
-                        last=PUSH_CYCLES)
-        # the pushed current's moves at 27 degC, the corner's supply (.dc without it, .op with it)
-        a0, b0 = fe_at(fe, vdd, 0, 27.0)
-        pa0, pb0 = ops["op_push_h0_a"], ops["op_push_h0_b"]
-        g_u = (push["c"][(0, "U")] - base["c"][(0, "U")]) / (pa0 - a0)
-        g_a = -(push["c"][(0, "A")] - base["c"][(0, "A")]) / ((pb0 - pa0) - (b0 - a0))
-        ratio = g_u / g_a
-    v_os = comparator(plot27)
-    per_t, st = {}, {}
-    for i, temp in enumerate(T_PARAM):
-        s_ = steps(run / f"tran{i}.raw", SCHEDULES[temp], ratio)[0]
-        st[temp] = s_
-        a0, b0 = fe_at(fe, vdd, 0, temp)
-        a1, b1 = fe_at(fe, vdd, 1, temp)
-        per_t[temp] = {
-            "q1_h0": s_["c"][(0, "U")] - g_u * a0,
-            "q1_h1": s_["c"][(1, "U")] + g_u * b1,
-            "q0_h0": s_["c"][(0, "A")] + g_a * (b0 - a0),
-            "q0_h1": s_["c"][(1, "A")] + g_a * (b1 - a1),
-            "lam0": s_["lam_a"], "lam1": s_["lam_a"] * ratio,
-            "vth": s_["vref"], "v_rst": s_["vref"] + s_["u_rst"], "v_m": s_["vref"] + s_["u_m"],
-        }
-    return fe, {"g_u": g_u, "g_a": g_a, "v_os": v_os, "per_t": per_t, "steps": st}
+def over_supply(values: dict, vdd: float) -> float:
+    """A parameter at a supply from its values at the run's supplies (supply -> value): the value
+    itself at one of them, else the straight line between the two around it (1.20 V between 1.08 and
+    1.32 V); outside them, refused."""
+    for v, x in values.items():
+        if abs(v - vdd) < 1e-9:
+            return x
+    lo = [v for v in values if v < vdd]
+    hi = [v for v in values if v > vdd]
+    if not lo or not hi:
+        raise RuntimeError(f"no integrator run at or around {vdd:g} V (runs at "
+                           f"{', '.join(f'{v:g}' for v in sorted(values))} V)")
+    a, b = max(lo), min(hi)
+    return values[a] + (values[b] - values[a]) * (vdd - a) / (b - a)
 
 
-def param_at(par, name, temp):
+# the parameters that each transient gives (one supply and temperature), as the model takes them
+PER_T = ("g_u_h0", "g_a_h0", "g_u_h1", "g_a_h1", "q0_h0", "q1_h0", "q0_h1", "q1_h1", "lam0", "lam1",
+         "vth", "v_rst", "v_m")
+
+
+def parameters(run: Path, fe, supplies=INT_VDDS) -> dict:
+    """Every transient's fit: per[(supply, temperature)] holds PER_T (and the fit's residual and
+    VINT's largest distance from VREF1); v_os[supply] from the 27 degC transient's window."""
+    per, v_os, st = {}, {}, {}
+    for v, temp, w in transients(supplies):
+        plot = read_raw(run / f"tran_{vtag(v)}_{T_PARAM.index(temp)}.raw")[0]
+        s_ = steps(plot, SCHEDULES[temp], sampled(fe, v, temp))
+        st[(v, temp)] = s_
+        p = s_["p"]
+        per[(v, temp)] = {**{k: p[k] for k in ("g_u_h0", "g_a_h0", "g_u_h1", "g_a_h1", "q0_h0", "q1_h0",
+                                                 "q0_h1", "q1_h1")},
+                          "lam0": s_["lam_a"], "lam1": s_["lam_u"],
+                          "vth": s_["vref"], "v_rst": s_["vref"] + s_["u_rst"], "v_m": s_["vref"] + s_["u_m"]}
+        if w:
+            v_os[v] = comparator(plot)
+    return {"supplies": tuple(supplies), "per": per, "v_os": v_os, "steps": st}
+
+
+def param_at(par, name: str, vdd: float, temp: float) -> float:
+    """One parameter at a supply and temperature: the parabola through the three temperatures at each
+    run supply, then over_supply between supplies."""
     ts = list(T_PARAM)
-    return quad(ts, [par["per_t"][t][name] for t in ts], temp)
+    return over_supply({v: quad(ts, [par["per"][(v, t)][name] for t in ts], temp) for v in par["supplies"]},
+                       vdd)
+
+
+def inputs_at(fe, par, vdd: float, temp: float) -> list:
+    """The model's inputs of one conversion, in tupix_model's port order (vbe_h0 .. v_m)."""
+    a0, b0 = fe_at(fe, vdd, 0, temp)
+    a1, b1 = fe_at(fe, vdd, 1, temp)
+    g = {n: param_at(par, n, vdd, temp) for n in PER_T}
+    return [a0, b1, b0 - a0, a1 - b1,
+            g["g_u_h0"], g["g_a_h0"] / g["g_u_h0"], g["g_u_h1"], g["g_a_h1"] / g["g_u_h1"],
+            g["q0_h0"], g["q1_h0"], g["q0_h1"], g["q1_h1"], g["lam0"], g["lam1"],
+            g["vth"], over_supply(par["v_os"], vdd), g["v_rst"], g["v_m"]]
 
 
 def table_rows(fe, par, temps=T_GRID, vdds=VDDS, ranges=(1, 0)):
@@ -894,17 +1002,38 @@ def table_rows(fe, par, temps=T_GRID, vdds=VDDS, ranges=(1, 0)):
     for rng in ranges:
         for v in vdds:
             for temp in temps:
-                a0, b0 = fe_at(fe, v, 0, temp)
-                a1, b1 = fe_at(fe, v, 1, temp)
-                vals = [a0, b1, b0 - a0, a1 - b1, par["g_a"] / par["g_u"], par["g_u"],
-                        param_at(par, "q0_h0", temp), param_at(par, "q1_h0", temp),
-                        param_at(par, "q0_h1", temp), param_at(par, "q1_h1", temp),
-                        param_at(par, "lam0", temp), param_at(par, "lam1", temp),
-                        param_at(par, "vth", temp), par["v_os"],
-                        param_at(par, "v_rst", temp), param_at(par, "v_m", temp)]
                 keys.append((rng, v, temp))
-                rows.append(f"{len(rows)} {rng} " + " ".join(f"{x:.9e}" for x in vals))
+                rows.append(f"{len(rows)} {rng} " + " ".join(f"{x:.9e}" for x in inputs_at(fe, par, v, temp)))
     return keys, rows
+
+
+def gains_at(par, vdd: float, temp: float) -> dict:
+    """Each half's g_u, g_a and alpha_eff = g_a/g_u at a run temperature, and the conversion's
+    alpha_eff (the halves' mean g_a over their mean g_u: the chopped conversion averages them)."""
+    g = {n: over_supply({v: par["per"][(v, temp)][n] for v in par["supplies"]}, vdd)
+         for n in ("g_u_h0", "g_a_h0", "g_u_h1", "g_a_h1")}
+    return {**g, "alpha_h0": g["g_a_h0"] / g["g_u_h0"], "alpha_h1": g["g_a_h1"] / g["g_u_h1"],
+            "alpha": (g["g_a_h0"] + g["g_a_h1"]) / (g["g_u_h0"] + g["g_u_h1"])}
+
+
+def drift_lines(par, vdd: float) -> dict:
+    """Design review G3's figures at one supply: alpha_eff and each half's alpha_eff, g_u and g_a at
+    -40 and 125 degC against 27 degC, in %."""
+    base = gains_at(par, vdd, 27.0)
+    out = {}
+    for temp, tt in ((-40.0, "m40"), (125.0, "125")):
+        g = gains_at(par, vdd, temp)
+        pct = lambda k: (g[k] / base[k] - 1.0) * 100.0
+        out[f"alpha_drift_pct_{tt}_{vtag(vdd)}"] = pct("alpha")
+        for h in (0, 1):
+            out[f"alpha_drift_pct_h{h}_{tt}_{vtag(vdd)}"] = pct(f"alpha_h{h}")
+            out[f"gu_drift_pct_h{h}_{tt}_{vtag(vdd)}"] = pct(f"g_u_h{h}")
+            out[f"ga_drift_pct_h{h}_{tt}_{vtag(vdd)}"] = pct(f"g_a_h{h}")
+    for temp, tt in ((-40.0, "m40"), (27.0, "27"), (125.0, "125")):
+        g = gains_at(par, vdd, temp)
+        out[f"gu_halves_pct_{tt}_{vtag(vdd)}"] = (g["g_u_h1"] / g["g_u_h0"] - 1.0) * 100.0
+        out[f"ga_halves_pct_{tt}_{vtag(vdd)}"] = (g["g_a_h1"] / g["g_a_h0"] - 1.0) * 100.0
+    return out
 
 
 def run_model(run: Path, rows) -> list:
@@ -957,42 +1086,36 @@ def errors(keys, codes, readout):
     return read, out
 
 
-def ngspice(run: Path, name: str) -> str:
-    exe = shutil.which("ngspice")
-    if not exe:
-        raise RuntimeError("ngspice not on PATH")
-    log = run / (name + ".log")
-    with open(log, "w") as f:
-        p = subprocess.run([exe, "-b", name], cwd=run, stdout=f, stderr=subprocess.STDOUT,
-                           env=tool_env(run))
-    text = log.read_text(errors="replace")
-    if p.returncode != 0:
-        raise RuntimeError(f"ngspice {name} failed (exit {p.returncode}); see {log}")
-    for bad in ("Timestep too small", "simulation(s) aborted", "doAnalyses: "):
-        if bad in text:
-            raise RuntimeError(f"ngspice {name}: '{bad}' in {log}")
-    return text
-
-
-def block_runs(run: Path, vdd: float, header: str, netlist: str, options: str = OPTIONS):
-    """The clock run, then the block runs on its replay: (front end, parameters); the parameters
-    hold the clock run's information lines under 'clk'."""
+def block_runs(run: Path, vdd: float, header: str, netlist: str, options: str = OPTIONS,
+               supplies=INT_VDDS):
+    """The clock runs, then the block runs on their replay: (front end, parameters); the parameters
+    hold the clock runs' information lines (at vdd when it is one of the supplies, else at the
+    lowest) under 'clk'. vdd: the corner's supply; supplies: the integrator's and the clock's."""
+    supplies = tuple(sorted(supplies))
     corners.spiceinit(run)
-    timing, info = clock_runs(run, vdd, header, netlist, options)
-    (run / "model_blocks.sp").write_text(deck(vdd, header, netlist, timing, options))
+    timing = clock_runs(run, supplies, header, netlist, options)
+    (run / "model_blocks.sp").write_text(deck(supplies[0], header, netlist, timing, options, supplies))
     ngspice(run, "model_blocks.sp")
-    ops = {}
-    for h in (0, 1):
-        f = run / f"op_push_h{h}.txt"
-        if f.is_file():
-            ops.update(parse_ops(f.read_text()))
-    need = [f"op_push_h{h}_{n}" for h in (0, 1) for n in "ab"]
-    if any(k not in ops for k in need):
-        raise RuntimeError("the pushed .op values were not printed")
-    fe, par = parameters(run, vdd, ops)
-    err, err_e = replay_check(read_raw(run / "lines.raw")[0], vdd, SCHEDULES[27.0], timing[27.0])
+    fe = front_end(run, supplies)
+    par = parameters(run, fe, supplies)
+    at_v = next((v for v in supplies if abs(v - vdd) < 1e-9), supplies[0])
+    info = clock_info({k: tm for k, tm in timing.items() if k[0] == at_v}, at_v)
+    # over all the clock runs: the smallest gap, the driver resistances, the spread, the cycles
+    every = {(v, t): timing[(v, t)] for v in supplies for t in T_PARAM}
+    allv = [clock_info({k: tm for k, tm in every.items() if k[0] == v}, v) for v in supplies]
+    info["clk_gap_min_ns"] = min(i["clk_gap_min_ns"] for i in allv)
+    info["clk_rdrv_min_kohm"] = min(i["clk_rdrv_min_kohm"] for i in allv)
+    info["clk_rdrv_max_kohm"] = max(i["clk_rdrv_max_kohm"] for i in allv)
+    info["clk_spread_ns"] = max(i["clk_spread_ns"] for i in allv)
+    info["clk_cycles"] = sum(i["clk_cycles"] for i in allv)
+    err, err_e = 0.0, 0.0
+    for v in supplies:
+        e, ee = replay_check(read_raw(run / f"lines_{vtag(v)}.raw")[0], v, SCHEDULES[27.0], timing[(v, 27.0)])
+        err, err_e = max(err, e), max(err_e, ee)
     info["replay_err_ns"], info["replay_edge_err_ns"] = err * 1e9, err_e * 1e9
     par["clk"] = info
+    par["cycles"] = sum(len(SCHEDULES[t]) for t in T_PARAM) * len(supplies)
+    par["tran_us"] = sum(t_cycle(len(SCHEDULES[t]) + 1) for t in T_PARAM) * 1e6 * len(supplies)
     return fe, par
 
 
@@ -1033,6 +1156,20 @@ def check_args(args) -> None:
                                    f"1.32 V itself (CORNER picks the process and the block runs' point)")
 
 
+def check_supplies(text) -> tuple:
+    """The --supplies of an own run: supplies from 1.08 to 1.32 V that hold both ends (the model
+    converts at 1.08 and 1.32 V and takes no parameter beyond a run)."""
+    if text in (None, ""):
+        return INT_VDDS
+    try:
+        vs = tuple(sorted({round(float(x), 4) for x in str(text).split(",")}))
+    except ValueError:
+        raise corners.ArgError(f"--supplies {text!r}: supplies in V, comma-separated") from None
+    if vs[0] != min(VDDS) or vs[-1] != max(VDDS) or any(not min(VDDS) <= v <= max(VDDS) for v in vs):
+        raise corners.ArgError(f"--supplies {text!r}: from {min(VDDS):g} to {max(VDDS):g} V, both ends held")
+    return vs
+
+
 def main(argv=None) -> int:
     prog = "tupix.model"
     ap = argparse.ArgumentParser(prog=prog, description=__doc__.splitlines()[0])
@@ -1044,6 +1181,10 @@ def main(argv=None) -> int:
     ap.add_argument("--vdd", default=None, help="refused: the model sweeps the supply itself")
     ap.add_argument("--temp", default=None, help="refused: the model sweeps the temperature itself")
     ap.add_argument("--options", default=OPTIONS, help="ngspice options of the block runs")
+    ap.add_argument("--supplies", default=None,
+                    help="own run: the integrator's and the clock's supplies, comma-separated, from "
+                         "1.08 to 1.32 V (default 1.08,1.32; 1.08,1.2,1.32 runs 1.20 V too, to set "
+                         "its interpolation against a run)")
     ap.add_argument("--curve", default=None,
                     help="also write the error curve's data (CSV, as the run folder's curve.csv) here")
     args = ap.parse_args(argv)
@@ -1052,18 +1193,29 @@ def main(argv=None) -> int:
     except corners.ArgError as exc:
         return corners.refuse(prog, exc)
     try:
+        supplies = check_supplies(args.supplies)
+    except corners.ArgError as exc:
+        return corners.refuse(prog, exc)
+    try:
         run, header, netlist, vdd = setup(args)
+        said = " and ".join(f"{v:g}" for v in supplies)
         if args.name is not None:
             process, _, _ = corners.NAMED[args.name]
             draw = f", mismatch draw of seed {args.seed}" if args.seed is not None else ", no mismatch"
             print(f"# model at corner {args.name} (MOS {process}, passives and HBT {corners.SIDE[process]}"
-                  f"{draw}): block runs at {vdd:g} V, conversions from -40 to 125 degC at 1.08, 1.2 and "
-                  f"1.32 V; run folder {run}", flush=True)
+                  f"{draw}): clock and integrator runs at {said} V (parameters between them on a straight "
+                  f"line in the supply), conversions from -40 to 125 degC at 1.08, 1.2 and 1.32 V; run "
+                  f"folder {run}", flush=True)
         readout = load_inc()
-        fe, par = block_runs(run, vdd, header, netlist, args.options)
+        fe, par = block_runs(run, vdd, header, netlist, args.options, supplies)
         keys, rows = table_rows(fe, par)
         codes = run_model(run, rows)
         read, err = errors(keys, codes, readout)
+        at27 = {n: param_at(par, n, vdd, 27.0) for n in PER_T}
+        g27 = gains_at(par, vdd, 27.0)
+        drift = {}
+        for v in sorted(set(supplies) | {vdd}):
+            drift.update(drift_lines(par, v))
     except (RuntimeError, ValueError, OSError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
@@ -1078,19 +1230,28 @@ def main(argv=None) -> int:
     if args.curve:
         Path(args.curve).parent.mkdir(parents=True, exist_ok=True)
         Path(args.curve).write_text(text)
-    p27 = par["per_t"][27.0]
     figures = {
         "err_c": abs(prec[worst_p]),
         "err_at_temp": worst_p[2], "err_at_vdd": worst_p[1],
         "fast_err_c": abs(fast[worst_f]),
         "fast_err_at_temp": worst_f[2], "fast_err_at_vdd": worst_f[1],
-        "alpha_eff": par["g_a"] / par["g_u"], "cu_cint": par["g_u"],
-        "q0_mv_h0": p27["q0_h0"] * 1e3, "q1_mv_h0": p27["q1_h0"] * 1e3,
-        "q0_mv_h1": p27["q0_h1"] * 1e3, "q1_mv_h1": p27["q1_h1"] * 1e3,
-        "lambda0_ppm": p27["lam0"] * 1e6, "lambda1_ppm": p27["lam1"] * 1e6,
-        "v_os_mv": par["v_os"] * 1e3, "mirror_err_mv": (p27["v_m"] - p27["vth"]) * 1e3,
-        "reset_err_mv": (p27["v_rst"] - p27["vth"]) * 1e3,
-        "cycles": float(N_SCHED * len(T_PARAM) + PUSH_CYCLES),
+        # at 27 degC and the corner's supply (between the run supplies on a straight line where it is
+        # not one of them): the conversion's alpha_eff and Cu/Cint (the halves' mean gains), then each
+        # half's
+        "alpha_eff": g27["alpha"], "cu_cint": 0.5 * (g27["g_u_h0"] + g27["g_u_h1"]),
+        "alpha_eff_h0": g27["alpha_h0"], "alpha_eff_h1": g27["alpha_h1"],
+        "cu_cint_h0": g27["g_u_h0"], "cu_cint_h1": g27["g_u_h1"],
+        "q0_mv_h0": at27["q0_h0"] * 1e3, "q1_mv_h0": at27["q1_h0"] * 1e3,
+        "q0_mv_h1": at27["q0_h1"] * 1e3, "q1_mv_h1": at27["q1_h1"] * 1e3,
+        "lambda0_ppm": at27["lam0"] * 1e6, "lambda1_ppm": at27["lam1"] * 1e6,
+        "v_os_mv": over_supply(par["v_os"], vdd) * 1e3, "mirror_err_mv": (at27["v_m"] - at27["vth"]) * 1e3,
+        "reset_err_mv": (at27["v_rst"] - at27["vth"]) * 1e3,
+        **drift,
+        # VINT's largest distance from VREF1 at a cycle's end over every transient
+        "vint_span_mv": max(x["span"] for x in par["steps"].values()) * 1e3,
+        "int_vdd_min": min(supplies), "int_vdd_max": max(supplies),
+        "cycles": float(par["cycles"]),
+        "tran_us": par["tran_us"],
         "cpu_s": cpu_children(),
     }
     for k, v in figures.items():

@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 from . import corners
-from .conv import CELLS, subckts
+from .sim import CELLS, subckts
 
 ROOT = Path(__file__).resolve().parent.parent
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
