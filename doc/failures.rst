@@ -585,3 +585,45 @@ run folder build/convert/fast_tt_1.2_27.0, and stopped it once the transient had
 *Fix:* the test runs the command as typed in a copy of the tree in pytest's temporary folder
 (tests/usertree.py), and a second test puts a finished result where the user's run is kept and shows it
 unchanged byte for byte; nothing in ``make test`` writes into build/convert/.
+
+Model's block runs at two supplies: every transient's sources in the deck doubled its time points
+--------------------------------------------------------------------------------------------------
+*Seen:* the first deck with the integrator at 1.08 and 1.32 V (design review D4) kept one replay source set
+a transient in the deck, six sets chosen by select sources, as the one-supply deck had kept four: a
+14-cycle transient took 29 s of CPU at tt, -40 degC (own run, 1.08 V), against 14 s for 12 cycles before.
+*Cause:* ngspice sets a breakpoint at every corner of every PWL source, selected or not; the six sets'
+edges lie at other instants (each supply's and temperature's delays), so every transient stepped
+through all of them.
+*Fix:* one set of sources; before each transient the control block alters their points
+(``alter @vl_T1[pwl] = [...]``) and the drivers' conductances. The same transient then took 9 s (13
+cycles).
+
+Model's step fit: gains from the push taken with the cycle before
+-----------------------------------------------------------------
+*Seen:* the first schedules with pushed cycles (13 cycles, nine steps for nine parameters, chosen for the
+leak's variance and VINT's range alone) gave at tt, 27 degC, 1.20 V (between the runs) Cu gains 2.0 %
+apart between the halves (0.12766 and 0.12511, where the one-supply run had them within 0.3 %), an
+offset step q1 of -1.89 mV in the first half (-0.23 mV before) and a leak of -190 ppm (own run of
+``make model CORNER=tt`` on a state of this work before commit c0f04ca, not committed).
+*Cause:* a step also carries what the cycle before it left (the switches that open as it begins,
+VINT's settling): tens of microvolts, which the model's offset step of the cycle's kind does not follow
+(failures, "Precise error under mismatch": two alpha*Cu steps in a row differ by 30-100 uV more than
+the leak explains). The push moves a Cu step by only about 2.2 mV, so 50 uV between the pushed and the
+plain U step's predecessors moves g_u by about 2 %.
+*Fix:* orders in which every step of one kind in a half follows a cycle of one kind (27 and 125 degC),
+and at -40 degC, where no 13-cycle order in VINT's range does, 14 cycles: chosen for the smallest error
+of a gain under 50 uV a pair of kinds and 3 uV of noise a step (0.19 %). The same run then gave the
+halves' Cu gains 0.05 % apart at 27 degC, q1 -0.15 mV, a leak of 282 ppm, err_c 0.300 degC.
+
+Model's CPU at two supplies: the clock runs (not solved)
+--------------------------------------------------------
+*Seen:* with the integrator at 1.08 and 1.32 V a model run took 146 s of CPU at tt against 102 s with
+one supply (own runs of ``make model CORNER=tt``, commits c0f04ca and 2013aae): the transients' 80
+cycles cost about 66 s (42 cycles about 60 s before), the two clock runs 75 s (one, 38 s, before).
+*Tried:* the clock runs under trap at reltol 1e-4 in place of gear (own runs of tupix_clk on its loads
+at ss, 1.08 V and ff, 1.32 V, -40, 27 and 125 degC, this work's clk_deck): 25 % less CPU (34.4 -> 25.8 s
+and 36.4 -> 27.0 s a supply), but delays up to 37 ps and 10-90 % times up to 53 ps from gear's, and
+the replay's driver resistances up to 17 % apart (TU2 rising at ff, 125 degC), against a replay that
+matches its clock run within 21-25 ps: not taken; the clock runs stay under gear.
+*Fix:* not yet. Next: fewer clock-run cycles (the first reset cycle, with the flip-flops' initial
+state set to a reset, would give the same edges) or the clock run's loads.

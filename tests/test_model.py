@@ -102,7 +102,7 @@ def _plot(u, vref=0.52):
     """A transient's VINT and VREF1 holding u[k] + VREF1 over the end of each cycle k."""
     t, v = [0.0], [vref]
     for k in sorted(u):
-        t += [model.t_cycle(k + 1) - 50e-9, model.t_cycle(k + 1)]
+        t += [model.t_cycle(k) + 0.6e-6, model.t_cycle(k + 1)]
         v += [vref + u[k], vref + u[k]]
     t, v = np.array(t), np.array(v)
     return {"plotname": "synthetic", "vectors": {"time": t, "v(vint)": v, "v(vref1)": np.full_like(v, vref)}}
@@ -132,6 +132,20 @@ def test_fit_recovers_each_halfs_gains_offsets_and_leak(temp):
     assert st["u_rst"] == pytest.approx(-1.3e-3, abs=1e-9)
     assert st["u_m"] == pytest.approx(-4.6e-3, abs=1e-9)
     assert st["resid"] < 1e-9
+
+
+def test_settling_reads_vints_move_at_the_end_of_phi2():
+    # VINT still rising by 0.2 uV a ns at the end of cycle 5's phi2 (20 uV over the last 100 ns);
+    # every other cycle flat
+    sched = model.SCHEDULES[27.0]
+    flat = _plot(_cycle_ends(sched, _P, _FV))
+    assert model.settling(flat, sched) < 1e-12
+    t0, v0 = flat["vectors"]["time"], flat["vectors"]["v(vint)"]
+    te = model.t_cycle(6) - 5e-9
+    t = np.sort(np.concatenate([t0, [te - 300e-9, te + 1e-9]]))
+    v = np.interp(t, t0, v0) + np.where((t > te - 300e-9) & (t <= te + 1e-9), 200.0 * (t - te + 300e-9), 0.0)
+    plot = {"plotname": "synthetic", "vectors": {"time": t, "v(vint)": v, "v(vref1)": np.full_like(v, 0.52)}}
+    assert model.settling(plot, sched) == pytest.approx(20e-6, rel=1e-6)
 
 
 def test_fit_without_the_push_is_refused():

@@ -84,8 +84,10 @@ each run supply and at the corner's (suffix v108, v120, v132): the change agains
 (m40) and 125 degC, in %, of alpha_eff (alpha_drift_pct_125_v108), of each half's alpha_eff
 (alpha_drift_pct_h0_125_v108), g_u (gu_drift_pct_h0_125_v108) and g_a (ga_drift_pct_h0_125_v108);
 and the second half's gains against the first's at each temperature (gu_halves_pct_125_v108,
-ga_halves_pct_125_v108). vint_span_mv (VINT's largest distance from VREF1 at a cycle's end in the
-transients), int_vdd_min and int_vdd_max (the integrator's supplies), `cycles` (scheduled
+ga_halves_pct_125_v108). vint_settle_uv_125_v108 (VINT's largest move over the last 100 ns of a Cu
+or alpha*Cu cycle's phi2 in the 125 degC transient at that supply; design review G3 accepts 20 uV)
+and vint_settle_uv (the same over every transient), vint_span_mv (VINT's largest distance from
+VREF1 at a cycle's end in the transients), int_vdd_min and int_vdd_max (the integrator's supplies), `cycles` (scheduled
 integrator cycles simulated on transistors: cycle 0 and the comparator's window not counted),
 tran_us (the transients' simulated time, those included) and cpu_s (the CPU seconds of ngspice and
 Icarus, the clock runs' included). Then, as information, the clock block's timing from the clock run
@@ -908,7 +910,21 @@ def steps(plot, schedule, fv: dict) -> dict:
     u_rst = (u[k_r + 1] - step_of(p, 0, x0, fv)) / (1.0 - lam[x0.upper()])
     u_mir = (u[k_m + 1] - step_of(p, 1, x1, fv)) / (1.0 - lam[x1.upper()])
     return {"p": p, "lam_a": lam["A"], "lam_u": lam["U"], "vref": r0, "u_rst": u_rst,
-            "u_m": 0.5 * (u[k_m - 1] + u_mir), "resid": resid, "span": max(abs(x) for x in u.values())}
+            "u_m": 0.5 * (u[k_m - 1] + u_mir), "resid": resid, "span": max(abs(x) for x in u.values()),
+            "settle": settling(plot, schedule)}
+
+
+SETTLE_T = 100e-9
+
+
+def settling(plot, schedule) -> float:
+    """VINT's largest move over the last SETTLE_T of a Cu or alpha*Cu cycle's phi2 (to 5 ns before the
+    next CLK rise, where the steps are read): how far from settled a step is read (plan, settling:
+    within 20 uV)."""
+    t, vint = vector(plot, "time"), vector(plot, "v(vint)")
+    moves = [abs(at(t, vint, t_cycle(k + 1) - 5e-9) - at(t, vint, t_cycle(k + 1) - 5e-9 - SETTLE_T))
+             for k, kind in enumerate(schedule, start=1) if kind not in ("R", "M")]
+    return max(moves)
 
 
 def comparator(plot):
@@ -1198,7 +1214,7 @@ def main(argv=None) -> int:
         return corners.refuse(prog, exc)
     try:
         run, header, netlist, vdd = setup(args)
-        said = " and ".join(f"{v:g}" for v in supplies)
+        said = ", ".join(f"{v:g}" for v in supplies[:-1]) + f" and {supplies[-1]:g}"
         if args.name is not None:
             process, _, _ = corners.NAMED[args.name]
             draw = f", mismatch draw of seed {args.seed}" if args.seed is not None else ", no mismatch"
@@ -1247,7 +1263,11 @@ def main(argv=None) -> int:
         "v_os_mv": over_supply(par["v_os"], vdd) * 1e3, "mirror_err_mv": (at27["v_m"] - at27["vth"]) * 1e3,
         "reset_err_mv": (at27["v_rst"] - at27["vth"]) * 1e3,
         **drift,
-        # VINT's largest distance from VREF1 at a cycle's end over every transient
+        # VINT's largest move over the last 100 ns of a phi2, at 125 degC at each run supply (design
+        # review G3: within 20 uV), and its largest distance from VREF1 at a cycle's end over every
+        # transient
+        **{f"vint_settle_uv_125_{vtag(v)}": par["steps"][(v, 125.0)]["settle"] * 1e6 for v in supplies},
+        "vint_settle_uv": max(x["settle"] for x in par["steps"].values()) * 1e6,
         "vint_span_mv": max(x["span"] for x in par["steps"].values()) * 1e3,
         "int_vdd_min": min(supplies), "int_vdd_max": max(supplies),
         "cycles": float(par["cycles"]),
