@@ -14,8 +14,8 @@ sources that push 1 uA into VBEA and VBEB. In it:
               both HBT states (SWAP low and high): VBE_h and dVBE_h of each half; the same with the
               1 uA pushed in at the integrator's supplies.
   integrator  at each supply of INT_VDDS (1.08 and 1.32 V, the ends of the supply range; design
-              review D4), a transient at -40, 27 and 125 degC of 14, 13 and 13 cycles: reset, the first
-              half, the mirror cycle, the second half (SCHEDULES: U is a Cu cycle, BSE = 1, A an
+              review D4), a transient at -40, 27 and 125 degC of 14, 13 and 13 cycles: reset, the
+              first half, the mirror cycle, the second half (SCHEDULES: U is a Cu cycle, BSE = 1, A an
               alpha*Cu cycle, BSE = 0, and in u and a the 1 uA flows, switched in the gap before
               the cycle's phi1), 80 cycles in all. VINT at the end of each cycle gives the steps.
               The cycle after a reset or mirror cycle carries their switches' residue and is left
@@ -44,8 +44,9 @@ sources that push 1 uA into VBEA and VBEB. In it:
 
 The clock replay. Before the block runs, a short ngspice run of tupix_clk itself (its netlist from
 the bench's netlist when it holds the cell, otherwise spice/tupix_clk.spice) at each of the
-integrator's supplies (one run each), at each transient temperature (-40, 27, 125 degC), on its lines' loads as in tupix_afe: tupix_sc,
-tupix_cmp (CKB = B1B, TR = P2, TRB = CKC), tupix_core (SWAP, SWAPB) with tupix_bias, and tupix_afe's
+integrator's supplies (one run each), at each transient temperature (-40, 27, 125 degC), on its
+lines' loads as in tupix_afe: tupix_sc, tupix_cmp (CKB = B1B, TR = P2, TRB = CKC), tupix_core (SWAP,
+SWAPB) with tupix_bias, and tupix_afe's
 wire loads; SUM is held at VSS and VINT 10 mV below VREF1 by sources (the OTA's nodes: they only set
 the switches' channel levels). CLK is conv's (1 MHz, 2 ns edges through 1 kohm); RST, MIR and HALF
 come as tupix_ctrl gives them (flip-flops on CKC's rise behind conv's bridges, through 1 kohm); BS
@@ -87,15 +88,17 @@ and the second half's gains against the first's at each temperature (gu_halves_p
 ga_halves_pct_125_v108). vint_settle_uv_125_v108 (VINT's largest move over the last 100 ns of a Cu
 or alpha*Cu cycle's phi2 in the 125 degC transient at that supply; design review G3 accepts 20 uV)
 and vint_settle_uv (the same over every transient), vint_span_mv (VINT's largest distance from
-VREF1 at a cycle's end in the transients), int_vdd_min and int_vdd_max (the integrator's supplies), `cycles` (scheduled
-integrator cycles simulated on transistors: cycle 0 and the comparator's window not counted),
+VREF1 at a cycle's end in the transients), int_vdd_min and int_vdd_max (the integrator's
+supplies), `cycles` (scheduled integrator cycles simulated on transistors: cycle 0 and the
+comparator's window not counted),
 tran_us (the transients' simulated time, those included) and cpu_s (the CPU seconds of ngspice and
 Icarus, the clock runs' included). Then, as information, the clock block's timing from the clock run
-at 27 degC at clk_vdd (the corner's supply where it is run, else 1.08 V; clk_gap holds its rows at every corner,
-measured there on the block's inner nodes, here on its output lines under their loads), delays from
+at 27 degC at clk_vdd (the corner's supply where it is run, else 1.08 V; clk_gap holds its rows at
+every corner, measured there on the block's inner nodes, here on its output lines under their
+loads), delays from
 the CLK edge's start: clk_gap_ns (the smallest gap, a late phase falling to the other early phase
-rising, at either CLK edge) and clk_gap_min_ns (the same over the temperatures and supplies); clk_early_ns
-and clk_early_start_ns (the smallest lead of a top-plate line over its bottom-plate line, at the
+rising, at either CLK edge) and clk_gap_min_ns (the same over the temperatures and supplies);
+clk_early_ns and clk_early_start_ns (the smallest lead of a top-plate line over its bottom-plate line, at the
 phase's end and at its start); clk_hold_ns (TR falling to CKB falling: the comparator's inputs held
 before its tail turns on); clk_phi1e_ns (T1 rising after CLK rises), clk_phi2e_ns (TA2 rising after
 CLK falls), clk_ctl_ns (the latest line edge that RST, MIR or HALF cause after CLK rises) and
