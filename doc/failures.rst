@@ -627,3 +627,19 @@ the replay's driver resistances up to 17 % apart (TU2 rising at ff, 125 degC), a
 matches its clock run within 21-25 ps: not taken; the clock runs stay under gear.
 *Fix:* not yet. Next: fewer clock-run cycles (the first reset cycle, with the flip-flops' initial
 state set to a reset, would give the same edges) or the clock run's loads.
+
+Model's leak at 125 degC: negative where VINT has not settled (not solved)
+-------------------------------------------------------------------------
+*Seen:* the fits of the two-supply block runs (own runs of ``make model`` at commit c0f04ca) give the leak
+of an alpha*Cu cycle at 125 degC as -1,677 and -2,476 ppm at fast_hot (1.08 and 1.32 V) and -207 ppm at
+tt, 1.32 V, where -40 and 27 degC give 250-550 ppm and slow_cold, 1.08 V, 125 degC 3,220 ppm (the OTA's
+cascodes in triode); at tt a run at 1.20 V (``--supplies 1.08,1.2,1.32``) gave -84 ppm there, the line
+between 1.08 and 1.32 V +531 ppm. A negative leak moves VINT away from VREF1.
+*Cause (as far as found):* in those transients VINT still moves 140-315 uV over the last 100 ns of a phi2
+(vint_settle_uv_125_v108 and _v132 at fast_hot and fast_hot sample 1), so part of a step lands in the
+next cycle, in proportion to the step before; the model's equations hold no such term, and the fit,
+nine steps for nine parameters at 125 degC, gives it to the leak, the one parameter that sees VINT's
+level.
+*Fix:* not yet. The precise error at fast_hot did not grow with it (0.66 degC nominal as before, 1.11
+against 1.53 degC at sample 1). Next: the settling itself (design review G3, plan's 20 uV), or a
+settling share of the previous step in the model's equations, fitted from a longer 125 degC schedule.
