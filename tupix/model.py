@@ -30,9 +30,13 @@ sources that push 1 uA into VBEA and VBEB. In it:
               the leakage; then the reset level and the mirror level that the following cycles
               see, residue included. Every parameter is interpolated over temperature through the
               three points (design review C2) at each supply, and between the supplies on a straight
-              line: 1.20 V is not run, but read halfway between 1.08 and 1.32 V (a third run would
-              cost half as much again; `--supplies 1.08,1.2,1.32` runs it, to set the line against a
-              run).
+              line: 1.20 V is not run, but read halfway between 1.08 and 1.32 V. A third run would
+              cost 40 % more CPU (207 against 146 s at tt), and the line holds against it: at tt
+              (own run, `--supplies 1.08,1.2,1.32`, the code of commit 9c58fe2) each half's gains
+              within 0.04 % of the 1.20 V run's (g_a within 0.12 % at 125 degC), the offset steps
+              within 28 uV, the reset and mirror levels within 0.4 mV; 3 of the 70 precise-range
+              codes at 1.20 V one count apart (90-125 degC), err_c 0.30 against 0.35 degC. Only the
+              leak at 125 degC, where the fit is weakest, differs (doc/failures.rst).
   comparator  in each 27 degC transient, between the first reset cycle (cycle 0, CLK high from
               0 to 0.5 us) and cycle 1, twelve more reset cycles of 200 ns (CLK high 100 ns) from
               1.0 to 3.4 us, with INN at VREF1 - 6 mV at the first, rising 1 mV a decision (INN is
