@@ -65,6 +65,35 @@ def test_phase_sources_are_ordered_in_time_for_every_schedule():
         assert [e for e in edges if e[1] == "rise"][model.N_DECISIONS][0] == model.t_cycle(1)
 
 
+def _keys(edges, start=model.MODEL_START):
+    return {(n, d, c) for n, lst in model.line_edges(model.events(edges, start)).items() for _, c, d in lst}
+
+
+def test_the_clock_run_holds_every_edge_that_the_transients_replay():
+    have = _keys(model.clk_edges(), model.CLK_START)
+    for temp, sched in model.SCHEDULES.items():
+        for window in (True, False):
+            assert _keys(model.model_edges(sched, window=window)) <= have, temp
+    # and both directions of every line (the drivers' two resistances)
+    assert {(n, d) for n, d, _ in have} == {(n, d) for n in model.PHASE_NETS for d in "+-"}
+
+
+def test_the_push_changes_in_the_gap_before_phi1():
+    sched = model.SCHEDULES[27.0]
+    timing = _timing(sched)
+    src = [float(x) for x in model.push_source(sched, timing).split()]
+    t, lv = src[0::2], src[1::2]
+    assert t == sorted(t) and set(lv) <= {0.0, 1.0}
+    # each change starts after the late phi2's lines have moved and ends before the early phi1
+    for k, p in enumerate(model.pushed(sched), start=1):
+        assert np.interp(model.t_cycle(k) + 0.3e-6, t, lv) == float(p)
+    for ta, tb in zip(t[1::2], t[2::2]):
+        dt = (ta - model.T1) % 1e-6
+        assert _DELAY["p2-"] < dt and dt + (tb - ta) < _DELAY["p1e+"]
+    with pytest.raises(RuntimeError):
+        model.push_source(sched, dict(timing, delay={**timing["delay"], ("T1", "+", "p1e+"): 3.5e-9}))
+
+
 def test_phase_sources_refuse_an_edge_the_clock_run_lacks():
     sched = model.SCHEDULES[27.0]
     timing = _timing(sched)
