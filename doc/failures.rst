@@ -643,3 +643,16 @@ level.
 *Fix:* not yet. The precise error at fast_hot did not grow with it (0.66 degC nominal as before, 1.11
 against 1.53 degC at sample 1). Next: the settling itself (design review G3, plan's 20 uV), or a
 settling share of the previous step in the model's equations, fitted from a longer 125 degC schedule.
+
+Model bench: a pushed .dc sweep off the curve at -40 degC in one mismatch draw
+------------------------------------------------------------------------------
+*Seen:* ``make model CORNER=slow_cold SEED=15`` (own run, commit 9c58fe2) gave err_c = 13.47 degC (at 85 degC,
+1.32 V) and fast_err_c = 13.62 degC, where the other 29 samples gave 0.58-1.81 and 1.82-5.83 degC; its
+fits at -40 degC gave Cu gains of 0.19 and offset steps of tens of millivolts.
+*Cause:* three of the four .dc sweeps with the 1 uA pushed in, each begun at -40 degC from the last
+sweep's 125 degC state, found another operating point at -40 degC (VBE 6.7 mV off the curve, flat
+from -40 to -35 degC); the gains taken against those VBE were 50 % high. The sweeps without the push,
+and every sweep of the other 34 runs, lay on their curves (second differences 0.04-0.07 mV).
+*Fix:* every sweep runs from 125 down to -40 degC (the same draw's sweeps then all lie on their curves,
+0.06 mV at most, and agree with the good ascending ones within 0.04 mV), and front_end() refuses a sweep
+whose VBE bends by more than 0.5 mV between 5 degC steps, with a test.

@@ -285,3 +285,36 @@ def test_model_bench_refuses_a_garbled_table(tmp_path):
     rows = [_ideal_row(0, 1, 0.62, 0.055), "1 0 0.62 0.62 oops"]
     with pytest.raises(RuntimeError):
         model.run_model(tmp_path, rows)
+
+
+def _sweeps(monkeypatch, kink=0.0):
+    """front_end on synthetic sweeps, each from 125 down to -40 degC as the deck runs them, VBE
+    straight lines with -0.9 uV/K^2 of curvature; kink moves one point of the pushed sweep at 1.32 V,
+    SWAP high, at -40 degC."""
+    t = np.arange(125.0, -40.1, -5.0)
+
+    def fake(path):
+        name = path.name
+        a = 0.63 - 1.6e-3 * (t - 27) - 0.9e-6 * (t - 27) ** 2
+        b = a + 0.055 * (t + 273.15) / 300.15
+        if name == "dcp_v132_1.raw":
+            a = np.where(t == -40.0, a - kink, a)
+        return [{"plotname": "dc", "vectors": {"temp-sweep": t, "v(vbea)": a, "v(vbeb)": b}}]
+    monkeypatch.setattr(model, "read_raw", fake)
+
+
+def test_front_end_reads_the_downward_sweeps_in_order(monkeypatch, tmp_path):
+    _sweeps(monkeypatch)
+    fe = model.front_end(tmp_path)
+    temp, a, _ = fe[(1.32, 1, 1)]
+    assert temp[0] == -40.0 and temp[-1] == 125.0
+    assert model.fe_at(fe, 1.08, 0, -40.0)[0] == pytest.approx(0.63 + 1.6e-3 * 67 - 0.9e-6 * 67 ** 2)
+
+
+def test_front_end_refuses_a_point_off_the_curve(monkeypatch, tmp_path):
+    # a sweep whose -40 degC point found another operating point (6.7 mV off, as one mismatch draw did)
+    _sweeps(monkeypatch, kink=6.7e-3)
+    with pytest.raises(RuntimeError, match="dcp_v132_1"):
+        model.front_end(tmp_path)
+    _sweeps(monkeypatch, kink=0.2e-3)
+    model.front_end(tmp_path)

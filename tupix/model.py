@@ -178,6 +178,9 @@ OPTIONS = "method=gear reltol=1e-4"
 # the front end's .dc steps; VBE between them is read by straight lines (VBE's curvature, about
 # -(eta - 1)(k/q)/T = -0.9 uV/K^2, leaves under 3 uV in a 5 degC step: 0.005 degC)
 DC_STEP = 5.0
+# VBE's second difference over those steps: about 0.02 mV from its curvature, 0.04-0.07 mV in the
+# sweeps of the model's runs (own runs, slow_cold samples); a point off the curve by more is refused
+DC_BEND = 0.5e-3
 
 # tupix_clk's output lines that the blocks take (tupix_afe), in the order of its ports; BSE goes
 # to the controller only
@@ -715,7 +718,9 @@ alter vcen dc={int(w)}
 tran 0.2n {t_cycle(len(SCHEDULES[t]) + 1):.6e} 0 {MAXSTEP:.3e}
 write tran_{name}.raw {kept}""" + (f"\nwrite lines_{vtag(v)}.raw {line_vecs}" if w else "") + "\ndestroy all")
     # the .dc sweeps: SWAP and SWAPB from the first set's sources at t = 0 (SWAP low, SWAPB at its
-    # supply v0), moved by the DC sources in series to the HBT state and the sweep's supply
+    # supply v0), moved by the DC sources in series to the HBT state and the sweep's supply; each
+    # from 125 down to -40 degC (a sweep that began at -40 degC from the last one's state found a
+    # wrong operating point there in some mismatch draws with the push: doc/failures.rst)
     dcs = []
     for push, vs, name in ((0, VDDS, "dc"), (1, supplies, "dcp")):
         dcs += [f"alter iia dc={I_PUSH * push:g}", f"alter iib dc={I_PUSH * push:g}"]
@@ -724,7 +729,7 @@ write tran_{name}.raw {kept}""" + (f"\nwrite lines_{vtag(v)}.raw {line_vecs}" if
                 dcs.append(f"""alter vdd dc={v}
 alter vswdc dc={v if h else 0}
 alter vswbdc dc={(-v0 if h else v - v0):.4f}
-dc temp -40 125 {DC_STEP:g}
+dc temp 125 -40 {-DC_STEP:g}
 write {name}_{vtag(v)}_{h}.raw""")
     dcs += ["alter iia dc=0", "alter iib dc=0", "alter vswdc dc=0", "alter vswbdc dc=0"]
     return f"""* Tupix model_precise: block runs of one corner and sample ({temps} degC transients at {' and '.join(f'{v:g}' for v in supplies)} V)
@@ -802,12 +807,18 @@ def front_end(run: Path, supplies=INT_VDDS):
     files += [((v, h, 1), f"dcp_{vtag(v)}_{h}.raw") for v in supplies for h in (0, 1)]
     for key, name in files:
         plot = read_raw(run / name)[0]
-        temp = vector(plot, "temp-sweep")
-        a, b = vector(plot, "v(vbea)"), vector(plot, "v(vbeb)")
+        temp = np.asarray(vector(plot, "temp-sweep"))
+        order = np.argsort(temp)
+        temp = temp[order]
+        a, b = np.asarray(vector(plot, "v(vbea)"))[order], np.asarray(vector(plot, "v(vbeb)"))[order]
         if (len(temp) != round(165 / DC_STEP) + 1 or abs(temp[0] + 40) > 1e-6
-                or abs(temp[-1] - 125) > 1e-6):
+                or abs(temp[-1] - 125) > 1e-6 or np.any(np.abs(np.diff(temp) - DC_STEP) > 1e-6)):
             raise RuntimeError(f"{name}: the sweep is not -40..125 degC in {DC_STEP:g} degC steps")
-        fe[key] = (np.asarray(temp), np.asarray(a), np.asarray(b))
+        bent = max(float(np.max(np.abs(np.diff(a, 2)))), float(np.max(np.abs(np.diff(b, 2)))))
+        if bent > DC_BEND:
+            raise RuntimeError(f"{name}: VBE bends by {bent * 1e3:.2f} mV between {DC_STEP:g} degC steps "
+                               f"(at most {DC_BEND * 1e3:g} mV: a point off the curve, a wrong operating point)")
+        fe[key] = (temp, a, b)
     return fe
 
 
