@@ -608,3 +608,74 @@ put Cm on VINT was 5 kohm: Cm's zero sat far above the loop's crossover. Fix: th
 (19-42 kohm, Cm's settling 13 time constants in phi1): loop m1 61-74 deg; the lowest of the five loops
 is now the Cu loop, 58.7 deg at fast_hot (63.6 tt, 67.6 slow_cold). A second stage at 6 I gave m1
 52-55 deg only, and a longer Miller resistor broke the hold loop.
+
+Model's block runs at two supplies: every transient's sources in the deck doubled its time points
+--------------------------------------------------------------------------------------------------
+*Seen:* the first deck with the integrator at 1.08 and 1.32 V (design review D4) kept one replay source set
+a transient in the deck, six sets chosen by select sources, as the one-supply deck had kept four: a
+14-cycle transient took 29 s of CPU at tt, -40 degC (own run, 1.08 V), against 14 s for 12 cycles before.
+*Cause:* ngspice sets a breakpoint at every corner of every PWL source, selected or not; the six sets'
+edges lie at other instants (each supply's and temperature's delays), so every transient stepped
+through all of them.
+*Fix:* one set of sources; before each transient the control block alters their points
+(``alter @vl_T1[pwl] = [...]``) and the drivers' conductances. The same transient then took 9 s (13
+cycles).
+
+Model's step fit: gains from the push taken with the cycle before
+-----------------------------------------------------------------
+*Seen:* the first schedules with pushed cycles (13 cycles, nine steps for nine parameters, chosen for the
+leak's variance and VINT's range alone) gave at tt, 27 degC, 1.20 V (between the runs) Cu gains 2.0 %
+apart between the halves (0.12766 and 0.12511, where the one-supply run had them within 0.3 %), an
+offset step q1 of -1.89 mV in the first half (-0.23 mV before) and a leak of -190 ppm (own run of
+``make model CORNER=tt`` on a state of this work before commit c0f04ca, not committed).
+*Cause:* a step also carries what the cycle before it left (the switches that open as it begins,
+VINT's settling): tens of microvolts, which the model's offset step of the cycle's kind does not follow
+(failures, "Precise error under mismatch": two alpha*Cu steps in a row differ by 30-100 uV more than
+the leak explains). The push moves a Cu step by only about 2.2 mV, so 50 uV between the pushed and the
+plain U step's predecessors moves g_u by about 2 %.
+*Fix:* orders in which every step of one kind in a half follows a cycle of one kind (27 and 125 degC),
+and at -40 degC, where no 13-cycle order in VINT's range does, 14 cycles: chosen for the smallest error
+of a gain under 50 uV a pair of kinds and 3 uV of noise a step (0.19 %). The same run then gave the
+halves' Cu gains 0.05 % apart at 27 degC, q1 -0.15 mV, a leak of 282 ppm, err_c 0.300 degC.
+
+Model's CPU at two supplies: the clock runs (not solved)
+--------------------------------------------------------
+*Seen:* with the integrator at 1.08 and 1.32 V a model run took 146 s of CPU at tt against 102 s with
+one supply (own runs of ``make model CORNER=tt``, commits c0f04ca and 2013aae): the transients' 80
+cycles cost about 66 s (42 cycles about 60 s before), the two clock runs 75 s (one, 38 s, before).
+*Tried:* the clock runs under trap at reltol 1e-4 in place of gear (own runs of tupix_clk on its loads
+at ss, 1.08 V and ff, 1.32 V, -40, 27 and 125 degC, this work's clk_deck): 25 % less CPU (34.4 -> 25.8 s
+and 36.4 -> 27.0 s a supply), but delays up to 37 ps and 10-90 % times up to 53 ps from gear's, and
+the replay's driver resistances up to 17 % apart (TU2 rising at ff, 125 degC), against a replay that
+matches its clock run within 21-25 ps: not taken; the clock runs stay under gear.
+*Fix:* not yet. Next: fewer clock-run cycles (the first reset cycle, with the flip-flops' initial
+state set to a reset, would give the same edges) or the clock run's loads.
+
+Model's leak at 125 degC: negative where VINT has not settled (not solved)
+-------------------------------------------------------------------------
+*Seen:* the fits of the two-supply block runs (own runs of ``make model`` at commit c0f04ca) give the leak
+of an alpha*Cu cycle at 125 degC as -1,677 and -2,476 ppm at fast_hot (1.08 and 1.32 V) and -207 ppm at
+tt, 1.32 V, where -40 and 27 degC give 250-550 ppm and slow_cold, 1.08 V, 125 degC 3,220 ppm (the OTA's
+cascodes in triode); at tt a run at 1.20 V (``--supplies 1.08,1.2,1.32``) gave -84 ppm there, the line
+between 1.08 and 1.32 V +531 ppm. A negative leak moves VINT away from VREF1.
+*Cause (as far as found):* in those transients VINT still moves 140-315 uV over the last 100 ns of a phi2
+(vint_settle_uv_125_v108 and _v132 at fast_hot and fast_hot sample 1), so part of a step lands in the
+next cycle, in proportion to the step before; the model's equations hold no such term, and the fit,
+nine steps for nine parameters at 125 degC, gives it to the leak, the one parameter that sees VINT's
+level.
+*Fix:* not yet. The precise error at fast_hot did not grow with it (0.66 degC nominal as before, 1.11
+against 1.53 degC at sample 1). Next: the settling itself (design review G3, plan's 20 uV), or a
+settling share of the previous step in the model's equations, fitted from a longer 125 degC schedule.
+
+Model bench: a pushed .dc sweep off the curve at -40 degC in one mismatch draw
+------------------------------------------------------------------------------
+*Seen:* ``make model CORNER=slow_cold SEED=15`` (own run, commit 9c58fe2) gave err_c = 13.47 degC (at 85 degC,
+1.32 V) and fast_err_c = 13.62 degC, where the other 29 samples gave 0.58-1.81 and 1.82-5.83 degC; its
+fits at -40 degC gave Cu gains of 0.19 and offset steps of tens of millivolts.
+*Cause:* three of the four .dc sweeps with the 1 uA pushed in, each begun at -40 degC from the last
+sweep's 125 degC state, found another operating point at -40 degC (VBE 6.7 mV off the curve, flat
+from -40 to -35 degC); the gains taken against those VBE were 50 % high. The sweeps without the push,
+and every sweep of the other 34 runs, lay on their curves (second differences 0.04-0.07 mV).
+*Fix:* every sweep runs from 125 down to -40 degC (the same draw's sweeps then all lie on their curves,
+0.06 mV at most, and agree with the good ascending ones within 0.04 mV), and front_end() refuses a sweep
+whose VBE bends by more than 0.5 mV between 5 degC steps, with a test.
