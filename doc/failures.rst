@@ -585,3 +585,84 @@ run folder build/convert/fast_tt_1.2_27.0, and stopped it once the transient had
 *Fix:* the test runs the command as typed in a copy of the tree in pytest's temporary folder
 (tests/usertree.py), and a second test puts a finished result where the user's run is kept and shows it
 unchanged byte for byte; nothing in ``make test`` writes into build/convert/.
+
+Integrator: charge lost below VSS in the hot corners (design review D2, G3)
+--------------------------------------------------------------------------
+*Seen:* int_step (own runs, ``python -m tupix.intstep`` with the SIGNOFF_* variables set, the bench of
+commit c670d8f on the cells of commit 2013aae, schematic core) at ff, 125 degC: the first half's Cu gain
+g_u 3.3 % (1.32 V) and 3.8 % (1.08 V) below its 27 degC value, the halves' g_u 4.4-4.6 % apart; a
+first-half Cu transfer took SUM to -84 mV and TU to -90 mV (own transient at ff, 1.32 V, 125 degC).
+The table at the end of this entry (27 degC: values; -40 and 125 degC: change from 27 degC at that
+corner and supply; settle: settle_uv).
+*Cause:* Cu's bottom plate fell from VBEA to VSS in about 1 ns, faster than the OTA follows; SUM and the
+top plate went below VSS, where the VSS-tied NMOS switches on them conduct at 125 degC.
+*Attempts* (int_step at ff, 1.32 V, 125 degC; g_u h0 / h1 and the halves' gap; (1)-(3) with the
+gains as the bench of commit 9e909d3 takes them, (4), (5) and the what-if with commit 0c13a3e's):
+(1) RU, rhigh of about 400 kohm, in series with Cu's bottom plate: 0.1233 / 0.1255 (-1.7 %; 0.1205 /
+0.1257, -4.2 % before), SUM's dip -37 mV; landed. (2) with it XMM2 and XMR2 at 0.3u instead of 1u
+(they passed 0.33 of the 0.46 fC lost, design review D2): 0.1239 / 0.1257 (-1.5 %); landed.
+(3) 40 kohm of rhigh in series with alpha*Cu's bottom plate as well: 0.1239 / 0.1255, g_a within
+0.03 % of (2), within the runs' spread: dropped. (4) with (3), XMRS, XMM2, XMR2 at 0.15u: g_u h0
+0.1237 against 0.1238 with (3): dropped. (5) with (2), the four top-plate switches at 0.15u: g_u -1.05 /
++0.79 % from 27 degC against -0.99 / +0.56 % with (2): dropped.
+A diagnostic what-if, not a design (ideal 0.1 V source for the OTA's input, the top plates' phi1
+switches, the reset and Cm's and Cr's VSS switches, on the cells of (2)): g_u -0.42 / +0.11 %, g_a
+-0.02 / -0.08 % at 125 degC, the halves' g_u 0.23 % apart: what is left at ff, 125 degC is the dip.
+*Fix:* (1) and (2) (commit f648ac4). With them (same bench, own runs): -40 degC within 0.15 % at every
+point that ran; at 125 degC ss, 1.32 V within 0.08 %, but ff, 1.08 and 1.32 V up to 0.98 % (g_u h0
+-0.86 / -0.96 %, alpha_eff h1 -0.98 / -0.89 %, the halves' g_u 1.3-1.4 % apart) and ss, 1.08 V up to
+1.16 % (g_a -0.95 / -1.16 %, as before the fix: the OTA's cascodes in triode there, design review D3,
+are the suspect, not run apart); settle_uv 0.1-7.8 uV but 21-23 uV at ff, 125 degC (the next entry but
+one); ss, 1.08 V, -40 degC gave no figure (S2 of the second half stopped at its first time point, 'time
+step too small'; with 10 mV in S2 the same cells ran, all within 0.10 %), and the original cells with
+the extracted core stopped alike at ss, 1.32 V, -40 degC. Next: the virtual ground above VSS (the
+what-if above; it needs a buffer, the mirror network re-referenced and the OTA's input pair checked at
+slow_cold, 1.08 V, -40 degC).
+
+Before the fix (bench of commit c670d8f, cells of commit 2013aae, schematic core):
+
+===============  ============  ============  =======  =======  =======  =======  =========  =========
+point            alpha_eff h0  alpha_eff h1  g_u h0   g_u h1   g_a h0   g_a h1   g_u h0/h1  settle uV
+===============  ============  ============  =======  =======  =======  =======  =========  =========
+ss 1.08 V -40 C  -0.01 %       +0.03 %       +0.05 %  -0.02 %  +0.04 %  +0.02 %  +0.00 %    2.2
+ss 1.08 V 27 C   9.988         9.984         0.12496  0.12504  1.2482   1.2485   -0.06 %    1.7
+ss 1.08 V 125 C  -0.23 %       -0.78 %       -0.73 %  -0.41 %  -0.95 %  -1.19 %  -0.38 %    7.3
+ss 1.32 V -40 C  +0.03 %       -0.05 %       -0.00 %  +0.08 %  +0.03 %  +0.03 %  -0.07 %    0.3
+ss 1.32 V 27 C   9.992         9.993         0.12496  0.12495  1.2487   1.2487   +0.01 %    0.3
+ss 1.32 V 125 C  +0.21 %       -0.05 %       -0.24 %  -0.01 %  -0.03 %  -0.06 %  -0.22 %    0.2
+ff 1.08 V -40 C  -0.44 %       +0.02 %       +0.49 %  +0.01 %  +0.05 %  +0.04 %  -0.07 %    0.1
+ff 1.08 V 27 C   10.039        9.985         0.12433  0.12501  1.2481   1.2482   -0.54 %    0.7
+ff 1.08 V 125 C  +3.47 %       -1.42 %       -3.69 %  +0.55 %  -0.35 %  -0.88 %  -4.74 %    7.8
+ff 1.32 V -40 C  -0.32 %       +0.10 %       +0.36 %  -0.06 %  +0.04 %  +0.04 %  -0.06 %    0.2
+ff 1.32 V 27 C   10.034        9.986         0.12443  0.12504  1.2485   1.2486   -0.49 %    0.9
+ff 1.32 V 125 C  +3.39 %       -1.27 %       -3.52 %  +0.55 %  -0.25 %  -0.73 %  -4.51 %    6.4
+===============  ============  ============  =======  =======  =======  =======  =========  =========
+
+
+int_step: a bench too coarse for a 0.15 % acceptance
+----------------------------------------------------
+*Seen:* (a) with A and U cycles alternating and dVBE = 0 in the g_a setting, VINT walked up to 0.32 V
+from VREF1 (own run, ss, 1.08 V, 125 degC); (b) with pushes of 20 mV (g_u) and 10 mV (g_a), two runs at
+ff, 1.32 V, 27 degC that differed only in a subcircuit the transient does not use (schematic and
+extracted core; VBE equal within 1 uV) gave g_u 0.33 % apart (own runs, bench of commit 0c13a3e).
+*Cause:* (a) the U steps alone moved VINT in that setting; (b) the steps' simulation error, a few uV a
+step, against a 2.5 mV difference of steps.
+*Fix:* a fixed schedule from a first-order modulator on the nominal steps, the same in the three
+settings, g_a from VBEB pushed 20 mV, g_u from both pushed 50 mV: the same two runs 0.04 % apart
+(commit c670d8f); VINT then stays within 0.18-0.22 V of VREF1, the pushes' walk (vint_span_mv). ``chgtol = 1e-15`` at the old pushes gave 0.13 % for 1.5 times
+the CPU (not taken).
+
+Held phi2: the idle capacitor's floating plate leaks into SUM
+--------------------------------------------------------------
+*Seen:* in a phi2 held 1 us longer (int_step's settling cycles, ff, 1.32 V, 125 degC, own run on the
+cells of commit 2013aae), VINT drifts 1.5 mV/us in an alpha*Cu cycle and -0.7 mV/us in a Cu cycle; in the Cu cycles of the first half 0.14 fC a
+cycle flows into SUM through the idle alpha*Cu's top-plate switch XMTA2 (own ammeter run on the cells of
+commit f648ac4), more than through XMRS, XMM2 and XMR2 together (0.04 fC).
+*Cause:* the idle capacitor floats through phi2 (the gated phi2 lines, one shared phi1): its bottom plate
+is moved by its switches' feedthrough as phi1 ends (about +20 mV on alpha*Cu's) and then discharged by
+the off phi2 switch, its top plate follows, and the top-plate switch between it and SUM conducts.
+*Fix:* not yet. It enters int_step's offset steps q more than its gains (the incremental gains change
+little: the top-plate switches at 0.15u, attempt (5) above, did not move them); settle_uv fits a line
+to the held phi2 to set this drift apart, and at ff, 125 degC its bend still reads about 20 uV. The cure
+named so far is outside tupix_sc: the idle capacitor's top plate held on VSS through phi2 (tupix_clk's
+phase gating and one more phi1 line a capacitor).

@@ -42,8 +42,8 @@ XCU0 TU BU cap_cmim w=6u l=6u
 * goes through it: tau = RU*(Cu + 10 fF) = 15-40 ns, at least 12 tau in a phase. Without it the
 * first half's transfer (VBEA -> VSS) fell in about 1 ns, faster than the OTA follows, and took SUM
 * and TU below VSS (-84 mV at ff, 1.32 V, 125 degC), where the VSS-tied switches on them conduct
-* (design review D2); with it the dip there is -37 mV. Larger RU would leave the plate unsettled
-* at wcs, -40 degC (rhigh's spread and -2300 ppm/K)
+* (design review D2); with it the dip there is -37 mV (own transient). Larger RU would leave the
+* plate unsettled at wcs, -40 degC (rhigh's spread and -2300 ppm/K)
 XRU BU BUX VSS rhigh w=0.5u l=30.3u b=3
 XMTU1 TU T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTU2 TU TU2 SUM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -121,8 +121,8 @@ XCM15 CMT VSS cap_cmim w=6u l=6u
 * 880 fF * 5 kohm = 4.4 ns, and a zero that keeps the OTA's hold loop stable under that load);
 * to SUM in its phi2 (0.3u NMOS near 0 V, about 6 kohm: 5 ns). XMM2 and XMR2 sit off on SUM in
 * every other cycle and leak into it while a transfer takes SUM below VSS: at 1u they passed 0.33 of
-* the 0.46 fC that a first-half Cu packet lost at ff, 125 degC; 0.3u, with RU, halved the first
-* half's loss of Cu gain there against 1u
+* the 0.46 fC that a first-half Cu packet lost at ff, 125 degC (design review D2); at 0.3u, with RU,
+* the halves' Cu gains there are 1.5 % apart against 1.7 % at 1u (int_step, own runs)
 XMM0  CMT TM0  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMMVN CMT TMV  VINT VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMMVP CMT TMVB VINT VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

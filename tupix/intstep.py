@@ -12,10 +12,10 @@ Each half h (s = +1 for h = 0, -1 for h = 1) runs three settings of the sources:
 After the reset, ten cycles follow a fixed schedule of alpha*Cu (A, BSE = 0) and Cu (U, BSE = 1)
 cycles, set before the runs as a first-order modulator would set them with the plan's nominal gains
 (Cu/Cint = 0.125, alpha*Cu/Cint = 1.25) and this point's VBE and dVBE: U when the predicted VINT lies
-on the side of VREF1 that a U step leaves. So VINT stays near VREF1 as in a conversion
-(vint_span_mv prints how near), in all three settings alike (the same schedule in each); the
-earlier schedule, A and U alternating with dVBE = 0 in S2, walked VINT up to 0.32 V from VREF1,
-beyond the VREF1 +- 0.15 V that the plan holds the OTA to. Each step is VINT at the end of phi2 minus VINT a cycle before; steps 2..9 are used.
+on the side of VREF1 that a U step leaves. So VINT stays near VREF1 in S1 as in a conversion;
+S2 and S3 keep S1's schedule, and their pushes walk VINT further (vint_span_mv prints how far: 0.18-
+0.22 V at the four corners' points, own runs of commit c670d8f, against 0.32 V with the earlier
+schedule, A and U alternating with dVBE = 0 in S2). Each step is VINT at the end of phi2 minus VINT a cycle before; steps 2..9 are used.
 With the model's form
     BSE = 0:  dV = -g_a * (VBEB - VBEA) + q0_h         BSE = 1:  dV = s * g_u * VBE_h + q1_h
 (VBE_h = VBEA in the first half and VBEB in the second; the Cu path moves VBEA -> VSS in the
@@ -61,8 +61,8 @@ N_CYC = 10
 N_HELD = 2                # S1's held cycles after the ten: alpha*Cu (BSE = 0), then Cu (BSE = 1)
 SETTLE_HOLD = 0.5e-6      # their phi2 held this much longer
 FIT_WIN = (0.1e-6, 0.4e-6)  # the final value's line: fitted this long after an ordinary phi2's end
-# the pushes: at 20 mV and 10 mV, two transients that differed only in an unused subcircuit gave
-# g_u 0.33 % apart (the steps' simulation error, a few uV a step, against 2.5 mV of difference);
+# the pushes: at 20 mV and 10 mV, two runs that differed only in an unused subcircuit (and VBE by under
+# 1 uV) gave g_u 0.33 % apart (the steps' simulation error, a few uV a step, against 2.5 mV of difference);
 # at 50 mV and 20 mV 0.04 % (own runs, ff, 1.32 V, 27 degC, schematic and extracted core)
 DELTA = 0.05              # V on VBEA and VBEB (S3): g_u
 DELTA_A = 0.02            # V on VBEB (S2): g_a
@@ -204,6 +204,16 @@ def at(t, v, when):
     return float(np.interp(when, t, v))
 
 
+def held_settle(t, vint, t_n: float):
+    """Settling error and drift of a held phi2 whose ordinary end is t_n: |VINT(t_n) - line(t_n)|,
+    the line fitted to VINT over t_n + FIT_WIN, and the line's |slope| times 0.5 us."""
+    win = (t >= t_n + FIT_WIN[0]) & (t <= t_n + FIT_WIN[1])
+    if np.count_nonzero(win) < 5:
+        raise RuntimeError(f"too few time points in the held phi2 after {t_n:.3e} s")
+    slope, icpt = np.polyfit(t[win] - t_n, vint[win], 1)
+    return abs(at(t, vint, t_n) - icpt), abs(slope) * 0.5e-6
+
+
 def steps(run: Path, sched: list, held: bool = False):
     plot = read_raw(run / "step.raw")[0]
     t = vector(plot, "time")
@@ -230,13 +240,8 @@ def steps(run: Path, sched: list, held: bool = False):
     settle, drift = 0.0, 0.0
     if held:
         for j in range(N_CYC, N_CYC + N_HELD):
-            t_n = cyc[j] + 1e-6 - 5e-9
-            win = (t >= t_n + FIT_WIN[0]) & (t <= t_n + FIT_WIN[1])
-            if np.count_nonzero(win) < 5:
-                raise RuntimeError(f"too few time points in the held phi2 after {t_n:.3e} s")
-            slope, icpt = np.polyfit(t[win] - t_n, vint[win], 1)
-            settle = max(settle, abs(at(t, vint, t_n) - icpt))
-            drift = max(drift, abs(slope) * 0.5e-6)
+            st, dr = held_settle(t, vint, cyc[j] + 1e-6 - 5e-9)
+            settle, drift = max(settle, st), max(drift, dr)
     return dA, dU, v[0], res, (settle, drift, span), plot, t
 
 
