@@ -648,8 +648,11 @@ extracted core; VBE equal within 1 uV) gave g_u 0.33 % apart (own runs, bench of
 *Cause:* (a) the U steps alone moved VINT in that setting; (b) the steps' simulation error, a few uV a
 step, against a 2.5 mV difference of steps.
 *Fix:* a fixed schedule from a first-order modulator on the nominal steps, the same in the three
-settings, g_a from VBEB pushed 20 mV, g_u from both pushed 50 mV: the same two runs 0.04 % apart
-(commit c670d8f); VINT then stays within 0.18-0.22 V of VREF1, the pushes' walk (vint_span_mv). ``chgtol = 1e-15`` at the old pushes gave 0.13 % for 1.5 times
+settings, g_u from both pushed 50 mV (the same two runs 0.04 % apart, g_a 0.004 % with VBEB pushed 20
+mV; commit c670d8f); VINT stayed within 0.18-0.22 V of VREF1 (vint_span_mv). At 20 mV the second half's
+g_a transient at ss, 1.08 V, -40 degC found no operating point (every int_step transient there starts
+from ngspice's transient operating point once gmin and source stepping have failed), so the bench now
+pushes VBEB 10 mV; the tables in the entry above were made at 20 mV. ``chgtol = 1e-15`` at the old pushes gave 0.13 % for 1.5 times
 the CPU (not taken).
 
 Held phi2: the idle capacitor's floating plate leaks into SUM

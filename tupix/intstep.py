@@ -13,9 +13,9 @@ After the reset, ten cycles follow a fixed schedule of alpha*Cu (A, BSE = 0) and
 cycles, set before the runs as a first-order modulator would set them with the plan's nominal gains
 (Cu/Cint = 0.125, alpha*Cu/Cint = 1.25) and this point's VBE and dVBE: U when the predicted VINT lies
 on the side of VREF1 that a U step leaves. So VINT stays near VREF1 in S1 as in a conversion;
-S2 and S3 keep S1's schedule, and their pushes walk VINT further (vint_span_mv prints how far: 0.18-
-0.22 V at the four corners' points, own runs of commit c670d8f, against 0.32 V with the earlier
-schedule, A and U alternating with dVBE = 0 in S2). Each step is VINT at the end of phi2 minus VINT a cycle before; steps 2..9 are used.
+S2 and S3 keep S1's schedule, and their pushes walk VINT further (vint_span_mv prints how far: 0.13-
+0.14 V at tt, slow_cold and fast_hot in own runs, against 0.32 V with the earlier schedule, A and U
+alternating with dVBE = 0 in S2). Each step is VINT at the end of phi2 minus VINT a cycle before; steps 2..9 are used.
 With the model's form
     BSE = 0:  dV = -g_a * (VBEB - VBEA) + q0_h         BSE = 1:  dV = s * g_u * VBE_h + q1_h
 (VBE_h = VBEA in the first half and VBEB in the second; the Cu path moves VBEA -> VSS in the
@@ -65,7 +65,11 @@ FIT_WIN = (0.1e-6, 0.4e-6)  # the final value's line: fitted this long after an 
 # 1 uV) gave g_u 0.33 % apart (the steps' simulation error, a few uV a step, against 2.5 mV of difference);
 # at 50 mV and 20 mV 0.04 % (own runs, ff, 1.32 V, 27 degC, schematic and extracted core)
 DELTA = 0.05              # V on VBEA and VBEB (S3): g_u
-DELTA_A = 0.02            # V on VBEB (S2): g_a
+# S2's push on VBEB: 10 mV moves an alpha*Cu step by 12.5 mV, twice the 50 mV push's change of a Cu step;
+# at 20 mV the S2 transient of the second half at ss, 1.08 V, -40 degC found no operating point at all
+# (own run, commit c670d8f on the cells of commit f648ac4; every int_step transient there needs the
+# transient operating point after gmin and source stepping fail, at 10 mV that one too started)
+DELTA_A = 0.01            # V on VBEB (S2): g_a
 G_U0, G_A0 = 0.125, 1.25  # nominal Cu/Cint and alpha*Cu/Cint, for the schedule only
 # internal nets of tupix_sc probed for the top-plate residual
 TOP_NETS = ["xsc.ta", "xsc.tu"]
