@@ -587,7 +587,7 @@ run folder build/convert/fast_tt_1.2_27.0, and stopped it once the transient had
 unchanged byte for byte; nothing in ``make test`` writes into build/convert/.
 
 Integrator: charge lost below VSS in the hot corners (design review D2, G3)
---------------------------------------------------------------------------
+---------------------------------------------------------------------------
 *Seen:* int_step (own runs, ``python -m tupix.intstep`` with the SIGNOFF_* variables set, the bench of
 commit c670d8f on the cells of commit 2013aae, schematic core) at ff, 125 degC: the first half's Cu gain
 g_u 3.3 % (1.32 V) and 3.8 % (1.08 V) below its 27 degC value, the halves' g_u 4.4-4.6 % apart; a
