@@ -228,9 +228,10 @@ extracted, signoff/core.toml and signoff/tupix.toml).
 Review of the second and third landings (D1-D8) and of the plan's changes (G1-G5)
 ---------------------------------------------------------------------------------
 
-Fourth landing. "own run" is a run outside CI on this landing's netlist (the extracted core where it
-says so); "CI" is ``.ci/run`` on a clean clone. D2-D4, D8 and G3-G5 come with the fifth landing, which
-builds on this netlist; this landing adds only what is said in their rows.
+Fourth and fifth landings. "own run" is a run outside CI on that landing's netlist (the extracted core
+where it says so); "CI" is ``.ci/run`` on a clean clone. The fifth landing's netlist: the OTA and
+tupix_bias resized for headroom, Cm's phi1 switch at 0.3u/1u, RU in Cu's bottom-plate path and the
+mirror network's SUM switches at 0.3u (commits 147039e and f648ac4); its own runs name the merged cells.
 
 .. list-table::
    :header-rows: 1
@@ -258,15 +259,33 @@ builds on this netlist; this landing adds only what is said in their rows.
    * - D2
      - The virtual ground at VSS loses charge in the hot corners.
      - serious
-     - This landing adds the order at each phase start: a top plate reaches SUM before its bottom plate
-       moves (e = 2 ns); the dip's removal comes with the fifth landing.
-     - clk_early_start (1.98 / 2.02 / 2.32 ns at tt / slow_cold / fast_hot, signoff sim, schematic);
-       fifth landing.
+     - Fourth landing: the order at each phase start, a top plate on SUM before its bottom plate moves
+       (e = 2 ns). Fifth landing: RU (rhigh, about 400 kohm, 15-40 ns with Cu) in series with Cu's
+       bottom plate in both halves, and the mirror network's SUM switches XMM2 and XMR2 at 0.3u
+       (tupix_sc). The dip is shrunk, not removed: at ff, 125 degC alpha_eff still moves 0.6-1.0 % from
+       27 degC, against the 0.15 % acceptance (G3). What stays: SUM's dip itself and the idle
+       capacitor's top plate, which floats through phi2 and leaks into SUM through its off switch
+       (0.14 fC a cycle at ff, 125 degC). An ideal 0.1 V virtual ground (a what-if, not a design) left
+       0.02-0.42 %; building it (a buffer of 6-8 uA, the mirror network re-referenced, the OTA's input
+       off VSS) or holding the idle top plate on VSS in phi2 (a phi1 line a capacitor) is the next
+       lever, not built. Five attempts in doc/failures.rst.
+     - clk_early_start (1.98 / 2.02 / 2.32 ns at tt / slow_cold / fast_hot, signoff sim). int_step at ss
+       and ff, 1.08 and 1.32 V, -40 / 27 / 125 degC (own runs, schematic cells of the merged netlist):
+       first-half Cu gain at ff, 125 degC -0.78 / -0.98 % from 27 degC (1.08 / 1.32 V; -3.7 / -3.5 %
+       before), the halves' Cu gains 1.33 / 1.50 % apart (4.7 / 4.5 % before).
    * - D3
      - The OTA leaves saturation inside the model's range.
      - moderate
-     - Fifth landing.
-     - Fifth landing.
+     - The mirror and the second stage's PMOS at 1.13u/2u and 1.15u/2u (W/L 0.57 for a lower VSG),
+       tupix_bias's Rc for VBPC (about 395 kohm) and VBNC (about 160 kohm); make size holds SUM for
+       its operating point (it failed at ss, 1.32 V, -40 degC) and marks which negative margins are by
+       design (switch, diode, stack, logic, clocked) and which are findings.
+     - make size at ss and ff, 1.08 and 1.32 V, -40 and 125 degC (own runs, commit 147039e): every OTA
+       device 50 mV or more of VDS - VDSAT (tightest: the mirror 50 mV at ff, 1.08 V, 125 degC, XMPC2
+       50 mV at ff, 1.32 V, 125 degC, XMC2 51 mV at ss, 1.08 V, 125 degC, the sinks 51 mV at ff, 1.08 V,
+       125 degC; before: XMC1/XMC2 -80 / -87 mV at ss, 1.08 V, 125 degC); FINDING: none at the eight
+       points. int_step at ss, 1.08 V, 125 degC: g_a within 0.06 % of 27 degC (about -1 % with the
+       old OTA).
    * - D4
      - The model's integrator runs at the corner's own supply only.
      - serious
@@ -320,15 +339,26 @@ builds on this netlist; this landing adds only what is said in their rows.
    * - G3
      - The integrator's acceptance measured the halves' agreement, not what the row feels.
      - serious
-     - Fifth landing.
-     - Fifth landing.
+     - int_step prints each half's g_u and g_a and alpha_eff, the settling figure settle_uv (VINT at
+       phi2's end against a line fitted to a phi2 held 0.5 us longer, per half) and the held phi2's drift;
+       model_precise prints each half's gains at -40 and 125 degC against 27 degC at both supplies.
+     - int_step (own runs, merged cells, schematic core): alpha_eff and each half's g_u and g_a within
+       0.15 % of 27 degC at ss, 1.08 and 1.32 V (largest 0.10 %) and at ff at -40 degC (0.12 %); missed
+       at ff, 125 degC (0.6-1.0 %, D2). settle_uv at 125 degC: 2.7 / 1.6 uV at ss, 1.08 / 1.32 V, 23.0 /
+       20.1 uV at ff against 20 uV (the idle plate's drift bends the fitted line; the Cu cycle's own
+       figure is 3 uV).
    * - G4
      - The phase-margin row never sees the mirror cycle's Cm.
      - serious
-     - Fifth landing.
-     - Fifth landing.
+     - ota_ac runs five loops: alpha*Cu, Cu, hold, and the mirror cycle's phi1 (Cm on VINT) and phi2 (Cm
+       and Cr on SUM); gain_db and pm_deg are the lowest of five. On the cells before, the loop with Cm
+       had 48.6 deg at fast_hot; Cm's phi1 switch at 0.3u/1u (19-42 kohm) puts its zero near the
+       crossover.
+     - ota_ac (own runs, the merged cells): pm 65.7 / 67.6 / 60.6 deg (tt / slow_cold / fast_hot; the
+       lowest loops: Cu, alpha*Cu, the Cm loop), the Cm loop 69.4 / 74.2 / 60.6 deg, gain 77.4 / 79.7 /
+       74.9 dB.
    * - G5
      - The plan's precise error budget did not add up.
      - serious
-     - Fifth landing (the plan's per-corner budget stands).
-     - Fifth landing.
+     - The plan's per-corner budget stands; model_precise takes each half's gains at both supplies (D4).
+     - signoff/pending precise_error_mismatch.
