@@ -763,3 +763,15 @@ little: the top-plate switches at 0.15u, attempt (5) above, did not move them); 
 to the held phi2 to set this drift apart, and at ff, 125 degC its bend still reads about 20 uV. The cure
 named so far is outside tupix_sc: the idle capacitor's top plate held on VSS through phi2 (tupix_clk's
 phase gating and one more phi1 line a capacitor).
+
+Trapezoidal stops: not the clock's breakpoint
+----------------------------------------------
+
+*Seen:* the landed netlist's conversion at fast_hot, -40 degC (the files of the CI run of commit
+a712ebb, rerun here) stops at 121.500 us exactly, the start of a CLK rise, where the pulse source sets a
+breakpoint; the solver takes no step there at all (timestep 1.25e-19). On the fifth landing's OTA and Cm
+switch a whole precise run at tt, 27 degC stopped at 1,485.5 us, again a CLK rise.
+*Tried:* the same fast_hot files with a clock of no breakpoints (a B source, tanh of a sine, 2 ns
+from 10 to 90 %, rising at 0.5 us + k us): it stopped earlier, at 5.958 us, late in a phi1. The stop
+moves with the stimulus and is not the breakpoint's doing; gear still never stops. Cause not found;
+conversions keep the rerun under gear.
