@@ -289,8 +289,16 @@ mirror network's SUM switches at 0.3u (commits 147039e and f648ac4); its own run
    * - D4
      - The model's integrator runs at the corner's own supply only.
      - serious
-     - Fifth landing.
-     - Fifth landing.
+     - model_precise runs the clock block and the integrator at 1.08 and 1.32 V (1.20 V on the line
+       between: within 0.04 % in the gains, 28 uV in the offset steps and 0.4 mV in the reset and mirror
+       levels of a run at 1.20 V, own run at tt) and fits each half's Cu and alpha*Cu gains from cycles
+       with 1 uA pushed into VBEA and VBEB, in every transient; tupix_model takes each half's gains. 80
+       integrator cycles a run (42 before; the count budget was about 60, missed), cpu_s printed. The
+       conversion and the model share their helpers in tupix/sim.py (no import circle).
+     - Own runs (cells before the fifth landing's OTA and SC changes): err_c tt 0.353 -> 0.300, slow_cold
+       1.466 -> 1.113, fast_hot 0.656 -> 0.656 degC; slow_cold sample 2 2.158 -> 1.805, fast_hot sample 1
+       1.526 -> 1.105 degC; 30 slow_cold samples at most 1.81 degC; CPU a run 102-110 -> 144-161 s. On
+       the merged cells (own runs): err_c 0.388 / 1.113 / 0.379 degC, 173-180 s a run (loaded machine).
    * - D5
      - The model's phases are ideal; no transistor comparison in the precise range.
      - moderate
