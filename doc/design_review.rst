@@ -255,7 +255,8 @@ mirror network's SUM switches at 0.3u (commits 147039e and f648ac4); its own run
        points, 100 rejected, 316 MOS), 390,000 after at the step control that holds VINT (1,740, 308,
        130, 224). Timed 100-cycle run on the extracted core: 386,000, 177.5 s of CPU. conv_fast at
        nine points (CI run of commit a712ebb): 372,000-406,000 in the eight trapezoidal runs, 371-397 s
-       of CPU each.
+       of CPU each. Fifth landing (CI run of commit fcec11e): 375,600-408,200 in the seven trapezoidal runs,
+       374-409 s each; 390,000 at tt, 27 degC.
    * - D2
      - The virtual ground at VSS loses charge in the hot corners.
      - serious
@@ -270,7 +271,7 @@ mirror network's SUM switches at 0.3u (commits 147039e and f648ac4); its own run
        off VSS) or holding the idle top plate on VSS in phi2 (a phi1 line a capacitor) is the next
        lever, not built. Five attempts in doc/failures.rst.
      - clk_early_start (1.98 / 2.02 / 2.32 ns at tt / slow_cold / fast_hot, signoff sim). int_step at ss
-       and ff, 1.08 and 1.32 V, -40 / 27 / 125 degC (own runs, schematic cells of the merged netlist):
+       and ff, 1.08 and 1.32 V, -40 / 27 / 125 degC (own runs, schematic cells of commit 601cc2a):
        first-half Cu gain at ff, 125 degC -0.78 / -0.98 % from 27 degC (1.08 / 1.32 V; -3.7 / -3.5 %
        before), the halves' Cu gains 1.33 / 1.50 % apart (4.7 / 4.5 % before).
    * - D3
@@ -325,8 +326,12 @@ mirror network's SUM switches at 0.3u (commits 147039e and f648ac4); its own run
    * - D8
      - Documents drift from the runs.
      - moderate
-     - Fifth landing; this landing's figures name their runs.
-     - README.
+     - The README opens with what Tupix is, its block diagram, both parts' pins and the host's sequence;
+       every figure in its table names its run and commit; doc/datasheet.rst is written from a
+       hand-written template (doc/datasheet.rst.in) with the tables and plots of one CI run, host-side
+       timing, the offset trim as the user's step, and each plot's tag and run. make core prints DRC
+       errors, LVS and area; make size marks margins that are negative by design.
+     - README and doc/datasheet.rst from the CI run of commit fcec11e; tests/test_datasheet.py.
    * - G1
      - The model judging the precise rows does not run the clock block it depends on.
      - serious
@@ -338,23 +343,25 @@ mirror network's SUM switches at 0.3u (commits 147039e and f648ac4); its own run
      - A 2048-cycle run cannot carry a solver stop.
      - serious
      - step_retries printed. The stops' cause narrowed, not found at device level (doc/failures.rst):
-       they fall in the comparator's decision, 16-21 ns after a CLK rise, or at a CLK rise itself, on
-       the old and the new netlist. conv_precise stays out of CI. make test starts signoff/tupix.toml
-       first, beside pytest and signoff/core.toml.
-     - CI run of commit a712ebb: conv_fast step_retries 0 at eight points, 1 at fast_hot, -40 degC
-       (121.5 us, a CLK rise); CI wall time 2547 s with set-up and the core's run (80 minutes the
-       bar), CPU total 276.8 min. Own precise runs: three of four stopped (signoff/pending precise_tt).
+       they fall in the comparator's decision, 16-21 ns after a CLK rise, or at a CLK rise itself; a
+       clock of no breakpoints (a smooth tanh edge) stopped earlier, so the breakpoint is not the cause.
+       conv_precise stays out of CI. make test starts signoff/tupix.toml first, beside pytest and
+       signoff/core.toml.
+     - CI run of commit a712ebb: conv_fast step_retries 0 at eight points, 1 at fast_hot, -40 degC. CI
+       run of commit fcec11e (fifth landing's cells): 0 at seven points, 1 at fast_hot and at slow_cold,
+       -40 degC (reruns under gear of 1,102 and 948 s); CI wall time 3541 s (80 minutes the bar), CPU
+       total 389.9 min. Own precise runs: four of five stopped (signoff/pending precise_tt).
    * - G3
      - The integrator's acceptance measured the halves' agreement, not what the row feels.
      - serious
      - int_step prints each half's g_u and g_a and alpha_eff, the settling figure settle_uv (VINT at
        phi2's end against a line fitted to a phi2 held 0.5 us longer, per half) and the held phi2's drift;
        model_precise prints each half's gains at -40 and 125 degC against 27 degC at both supplies.
-     - int_step (own runs, merged cells, schematic core): alpha_eff and each half's g_u and g_a within
-       0.15 % of 27 degC at ss, 1.08 and 1.32 V (largest 0.10 %) and at ff at -40 degC (0.12 %); missed
-       at ff, 125 degC (0.6-1.0 %, D2). settle_uv at 125 degC: 2.7 / 1.6 uV at ss, 1.08 / 1.32 V, 23.0 /
-       20.1 uV at ff against 20 uV (the idle plate's drift bends the fitted line; the Cu cycle's own
-       figure is 3 uV).
+     - int_step (own runs, cells of commit 601cc2a, its bench of commit c670d8f, schematic core):
+       alpha_eff and each half's g_u and g_a within 0.15 % of 27 degC at ss, 1.08 and 1.32 V (largest
+       0.10 %) and at ff at -40 degC (0.12 %); missed at ff, 125 degC (0.6-1.0 %, D2). settle_uv at
+       125 degC: 2.7 / 1.6 uV at ss, 1.08 / 1.32 V, 23.0 / 20.1 uV at ff against 20 uV (the idle
+       plate's drift bends the fitted line; the Cu cycle's own figure is 3 uV).
    * - G4
      - The phase-margin row never sees the mirror cycle's Cm.
      - serious
@@ -368,5 +375,8 @@ mirror network's SUM switches at 0.3u (commits 147039e and f648ac4); its own run
    * - G5
      - The plan's precise error budget did not add up.
      - serious
-     - The plan's per-corner budget stands; model_precise takes each half's gains at both supplies (D4).
-     - signoff/pending precise_error_mismatch.
+     - The plan's per-corner budget stands; model_precise takes each half's gains at both supplies (D4),
+       and the fifth landing's OTA, Cm switch and Cu path cut the integrator's share.
+     - CI run of commit fcec11e: precise_error_mismatch at most 1.00 / 1.48 / 0.90 degC at tt / slow_cold
+       / fast_hot (0 of 90 samples outside 2 degC; 2.16 at slow_cold sample 2 before), nominal 0.39 /
+       1.11 / 0.38 degC.

@@ -85,53 +85,55 @@ core, `make core`: layout, the kit's DRC, LVS, extraction with selft = 0 added),
 real-number model, model/tupix_model.sv with the real controller, its parameters from block runs of the
 same corner and sample: the extracted core and the schematic bias, SC network, OTA and comparator, the
 switch phases replayed from a transistor run of tupix_clk in the same bench run; tupix/model.py). "CI" is
-`.ci/run` on a clean clone of commit a712ebb with an empty HOME (`signoff run` on signoff/core.toml and
+`.ci/run` on a clean clone of commit fcec11e with an empty HOME (`signoff run` on signoff/core.toml and
 signoff/tupix.toml; the conversions there use the extracted core); "signoff sim" is
 `signoff sim signoff/tupix.toml BENCH --corner C`; "own run" is `python -m tupix.conv` (or
 `tupix.model`) outside CI.
 
 | figure | value | limit | corner | tag | run |
 |---|---|---|---|---|---|
-| fast_error (conv_fast.err_c) | tt: 1.39 (-40), 1.44 (27), 0.77 (125) degC; slow_cold: 1.39, 1.29, 2.07; fast_hot: 1.25 (-40, rerun under gear), 1.44, 3.60 | <= 6 degC | all | extracted core, rest schematic | CI |
-| model_agreement (conv_fast.count_diff: the model on the same conversion) | 0 counts at eight points, 1 at tt, 27 degC (model 952, transistors 960) | <= 2 counts | all | model against extracted core | CI |
-| fast_error_tt_stretch | 0.77 to 1.44 degC | <= 3 degC (stretch) | tt | extracted core | CI |
-| conv_fast cost a microsecond (the whole run of 270.3 us) | trap runs (eight): 283.8-309.1 accepted and 119.4-128.1 rejected points, 1,662-1,815 Newton iterations, 224 MOS, 372,000-406,000 iterations x MOS, 371-397 s of CPU a run; fast_hot at -40 degC stopped at 121.5 us (a CLK rise) and reran under gear: 719.1 points, 3,374 iterations, 926 s with the stopped try; 97-103 s each for the model's run on the same conversion | (plan: about 200,000 iterations x MOS; signoff/pending cycle_cost) | all | extracted core | CI |
-| mirror_err_mv (VINT after the mirror cycle against 2*VREF1 - VINT) | -19.0 to +75.0 mV over the nine points; +67 and +75 mV at 125 degC (fast_hot, tt): the comparator no longer loads VINT when Cm meets it (doc/failures.rst) | (about +-20 mV, plan) | all | extracted core | CI |
-| precise_error (model_precise.err_c, one offset trim at 27 degC, 1.20 V) | tt 0.35, slow_cold 1.47, fast_hot 0.66 degC | <= 2 degC | all | model | CI |
-| precise_error_mismatch (30 samples a corner) | at most 1.04 (tt, 0 of 30 outside), 2.16 (slow_cold, 1 outside: sample 2), 1.74 degC (fast_hot, 0 outside; 2.52 with 9 outside on the landed netlist): missed at slow_cold, signoff/pending | <= 2 degC | all | model | CI |
-| precise_error_stretch | 0.35 / 1.47 / 0.66 degC | <= 1 degC (stretch) | all | model | CI |
-| fast_error_mismatch_model (fast range on the model, 30 samples a corner, no trim) | at most 4.05 (tt), 5.55 (slow_cold), 4.45 degC (fast_hot) | <= 6 degC | all | model | CI |
-| model parameters at 27 degC (model_precise, nominal) | tt: alpha_eff 10.0025, leak 524 / 52 ppm a cycle (alpha*Cu / Cu), comparator offset -0.48 mV, mirror level -4.6 mV, reset level -1.3 mV; over the 90 samples alpha_eff 9.964-10.077, comparator offset -4.5 to +3.5 mV | (model inputs) | all | model | CI |
-| model's clock replay (model_precise, tt) | clk_gap 8.42 ns, early 1.93 ns at the phase end and 1.95 ns at its start (on the lines under their loads), the replayed lines within 15 ps of the transistor run of tupix_clk | | tt | model against schematic tupix_clk | CI |
-| model_precise cost | a clock run of tupix_clk (7 cycles at three temperatures) and 42 integrator cycles a run; 95-117 s of CPU a run, 162 CPU-minutes for the 93 runs | (plan F3: about 40 cycles) | all | model | CI |
-| cost of a cycle before and after (20 cycles after the start-up) | landed netlist: 252 accepted and 100 rejected points, 1,681 iterations, 316 MOS, 531,000 iterations x MOS (trap 1e-3, xmu 0.45); delay-line clock block: 308 and 130, 1,740 iterations, 224 MOS, 390,000 (trap 5e-4, xmu 0.45, the setting that holds VINT) | about 200,000 (plan; missed: signoff/pending cycle_cost) | tt | schematic | own runs on the cells of commits faf23f3 and f93f1af (doc/failures.rst) |
+| fast_error (conv_fast.err_c) | tt: 1.39 (-40), 1.29 (27), 0.77 (125) degC; slow_cold: 1.39 (-40, rerun under gear), 1.29, 2.07; fast_hot: 1.25 (-40, rerun under gear), 1.44, 0.77 | <= 6 degC | all | extracted core, rest schematic | CI |
+| model_agreement (conv_fast.count_diff: the model on the same conversion) | 0 counts at all nine points | <= 2 counts | all | model against extracted core | CI |
+| fast_error_tt_stretch | 0.77 to 1.39 degC | <= 3 degC (stretch) | tt | extracted core | CI |
+| conv_fast cost a microsecond (the whole run of 270.3 us) | trap runs (seven): 285.5-308.9 accepted and 120.7-126.6 rejected points, 1,677-1,822 Newton iterations, 224 MOS, 375,600-408,200 iterations x MOS, 374-409 s of CPU a run; fast_hot and slow_cold at -40 degC stopped and reran under gear: 718.5 and 708.7 points, 3,391 and 3,334 iterations, 1,102 and 948 s with the stopped try; 72-154 s each for the model's run on the same conversion | (plan: about 200,000 iterations x MOS; signoff/pending cycle_cost) | all | extracted core | CI |
+| mirror_err_mv (VINT after the mirror cycle against 2*VREF1 - VINT) | -15.1 to -4.4 mV over the nine points (+67 and +75 mV at 125 degC before Cm's phi1 switch became 0.3u/1u: doc/failures.rst) | (about +-20 mV, plan) | all | extracted core | CI |
+| precise_error (model_precise.err_c, one offset trim at 27 degC, 1.20 V) | tt 0.39, slow_cold 1.11, fast_hot 0.38 degC | <= 2 degC | all | model | CI |
+| precise_error_mismatch (30 samples a corner) | at most 1.00 (tt, sample 1), 1.48 (slow_cold, sample 2), 0.90 degC (fast_hot, sample 1): 0 of 90 outside | <= 2 degC | all | model | CI |
+| precise_error_stretch | 0.39 / 1.11 / 0.38 degC (missed at slow_cold) | <= 1 degC (stretch) | all | model | CI |
+| fast_error_mismatch_model (fast range on the model, 30 samples a corner, no trim) | at most 4.43 (tt), 5.86 (slow_cold, sample 13), 4.04 degC (fast_hot) | <= 6 degC | all | model | CI |
+| model parameters at 27 degC (model_precise, nominal) | tt: alpha_eff 10.0008 / 9.9988 and Cu/Cint 0.12495 / 0.12498 (first / second half), comparator offset -0.48 mV; over the 90 samples alpha_eff 9.977-10.034, comparator offset -5.5 to +3.5 mV; at 125 degC against 27 degC (1.08 / 1.32 V): alpha_eff +0.06 / +0.02 % (tt), +0.04 / +0.15 % (slow_cold), -0.09 / -0.26 % (fast_hot), the halves' Cu gains 0.27 / 0.12, -0.08 / -0.14, 1.93 / 1.48 % apart; VINT's move over phi2's last 100 ns at 125 degC 25-90 uV | (model inputs) | all | model | CI |
+| model's clock replay (model_precise, tt) | the replayed lines within 20 ps of the transistor run of tupix_clk (replay_err_ns 0.020) | | tt | model against schematic tupix_clk | CI |
+| model_precise cost | clock runs of tupix_clk and 80 integrator cycles a run, at 1.08 and 1.32 V (1.20 V on the line between); 139-172 s of CPU a run, about 234 CPU-minutes for the 93 runs | (plan F3: about 40 cycles; D4: about 60, missed) | all | model | CI |
+| cost of a cycle before and after (20 cycles after the start-up) | landed netlist: 252 accepted and 100 rejected points, 1,681 iterations, 316 MOS, 531,000 iterations x MOS (trap 1e-3, xmu 0.45); delay-line clock block: 308 and 130, 1,740 iterations, 224 MOS, 390,000 (trap 5e-4, xmu 0.45, the setting that holds VINT); the fifth landing's cells, the whole conv_fast at tt, 27 degC in CI: 302.8 and 126.6, 1,741 iterations, 224 MOS, 390,000 | about 200,000 (plan; missed: signoff/pending cycle_cost) | tt | schematic; extracted core in CI | own runs on the cells of commits faf23f3 and f93f1af (doc/failures.rst); CI |
 | timed 100-cycle run | 302.9 accepted and 127.7 rejected points, 1,723.5 iterations a microsecond of the 114.5 us run, 224 MOS (386,000), 177.5 s of CPU, step_retries 0 | | tt | extracted core | own run, `--stop-cycles 100`, cells of commit f93f1af, trap 5e-4, xmu 0.45 |
 | step control (20 cycles against gear) | trap 5e-4, xmu 0.45: VINT within 0.053 % of a step at tt, 0.087 % at slow_cold (gear 1e-4 / 20 ns), 0.048 % at fast_hot (gear 2e-5 / 10 ns; gear 1e-4 is itself 0.12 % off there); trap 1e-3, xmu 0.45 drifted 0.26 % at tt | 0.1 % of a step | all | schematic | own runs, `python -m tupix.stepcheck`, cells of commit f93f1af |
-| precise_tt, power (conv_precise) | not in CI: the trapezoidal precise runs stop (tt, 27 degC at 375.5 us; -40 degC at 1,823.5 us; with xmu 0.3, 125 degC at 68.5 us: signoff/pending); the one whole run, tt, 27 degC, xmu 0.3: N1 = 956 (479 + 477), 27.15 degC read (0.15 degC off), 32.07 uW, mirror error +0.45 mV, 308.8 points, 124.5 rejected, 1,828 iterations a microsecond (409,500 iterations x MOS), 3,288 s of CPU; the model on the same conversion: 956, count_diff_precise 0 (111 s of CPU) | <= 2 degC, <= 100 uW | tt | extracted core | own runs, cells of commit f93f1af |
+| precise_tt, power (conv_precise) | not in CI: the trapezoidal precise runs stop (tt, 27 degC at 375.5 us; -40 degC at 1,823.5 us; with xmu 0.3, 125 degC at 68.5 us: signoff/pending); the one whole run, tt, 27 degC, xmu 0.3: N1 = 956 (479 + 477), 27.15 degC read (0.15 degC off), 32.07 uW, mirror error +0.45 mV, 308.8 points, 124.5 rejected, 1,828 iterations a microsecond (409,500 iterations x MOS), 3,288 s of CPU; the model on the same conversion: 956, count_diff_precise 0 (111 s of CPU); on the fifth landing's OTA and Cm switch (cells of commit 147039e) the run at tt, 27 degC stopped at 1,485.5 us | <= 2 degC, <= 100 uW | tt | extracted core | own runs, cells of commit f93f1af |
 | supply_shift (fe_supply.shift_c) | worst 0.187 degC (slow_cold) | <= 0.5 degC | all | extracted | CI (both configurations) |
 | drawn core (tupix_core) | 3327 um2; 0 DRC errors, LVS match | | | extracted | CI (signoff/core.toml) |
-| ota_gain (ota_ac.gain_db) | 74.4 dB tt, 76.8 slow_cold, 71.6 fast_hot | >= 60 dB | all | schematic | CI |
-| ota_phase_margin (ota_ac.pm_deg) | 70.8 deg tt, 68.1 slow_cold, 67.1 fast_hot | >= 55 deg | all | schematic | CI |
+| ota_gain (ota_ac.gain_db, lowest of five loops) | 77.4 dB tt, 79.7 slow_cold, 74.9 fast_hot | >= 60 dB | all | schematic | CI |
+| ota_phase_margin (ota_ac.pm_deg, lowest of five loops: alpha*Cu, Cu, hold, the mirror cycle's phi1 with Cm and phi2) | 65.7 deg tt, 67.6 slow_cold, 60.6 fast_hot | >= 55 deg | all | schematic | CI |
 | bias_settle (bias_start.settle_us) | 0 us at every corner | <= 20 us | all | schematic | CI |
-| bias_dip (bias_dip.settle_us) | worst 0.98 us (dips to 0 V and to the highest level that stops the loop) | <= 20 us | all | schematic | CI |
+| bias_dip (bias_dip.settle_us) | worst 0.92 us (dips to 0 V and to the highest level that stops the loop) | <= 20 us | all | schematic | CI |
 | fast_fe_mismatch (front end, 30 samples) | 1.50 degC (worst of 30) | <= 6 degC | tt | extracted core | CI |
-| clk_gap / clk_early / clk_early_start / clk_ctl_window | 8.07-10.17 / 2.02-2.11 / 1.98-2.32 / 8.07-10.17 ns | 5-30 / >= 1 / >= 1 / >= 3 ns | all | schematic | CI; with the bench's RST, HALF and MIR moved after CKC (as the controller drives them), signoff sim at the three corners after commit e2cee22 gives the same within 0.01 ns |
+| clk_gap / clk_early / clk_early_start / clk_ctl_window | 8.07-10.17 / 2.02-2.11 / 1.99-2.32 / 8.07-10.17 ns | 5-30 / >= 1 / >= 1 / >= 3 ns | all | schematic | CI |
 | tupix_clk / tupix_cmp size and current | 114 MOS (184 before), 0.29-0.72 uA at 1 MHz; 27 MOS (49 before) | | all | schematic | CI (clk_gap, cmp_offset) |
 | cmp_offset (30 samples) / cmp_delay | -2.67 to +2.73 mV / 2.85-9.90 ns | +-5 mV / <= 30 ns | tt / all | schematic | CI |
 | logic_bench / logic_reset (logic_tb) | 0 failed checks / 0 unknown outputs after reset; the faults ctrl_half_low and ctrl_mir_unreset caught | 0 / 0 | | RTL with the model's core | CI |
 | logic_setup_slack / logic_hold_slack / logic_route_violations (logic_flow) | 1.95 ns / 0.125 ns / 0 (stock ORFS, ihp-sg13g2, slow and fast, 5 % derate) | >= 0 / >= 0 / 0 | | routed tupix_ctrl | CI |
 | ideal converter (make model IDEAL=1) | band 0.947-0.951 counts, -0.47 to +0.49 about the readout's centre, at -40/27/125 degC, both ranges; 1.90-1.97 counts with a reset between the halves | one count (plan F1) | | model core | own run (the model core, unchanged by this landing) |
-| int_step (half 0 / 1) | alpha_eff 9.993 / 9.998, Cu/Cint 0.12495 / 0.12487, q0 -0.176 / -0.019 mV, q1 -0.203 / -0.202 mV, reset_err 1.21 mV, ref_residual 0.006 uV | <= 20 uV (budget, ref_residual) | tt | extracted core, rest schematic | signoff sim int_step --corner tt, commit 0f2b0d3 |
+| int_step (each half's gains at -40 and 125 degC against 27 degC, design review G3) | within 0.15 % at ss, 1.08 and 1.32 V (largest 0.10 %) and at ff, -40 degC (0.12 %); at ff, 125 degC alpha_eff +0.59 / -0.92 % (1.08 V) and +0.82 / -0.83 % (1.32 V), the first half's Cu gain -0.78 / -0.98 % (-3.7 / -3.5 % before the fifth landing); settle_uv 2.7 / 1.6 uV at ss, 23.0 / 20.1 uV at ff, 125 degC | 0.15 %, 20 uV (design review G3) | ss, ff | schematic | own runs of `python -m tupix.intstep` (its bench of commit c670d8f) on the merged cells of commit 601cc2a (not in CI: no row uses int_step) |
+| OTA headroom (make size at ss and ff, 1.08 and 1.32 V, -40 and 125 degC) | every OTA device 50 mV or more of VDS - VDSAT (tightest 50-51 mV: the mirror and XMPC2 at ff, 125 degC, XMC2 at ss, 1.08 V, 125 degC, the sinks at ff, 1.08 V, 125 degC); FINDING: none at the eight points | 50 mV (design review D3) | ss, ff | schematic | own runs, commit 147039e |
 | fast_error, five mismatch draws (conv_fast at 27 degC) | N1 = 119, 120, 120, 119, 120 (seeds 1-5): 1.29, 1.44, 1.44, 1.29, 1.44 degC | <= 6 degC | tt | schematic | own runs on the landed netlist before the clock block's redesign (trap 3e-4), not rerun; entered in commit 8849261, the codes read through the readout's centre in commit 23f8e6d |
 | crossings (slow and cold, fast at 1.08 V and hot, passives against MOS) | every row held; the OTA missed its 70 dB design target at ff, 1.08 V, 125 degC | | | schematic | doc/crossings.rst (commits 9d3d326 and ccd3235), made before the clock block's redesign, not rerun |
 
-The CI run of commit a712ebb (clean clone, empty HOME): signoff/core.toml SIGNOFF PASS, pytest 276 passed,
-signoff/tupix.toml SIGNOFF OPEN (22 of 25 rows met; open, on `signoff/pending`: precise_error_mismatch at
-slow_cold, precise_tt, power); four faults caught in signoff/tupix.toml (bias_startup_open, ctrl_half_low,
-ctrl_mir_unreset, alpha_cu_short) and core_wrong_side in signoff/core.toml; CI wall time 2547 s (the
-80-minute bar met), CI CPU total 276.8 min. The CI runs of commits 0f2b0d3 and 3ff59a8 before it failed on
-words that the conversion bench printed (doc/failures.rst); their model and block figures equal this
-run's.
+The CI run of commit fcec11e (clean clone, empty HOME): signoff/core.toml SIGNOFF PASS, pytest 326 passed,
+signoff/tupix.toml SIGNOFF OPEN (23 of 25 items of its spec check met; open, on `signoff/pending`:
+precise_tt and power, whose bench conv_precise is not in CI); four faults caught in signoff/tupix.toml
+(bias_startup_open, ctrl_half_low, ctrl_mir_unreset, alpha_cu_short) and core_wrong_side in
+signoff/core.toml; CI wall time 3541 s (the 80-minute bar met), CI CPU total 389.9 min. The CI run of
+commit b277b5e before it, on the same cells, gave the same figures and failed only because
+precise_error_mismatch, met there, still stood on the pending list (signoff fails a pending row that
+nothing fails under).
 
 Every row of the specification is judged by the CI run at every corner; what is not met or not built
 stands in `signoff/pending`, which CI prints. The cause of the first landing's stopping transients
@@ -143,17 +145,16 @@ cover them in doc/design_review.rst. doc/datasheet.rst is generated by `make dat
 ## Set-up (two commands)
 
     make convert RANGE=fast TEMP=27     # one whole fast conversion on transistors at typical, then the model on it (about 9 min of CPU, 11 min of wall time)
-    make test                           # the drawn core, pytest, then signoff run on every configuration (about 42 min of wall time, 277 CPU-minutes)
+    make test                           # the drawn core, pytest, then signoff run on every configuration (about 59 min of wall time, 390 CPU-minutes)
 
-What to expect, from the CI run of commit a712ebb (`.ci/run` on a clean clone, which runs `make test`):
-2547 s of wall time with the set-up of `.venv`, 276.8 CPU-minutes in all; make core's DRC check passed
-and its LVS matched; pytest 276 passed (44 s); `signoff run signoff/core.toml` ended **SIGNOFF PASS**;
-`signoff run signoff/tupix.toml` (its rows' runs 2322 s) ended **SIGNOFF OPEN**: 22 of 25 rows met, and
-precise_error_mismatch (2.16 degC at slow_cold, sample 2), precise_tt and power open and on
-`signoff/pending`. SIGNOFF OPEN is the verdict to expect until those rows are met. At the same point as
-the first command (tt, 1.2 V, 27 degC, but with the extracted core), that run's conv_fast read code 960,
-+1.44 degC against the row's +-6 degC, the model's code 952 (one count), in 495.9 s of wall time and 490.9 s
-of CPU; the command as typed, on the schematic cells, gave the same code and error (own run below).
+What to expect, from the CI run of commit fcec11e (`.ci/run` on a clean clone, which runs `make test`):
+3541 s of wall time with the set-up of `.venv`, 389.9 CPU-minutes in all; make core's DRC check passed
+and its LVS matched; pytest 326 passed; `signoff run signoff/core.toml` ended **SIGNOFF PASS**;
+`signoff run signoff/tupix.toml` ended **SIGNOFF OPEN**: every row met but precise_tt and power, open and
+on `signoff/pending` (their bench, a precise conversion on transistors, is not in CI). SIGNOFF OPEN is the
+verdict to expect until those rows are met. At the same point as the first command (tt, 1.2 V, 27 degC,
+but with the extracted core), that run's conv_fast read code 952, -1.29 degC against the row's +-6 degC,
+the model's code 952 (count_diff 0), in 384 s of CPU for the transistors and 151 s for the model.
 
 `make convert` (the first call also makes `.venv`, about 20 s) prints, while ngspice runs, a progress
 line every 30 s (conversion cycles done of 256, wall time, the time left at the rate so far); then the
@@ -190,14 +191,14 @@ installed on the machine; Python packages go into `.venv` in the clone (`make se
     make core                                 # drawn core: GDS, the kit's DRC, LVS, extraction; last line DRC errors, LVS result, area (about 21 s)
     make core-plot                            # doc/plots/core_layout.png from the built GDS
     make logic                                # the controller's self-checking bench and reset test (Icarus, about 1 s)
-    make model CORNER=tt                      # the model with block-run parameters (schematic cells): err_c, fast_err_c and the parameters at 27 degC, the error curve in build/model/ (about 105 s of CPU, 41 s of it the clock run of tupix_clk)
+    make model CORNER=tt                      # the model with block-run parameters (schematic cells): err_c, fast_err_c and the parameters at 27 degC, the error curve in build/model/ (about 150-170 s of CPU: 139-172 s a run in the CI run of commit fcec11e, about 75 s of it the clock runs of tupix_clk at two supplies)
     make model CORNER=slow_cold SEED=3        # the same under one mismatch draw (about as long)
     make model IDEAL=1                        # the model as an ideal converter: the one-count band at -40/27/125 degC
     make flow                                 # tupix_ctrl through the stock OpenROAD flow, slow and fast corners (not timed here)
     make datasheet RUN="CI run of commit X" SIGNOFF_OUT=build/signoff   # doc/datasheet.rst from a sign-off run (about 6 s)
 
 make size marks each device's kind, read from the netlist (switch: gate on a line of the clock block;
-diode: drain on gate; stack: the lower unit of a series pair on one gate; clocked: a branch under a head or
+diode: drain on gate; stack: the lower unit of a series pair on one gate; logic: a CMOS inverter pair; clocked: a branch under a head or
 tail switch; the rules in tupix/size.py), where a negative margin is by design, marks FINDING on any other
 negative margin, and counts both on its last line: at tt 11 negative margins, all by design (switch 7,
 clocked 3, stack 1), FINDING: none, in 7.6 s (own run on the tree of commit d6c631a). make core's last
