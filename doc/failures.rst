@@ -595,8 +595,8 @@ PMOS mirror needed 0.70 V of VSG), and at ff, 1.08 V, 125 degC the pair and the 
 the operating point at ss, 1.32 V, -40 degC did not solve at all (the summing node has no DC path;
 ``.ic v(xafe.SUM)=0`` as in the conversion bench). Cause: the wide-swing mirror's two margins add up
 to VSG(MP) - VDSAT(MP) - VDSAT(MPC), about 0.11 V at ff, 125 degC, while a narrow mirror's large VSG
-starves the NMOS cascode at ss, 125 degC. Fix, found over about forty own ``make size`` runs: the
-mirror and the second stage's gates at 1.13u/2u and 1.15u/2u (W/L 0.57), tupix_bias's Rc at about
+starves the NMOS cascode at ss, 125 degC. Fix, found over about 250 own ``make size`` runs (about 70 size
+variants at three or eight points each): the mirror and the second stage's gates at 1.13u/2u and 1.15u/2u (W/L 0.57), tupix_bias's Rc at about
 395 kohm (VBPC) and 160 kohm (VBNC): every OTA device has 50 mV or more at the eight points (the
 tightest 50-51 mV). Wider mirrors (1u/1.5u) left the PMOS cascodes at -20 to -30 mV until VBPC was
 raised; at L = 3u the pair of margins grew by 5 mV but the Cu loop's phase margin fell to 40 deg.
