@@ -62,18 +62,23 @@ def ngspice(run: Path, name: str) -> str:
     return text
 
 
-def subckts(text: str) -> dict:
-    """name -> list of (instance, model) of the X lines in each .subckt (lower case): continuation
-    lines joined, comments dropped, the model the last word before the first parameter."""
-    out = {}
-    stack = []
+def joined_lines(text: str) -> list:
+    """A netlist's lines with each continuation line ('+' first) joined to the line before it."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
-    for line in lines:
+    return lines
+
+
+def subckts(text: str) -> dict:
+    """name -> list of (instance, model) of the X lines in each .subckt (lower case): continuation
+    lines joined, comments dropped, the model the last word before the first parameter."""
+    out = {}
+    stack = []
+    for line in joined_lines(text):
         s = line.strip()
         if not s or s.startswith("*"):
             continue

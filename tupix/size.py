@@ -34,7 +34,7 @@ import sys
 from pathlib import Path
 
 from . import corners
-from .sim import CELLS, subckts
+from .sim import CELLS, joined_lines, subckts
 
 ROOT = Path(__file__).resolve().parent.parent
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -67,14 +67,8 @@ tran 2n 3.75u 0 10n
 def parse(text: str) -> dict:
     """name -> (ports, [(instance, nodes, model)]) of each .subckt (lower case): continuation lines
     joined, comments dropped, the model the last word before the first parameter."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     out, cell = {}, None
-    for line in lines:
+    for line in joined_lines(text):
         s = re.sub(r"\s*=\s*", "=", re.split(r"\s[$;]", line.strip(), maxsplit=1)[0]).lower()
         if not s or s.startswith("*"):
             continue
