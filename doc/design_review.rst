@@ -225,8 +225,8 @@ extracted, signoff/core.toml and signoff/tupix.toml).
        about 900 in the plan. Not met.
      - conv_fast prints points_per_cycle, iterations_per_cycle and cpu_s; README.
 
-Review of the second and third landings (D1-D8) and of the plan's changes (G1-G5)
----------------------------------------------------------------------------------
+Review of the second and third landings (D1-D8), of the fifth's host sequence (D9) and of the plan's changes (G1-G5)
+--------------------------------------------------------------------------------------------------------------------
 
 Fourth and fifth landings. "own run" is a run outside CI on that landing's netlist (the extracted core
 where it says so); "CI" is ``.ci/run`` on a clean clone. The fifth landing's netlist: the OTA and
@@ -332,6 +332,11 @@ mirror network's SUM switches at 0.3u (commits 147039e and f648ac4); its own run
        timing, the offset trim as the user's step, and each plot's tag and run. make core prints DRC
        errors, LVS and area; make size marks margins that are negative by design.
      - README and doc/datasheet.rst from the CI run of commit fcec11e; tests/test_datasheet.py.
+   * - D9
+     - Said: start low at done stops. start's fall passes the synchroniser, so another conversion follows.
+     - moderate
+     - Datasheet, README: lower start after RESET begins, at least two cycles before done.
+     - Own Icarus run: two cycles before done, IDLE; one, another RESET.
    * - G1
      - The model judging the precise rows does not run the clock block it depends on.
      - serious

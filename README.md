@@ -74,7 +74,10 @@ specification sets and every run used; no other frequency was run):
 4. Read code at or after done: N1 = code/8 (fast) or code (precise), T from the formula above; in the
    precise range subtract the trim offset (one precise reading at a known temperature, 27 degC in every
    figure here: offset = reading - 27 degC, kept by the host). With start held high the next conversion
-   follows at once: one every 260 cycles (fast) or 2052 (precise).
+   follows at once: one every 260 cycles (fast) or 2052 (precise). start passes the same synchroniser
+   when it falls: for a single conversion, lower start once RESET has begun and at least two cycles
+   before done. A start still high one cycle before done begins another conversion in the cycle after
+   done, with the range then on the range pin.
 
 doc/datasheet.rst has the same with the run's phase timing, the trim and every figure's plot.
 
